@@ -1,0 +1,71 @@
+milcor whole circuit: start-up trim on refr, then readings of 10 kohm, 20 kohm and an open sense pin
+
+.include netlist/milcor_core.spice
+.include netlist/milcor.spice
+
+.param rmid=10k rfull=20k
+.option method=gear reltol=1e-4
+
+xdut vdd 0 sense refr iref vcal clk en msel2 msel1 msel0 bw vout vzero ready milcor
+
+* supply and bench references
+vdd vdd 0 {vdd}
+iref iref 0 1u
+bcal vcal_src 0 v=v(vzero)+0.5
+rcal vcal_src vcal 1k
+
+* clock and digital inputs through 1 kohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 2.5u 5u)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 3u 0 3.001u {vdd})
+ren en_src en 1k
+vm2 m2_src 0 0
+rm2 m2_src msel2 1k
+vm1 m1_src 0 {vdd}
+rm1 m1_src msel1 1k
+vm0 m0_src 0 {vdd}
+rm0 m0_src msel0 1k
+vbw bw_src 0 {vdd}
+rbw bw_src bw 1k
+
+* board wiring and sensors; the sensor changes in the hold of each frame
+rws sense sense_b 1
+cws sense_b 0 10p
+vrs rsens 0 pwl(0 {rmid} 380u {rmid} 381u {rfull} 520u {rfull} 521u 1e9)
+bsens sense_b 0 i=v(sense_b)/v(rsens)
+rwr refr refr_b 1
+cwr refr_b 0 10p
+rref refr_b 0 {rfull}
+
+* housekeeping adc inputs
+radc1 vout adc1 1k
+cadc1 adc1 0 2p
+radc2 vzero adc2 1k
+cadc2 adc2 0 2p
+cready ready 0 10f
+
+.control
+save v(vout) v(vzero) v(ready) i(vdd) v(xdut.xcore.pout)
+tran 20n 680u
+meas tran t1 when v(ready)=0.6 rise=1
+meas tran t2 when v(ready)=0.6 rise=2
+meas tran t3 when v(ready)=0.6 rise=3
+let rd = v(vout)-v(vzero)
+meas tran r10 avg rd from={t1+10u} to={t1+30u}
+meas tran r20 avg rd from={t2+10u} to={t2+30u}
+meas tran ropen avg rd from={t3+10u} to={t3+30u}
+meas tran idd avg i(vdd) from={t2-100u} to={t2+40u}
+let midscale_error_pct = abs(r10-0.25)/0.5*100
+let gain_error_pct = abs(r20/0.5-1)*100
+let idd_ua = -idd*1e6
+let open_mv = ropen*1000
+let reading_10k_mv = r10*1000
+let reading_20k_mv = r20*1000
+echo "midscale_error_pct = $&midscale_error_pct"
+echo "gain_error_pct = $&gain_error_pct"
+echo "idd_ua = $&idd_ua"
+echo "open_mv = $&open_mv"
+echo "reading_10k_mv = $&reading_10k_mv"
+echo "reading_20k_mv = $&reading_20k_mv"
+.endc
+.end

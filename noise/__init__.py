@@ -1,0 +1,17 @@
+from .cms import (
+    Estimate,
+    Fit,
+    Spectrum,
+    SpectrumError,
+    alpha_1f,
+    alpha_th,
+    average_variance,
+    average_weight,
+    cms_variance,
+    cms_weight,
+    estimate,
+    fit_spectrum,
+    ktc_variance,
+    model_power,
+    read_spectrum,
+)

@@ -1,0 +1,83 @@
+"""Input-referred CMS noise of a reading from ngspice .noise spectra."""
+
+import argparse
+import sys
+
+from .cms import SpectrumError, estimate, read_spectrum
+
+
+def _capacitor(text):
+    try:
+        capacitance, _, count = text.partition(":")
+        return float(capacitance), int(count) if count else 1
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected C or C:N, got {text!r}") from None
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m noise", description=__doc__)
+    parser.add_argument("--spectrum", required=True,
+                        help="wrdata file, input-referred density with the excitation on the dump")
+    parser.add_argument("--exc-on", metavar="SPECTRUM",
+                        help="wrdata file, the same with the excitation on the pin")
+    parser.add_argument("--m", type=int, required=True, choices=(1, 2, 4, 8, 16),
+                        help="CMS order M")
+    parser.add_argument("--t-cms", type=float, default=5e-6, help="sample period in s")
+    parser.add_argument("--gap", type=int, default=1,
+                        help="cycles between the on and off windows beyond M")
+    parser.add_argument("--f-low", type=float, default=1.0, help="lower integration limit in Hz")
+    parser.add_argument("--fc", type=float, help="hold the roll-off at this frequency in Hz")
+    parser.add_argument("--gain", type=float, default=8.0,
+                        help="gain from the input to the integrator, for kT/C only")
+    parser.add_argument("--cap", type=_capacitor, action="append", default=[], metavar="C[:N]",
+                        help="capacitor in F sampled N times per reading, repeatable")
+    parser.add_argument("--temp-c", type=float, help="temperature in C, needed with --cap")
+    return parser
+
+
+def main(argv=None):
+    parser = _parser()
+    arguments = parser.parse_args(argv)
+    if arguments.cap and arguments.temp_c is None:
+        parser.error("--cap needs --temp-c")
+
+    try:
+        spectrum = read_spectrum(arguments.spectrum)
+        excitation_on = read_spectrum(arguments.exc_on) if arguments.exc_on else None
+        result = estimate(
+            spectrum, arguments.m, t_cms=arguments.t_cms, gap=arguments.gap,
+            f_low=arguments.f_low, fc=arguments.fc, excitation_on=excitation_on,
+            gain=arguments.gain, capacitors=arguments.cap, temperature_c=arguments.temp_c)
+    except (SpectrumError, ValueError) as error:
+        print(f"noise: error: {error}", file=sys.stderr)
+        return 1
+
+    # terms that were not asked for are left out rather than printed as zero
+    figures = [
+        ("noise_uv", result.total * 1e6),
+        ("cms_uv", result.cms * 1e6),
+        ("cms_model_uv", result.cms_model * 1e6),
+    ]
+    if result.excitation is not None:
+        figures.append(("exc_uv", result.excitation * 1e6))
+    if result.ktc is not None:
+        figures.append(("ktc_uv", result.ktc * 1e6))
+    figures += [
+        ("k_th", result.fit.k_th),
+        ("k_1f", result.fit.k_1f),
+        ("e_fit", result.fit.exponent),
+        ("fc_hz", result.fit.fc),
+        ("corner_hz", result.fit.corner),
+        ("fit_rms_db", result.fit.rms_db),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+    if result.fit.corner < spectrum.frequency[0]:
+        print(f"noise: note: the 1/f corner lies below {spectrum.frequency[0]:g} Hz, "
+              "so e_fit is not determined by the sweep", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,386 @@
+"""Correlated multiple sampling noise of a .noise spectrum.
+
+The transfer functions and the alpha_TH and alpha_1/f figures follow
+"Correlated Multiple Sampling impact analysis on 1/f^E noise for image
+sensors", section "CMS analysis". The on and off windows of this design lie
+(M + gap) sample periods apart, and gap = 0 gives the published form.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import simpson
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import least_squares, nnls
+
+BOLTZMANN = 1.380649e-23
+MINIMUM_POINTS = 10
+
+LOG_POINTS_PER_DECADE = 400
+POINTS_PER_RIPPLE = 32
+TAIL_PERIODS = 64
+TAIL_DECADES_ABOVE_FC = 4
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+@dataclass
+class Spectrum:
+    frequency: np.ndarray
+    density: np.ndarray
+    source: str = "spectrum"
+
+    def __post_init__(self):
+        self.frequency = np.asarray(self.frequency, dtype=float)
+        self.density = np.asarray(self.density, dtype=float)
+        _check_spectrum(self.frequency, self.density, self.source)
+
+    @property
+    def power(self):
+        return self.density ** 2
+
+
+def _check_spectrum(frequency, density, source):
+    if frequency.ndim != 1 or frequency.shape != density.shape:
+        raise SpectrumError(f"{source}: frequency and density columns differ in shape")
+    if frequency.size < MINIMUM_POINTS:
+        raise SpectrumError(
+            f"{source}: {frequency.size} points, at least {MINIMUM_POINTS} are needed")
+    if not np.all(np.isfinite(frequency)):
+        raise SpectrumError(f"{source}: frequency is not finite")
+    if np.any(frequency <= 0):
+        raise SpectrumError(f"{source}: frequency must be positive")
+    if np.any(np.diff(frequency) <= 0):
+        index = int(np.argmax(np.diff(frequency) <= 0)) + 1
+        raise SpectrumError(
+            f"{source}: frequency is not increasing at point {index + 1} "
+            f"({frequency[index]:g} Hz)")
+    if not np.all(np.isfinite(density)):
+        raise SpectrumError(f"{source}: density contains NaN or infinity")
+    if np.any(density <= 0):
+        raise SpectrumError(f"{source}: density must be positive")
+
+
+def read_spectrum(path):
+    """Read the output of ngspice `wrdata FILE onoise_spectrum`.
+
+    The first column is frequency in Hz and the second the density in
+    V/sqrt(Hz). A header line from `set wr_vecnames` is accepted.
+    """
+    path = str(path)
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SpectrumError(f"{path}: cannot read ({error.strerror})") from error
+
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if not rows and tokens[0].lower() == "frequency":
+            continue
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            raise SpectrumError(f"{path}: line {number} does not parse: {line.strip()!r}") from None
+        if len(values) < 2:
+            raise SpectrumError(f"{path}: line {number} has fewer than two columns")
+        rows.append(values[:2])
+
+    if not rows:
+        raise SpectrumError(f"{path}: no data (empty file)")
+    data = np.array(rows)
+    return Spectrum(data[:, 0], data[:, 1], source=path)
+
+
+def model_power(frequency, k_th, k_1f, exponent, fc):
+    frequency = np.asarray(frequency, dtype=float)
+    return (k_th + k_1f / frequency ** exponent) / (1.0 + (frequency / fc) ** 2)
+
+
+@dataclass
+class Fit:
+    k_th: float
+    k_1f: float
+    exponent: float
+    fc: float
+    rms_db: float
+
+    def power(self, frequency):
+        return model_power(frequency, self.k_th, self.k_1f, self.exponent, self.fc)
+
+    @property
+    def corner(self):
+        """Frequency at which the 1/f part equals the thermal part."""
+        return (self.k_1f / self.k_th) ** (1.0 / self.exponent)
+
+
+def _log_model(parameters, log_frequency, fc):
+    log_k_th, log_k_1f, exponent = parameters[:3]
+    log_fc = parameters[3] if fc is None else math.log(fc)
+    numerator = np.logaddexp(log_k_th, log_k_1f - exponent * log_frequency)
+    return numerator - np.log1p(np.exp(2.0 * (log_frequency - log_fc)))
+
+
+def fit_spectrum(spectrum, fc=None):
+    """Fit K_TH, K_1/f, E and fC in log space; fC is held when given."""
+    frequency = spectrum.frequency
+    power = spectrum.power
+    log_frequency = np.log(frequency)
+    log_power = np.log(power)
+    if fc is not None and not (fc > 0 and math.isfinite(fc)):
+        raise SpectrumError(f"{spectrum.source}: fc must be positive, got {fc}")
+
+    # linear starts on a grid of E and fC
+    floor = 1e-12 * power.min()
+    fc_starts = [fc] if fc is not None else np.geomspace(frequency[0], frequency[-1] * 10, 12)
+    starts = []
+    for exponent in (0.7, 1.0, 1.3):
+        for fc_start in fc_starts:
+            target = power * (1.0 + (frequency / fc_start) ** 2)
+            basis = np.column_stack([np.ones_like(frequency), frequency ** -exponent])
+            basis /= target[:, None]
+            (k_th, k_1f), _ = nnls(basis, np.ones_like(frequency))
+            k_th = max(k_th, floor)
+            k_1f = max(k_1f, floor * frequency[0] ** exponent)
+            start = [math.log(k_th), math.log(k_1f), exponent]
+            if fc is None:
+                start.append(math.log(fc_start))
+            residual = _log_model(start, log_frequency, fc) - log_power
+            starts.append((float(residual @ residual), start))
+    starts.sort(key=lambda item: item[0])
+
+    # refine the best starts
+    lower = [-np.inf, -np.inf, 0.2]
+    upper = [np.inf, np.inf, 3.0]
+    if fc is None:
+        lower.append(log_frequency[0] - math.log(10))
+        upper.append(log_frequency[-1] + math.log(1000))
+    best = None
+    for _, start in starts[:4]:
+        start = np.clip(start, np.array(lower) + 1e-9, np.array(upper) - 1e-9)
+        result = least_squares(
+            lambda p: _log_model(p, log_frequency, fc) - log_power,
+            start, bounds=(lower, upper), xtol=1e-12, ftol=1e-12, max_nfev=2000)
+        if best is None or result.cost < best.cost:
+            best = result
+
+    parameters = best.x
+    fit_fc = fc if fc is not None else math.exp(parameters[3])
+    rms_db = 10.0 / math.log(10) * math.sqrt(np.mean(best.fun ** 2))
+    fit = Fit(math.exp(parameters[0]), math.exp(parameters[1]), float(parameters[2]),
+              float(fit_fc), rms_db)
+
+    # an unresolved roll-off leaves the tail above the sweep undefined
+    if fc is None and fit.fc > frequency[-1] / 2:
+        raise SpectrumError(
+            f"{spectrum.source}: fitted fC of {fit.fc:.4g} Hz is not resolved by a sweep "
+            f"ending at {frequency[-1]:.4g} Hz (extend the sweep, give fC, or refer the "
+            f"spectrum through the low-frequency gain so that it keeps its roll-off)")
+    return fit
+
+
+def _dirichlet_squared(theta, m):
+    sine = np.sin(theta)
+    ratio = np.full(theta.shape, float(m * m))
+    regular = np.abs(sine) > 1e-7
+    ratio[regular] = (np.sin(m * theta[regular]) / sine[regular]) ** 2
+    return ratio
+
+
+def average_weight(frequency, m, t_cms):
+    """|A(f)|^2 of an M-sample average with weights 1/M."""
+    theta = np.pi * np.asarray(frequency, dtype=float) * t_cms
+    return _dirichlet_squared(theta, m) / m ** 2
+
+
+def cms_weight(frequency, m, t_cms, gap=1):
+    """|H(f)|^2 of M on-samples minus M off-samples, windows (M + gap) T apart."""
+    theta = np.pi * np.asarray(frequency, dtype=float) * t_cms
+    return 4.0 * _dirichlet_squared(theta, m) / m ** 2 * np.sin((m + gap) * theta) ** 2
+
+
+def _check_timing(m, t_cms, gap, f_low, f_high):
+    if int(m) != m or m < 1:
+        raise ValueError(f"M must be a positive integer, got {m}")
+    if int(gap) != gap or gap < 0:
+        raise ValueError(f"gap must be a non-negative integer, got {gap}")
+    if not t_cms > 0:
+        raise ValueError(f"T_CMS must be positive, got {t_cms}")
+    if not 0 < f_low < f_high:
+        raise ValueError(f"integration band {f_low:g} to {f_high:g} Hz is empty")
+
+
+def integrate_weighted(power, weight, t_cms, harmonic, f_low, f_high):
+    """Integrate weight(f) * power(f) from f_low to f_high.
+
+    weight must repeat every 1/t_cms and ripple no faster than
+    harmonic / t_cms. power must be smooth on a log scale.
+    """
+    period = 1.0 / t_cms
+    ripple = period / harmonic
+    knee = ripple / 8
+    tail = TAIL_PERIODS * period
+    total = 0.0
+
+    # below the first ripple
+    if f_low < knee:
+        stop = min(knee, f_high)
+        count = max(int(LOG_POINTS_PER_DECADE * math.log10(stop / f_low)), 16) | 1
+        frequency = np.geomspace(f_low, stop, count)
+        total += simpson(weight(frequency) * power(frequency) * frequency, x=np.log(frequency))
+
+    # rippled band
+    start, stop = max(f_low, knee), min(f_high, tail)
+    if start < stop:
+        count = int(math.ceil((stop - start) / ripple * POINTS_PER_RIPPLE)) | 1
+        frequency = np.linspace(start, stop, count)
+        total += simpson(weight(frequency) * power(frequency), x=frequency)
+
+    # far above 1/T the spectrum is flat over one period of the weight, so
+    # the weight is replaced by its mean over a period
+    start = max(f_low, tail)
+    if start < f_high:
+        samples = 64 * (harmonic + 1)
+        mean = float(np.mean(weight((np.arange(samples) + 0.5) / samples * period)))
+        count = max(int(LOG_POINTS_PER_DECADE * math.log10(f_high / start)), 16) | 1
+        frequency = np.geomspace(start, f_high, count)
+        total += mean * simpson(power(frequency) * frequency, x=np.log(frequency))
+    return total
+
+
+def cms_variance(power, m, t_cms, gap, f_low, f_high):
+    _check_timing(m, t_cms, gap, f_low, f_high)
+    return integrate_weighted(
+        power, lambda f: cms_weight(f, m, t_cms, gap), t_cms, m + gap + 1, f_low, f_high)
+
+
+def average_variance(power, m, t_cms, f_low, f_high):
+    _check_timing(m, t_cms, 0, f_low, f_high)
+    return integrate_weighted(
+        power, lambda f: average_weight(f, m, t_cms), t_cms, m + 1, f_low, f_high)
+
+
+def _lowpass(fc):
+    return lambda f: 1.0 / (1.0 + (np.asarray(f) / fc) ** 2)
+
+
+def alpha_th(m, t_cms, fc, gap=0):
+    """alpha_TH of equation (4), by numerical integration."""
+    variance = cms_variance(_lowpass(fc), m, t_cms, gap, 1e-9 * fc, fc * 10 ** 6)
+    return m / (math.pi * fc) * variance
+
+
+def alpha_1f(m, t_cms, fc, exponent, gap=0):
+    """alpha_1/f of equation (4), by numerical integration."""
+    lowpass = _lowpass(fc)
+    variance = cms_variance(lambda f: lowpass(f) / f ** exponent,
+                            m, t_cms, gap, 1e-9 * fc, fc * 10 ** 6)
+    return fc ** (exponent - 1) * variance
+
+
+def ktc_variance(capacitors, temperature_k):
+    """Sum of n kT/C over (C, n) pairs, in V^2."""
+    if not temperature_k > 0:
+        raise ValueError(f"temperature must be above 0 K, got {temperature_k} K")
+    total = 0.0
+    for capacitance, count in capacitors:
+        if not capacitance > 0:
+            raise ValueError(f"capacitance must be positive, got {capacitance}")
+        if int(count) != count or count < 1:
+            raise ValueError(f"capacitor count must be a positive integer, got {count}")
+        total += count * BOLTZMANN * temperature_k / capacitance
+    return total
+
+
+def measured_power(spectrum, fit):
+    """Power density interpolated in log-log inside the sweep, the fit outside it."""
+    interpolate = PchipInterpolator(np.log(spectrum.frequency), np.log(spectrum.power))
+    first, last = spectrum.frequency[0], spectrum.frequency[-1]
+
+    def power(frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        result = fit.power(frequency)
+        inside = (frequency >= first) & (frequency <= last)
+        result[inside] = np.exp(interpolate(np.log(frequency[inside])))
+        return result
+
+    return power
+
+
+def excitation_power(pin, dump, dump_power):
+    """Excitation part of the pin spectrum, as a power density function.
+
+    The difference of the two runs is clipped at zero and kept as a ratio to
+    the dump spectrum, because rounding leaves small negative differences
+    where the excitation adds nothing. Outside the sweep the ratio is held at
+    its end value.
+    """
+    if pin.frequency.shape != dump.frequency.shape or not np.allclose(
+            pin.frequency, dump.frequency, rtol=1e-6, atol=0):
+        raise SpectrumError(f"{pin.source} and {dump.source} have different frequency points")
+    difference = pin.power - dump.power
+    if np.sum(np.clip(-difference, 0, None)) > np.sum(np.clip(difference, 0, None)):
+        raise SpectrumError(
+            f"{pin.source} lies below {dump.source}; the excitation-on-pin and "
+            f"excitation-on-dump spectra look swapped")
+    log_frequency = np.log(pin.frequency)
+    ratio = np.clip(difference, 0, None) / dump.power
+
+    def power(frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        return np.interp(np.log(frequency), log_frequency, ratio) * dump_power(frequency)
+
+    return power
+
+
+@dataclass
+class Estimate:
+    fit: Fit
+    cms: float
+    cms_model: float
+    excitation: float = None
+    ktc: float = None
+
+    @property
+    def total(self):
+        terms = [self.cms, self.excitation, self.ktc]
+        return math.sqrt(sum(term ** 2 for term in terms if term is not None))
+
+
+def estimate(spectrum, m, t_cms=5e-6, gap=1, f_low=1.0, fc=None, excitation_on=None,
+             gain=8.0, capacitors=(), temperature_c=None):
+    """Input-referred rms noise of one CMS reading, in volts.
+
+    spectrum is taken with the excitation on the dump and excitation_on, if
+    given, with the excitation on the pin. Both must be referred to the input
+    through the low-frequency gain so that they keep the roll-off.
+    """
+    _check_timing(m, t_cms, gap, f_low, math.inf)
+    fit = fit_spectrum(spectrum, fc)
+    f_high = max(fit.fc * 10 ** TAIL_DECADES_ABOVE_FC, 10 * TAIL_PERIODS / t_cms,
+                 spectrum.frequency[-1])
+    dump_power = measured_power(spectrum, fit)
+
+    cms = math.sqrt(cms_variance(dump_power, m, t_cms, gap, f_low, f_high))
+    cms_model = math.sqrt(cms_variance(fit.power, m, t_cms, gap, f_low, f_high))
+    result = Estimate(fit, cms, cms_model)
+
+    # the excitation flows in the on-samples only
+    if excitation_on is not None:
+        power = excitation_power(excitation_on, spectrum, dump_power)
+        result.excitation = math.sqrt(average_variance(power, m, t_cms, f_low, f_high))
+
+    if capacitors:
+        if temperature_c is None:
+            raise ValueError("kT/C needs a temperature")
+        if not gain > 0:
+            raise ValueError(f"gain must be positive, got {gain}")
+        variance = ktc_variance(capacitors, temperature_c + 273.15)
+        result.ktc = math.sqrt(variance) / gain
+    return result

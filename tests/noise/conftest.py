@@ -1,0 +1,29 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+
+def write_wrdata(path, frequency, density):
+    lines = [f" {f:.8e}  {d:.8e} " for f, d in zip(frequency, density)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def root():
+    return ROOT
+
+
+@pytest.fixture
+def wrdata():
+    return write_wrdata
+
+
+@pytest.fixture
+def sweep():
+    return np.geomspace(1.0, 100e6, 161)
