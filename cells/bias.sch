@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l12 lab=iref}
 C {lab_pin.sym} 20 230 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 20 200 0 0 {name=l14 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M4 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M4 l=10u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l15 lab=vbn}
 C {lab_pin.sym} -20 400 0 0 {name=l16 lab=vbn}
 C {lab_pin.sym} 20 430 0 0 {name=l17 lab=vss}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 620 170 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l24 lab=vbpc}
 C {lab_pin.sym} 620 230 0 0 {name=l25 lab=vbpc}
 C {lab_pin.sym} 620 200 0 0 {name=l26 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M8 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M8 l=10u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l27 lab=vbpc}
 C {lab_pin.sym} 580 400 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 620 430 0 0 {name=l29 lab=vss}
@@ -57,13 +57,13 @@ C {lab_pin.sym} 920 370 0 0 {name=l35 lab=vbnc}
 C {lab_pin.sym} 880 400 0 0 {name=l36 lab=vbnc}
 C {lab_pin.sym} 920 430 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 920 400 0 0 {name=l38 lab=vss}
-T {reference level, 0.5 uA into 640 kohm of rppd for its low tempco} 1120 140 0 0 0.2 0.2 {}
+T {reference level, 0.5 uA into 560 kohm of rppd for its low tempco} 1120 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M12 l=10u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l40 lab=iref}
 C {lab_pin.sym} 1220 230 0 0 {name=l41 lab=vcm}
 C {lab_pin.sym} 1220 200 0 0 {name=l42 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R1[3:0] w=0.5u l=313u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R1[3:0] w=0.5u l=274u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l43 lab=vcm,r[2:0]}
 C {lab_pin.sym} 1200 430 0 0 {name=l44 lab=r[2:0],vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=C2 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}

@@ -36,8 +36,8 @@ C {lab_pin.sym} 1520 -200 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=Ch model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 0 {name=l21 lab=inp}
 C {lab_pin.sym} 1800 -170 0 0 {name=l22 lab=vss}
-T {tail 2.5 uA, 160 fingers of the reference} -80 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M0 l=10u w=48u ng=160 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 3 uA, 192 fingers of the reference} -80 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M0 l=10u w=57.6u ng=192 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=tail}
@@ -54,12 +54,12 @@ C {lab_pin.sym} 580 400 0 0 {name=l32 lab=inn}
 C {lab_pin.sym} 620 430 0 0 {name=l33 lab=f2}
 C {lab_pin.sym} 620 400 0 0 {name=l34 lab=tail}
 T {sinks 2.75 uA, 11x the bias diode, long for output resistance} -80 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M3 l=10u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M3 l=10u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l35 lab=f1}
 C {lab_pin.sym} -20 800 0 0 {name=l36 lab=vbn}
 C {lab_pin.sym} 20 830 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M4 l=10u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M4 l=10u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 0 {name=l39 lab=f2}
 C {lab_pin.sym} 280 800 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 320 830 0 0 {name=l41 lab=vss}
@@ -74,27 +74,17 @@ C {lab_pin.sym} 920 770 0 0 {name=l47 lab=out}
 C {lab_pin.sym} 880 800 0 0 {name=l48 lab=vbnc}
 C {lab_pin.sym} 920 830 0 0 {name=l49 lab=f2}
 C {lab_pin.sym} 920 800 0 0 {name=l50 lab=vss}
-T {low-voltage cascode mirror, 1.5 uA a side} 820 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M7 l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long-channel mirror, 0.75 uA a side, no cascode so the output reaches 0.85 V at 1.08 V} 820 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M7 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l52 lab=o1}
-C {lab_pin.sym} 920 230 0 0 {name=l53 lab=p1}
+C {lab_pin.sym} 920 230 0 0 {name=l53 lab=o1}
 C {lab_pin.sym} 920 200 0 0 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M8 l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M8 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l56 lab=o1}
-C {lab_pin.sym} 1220 230 0 0 {name=l57 lab=p2}
+C {lab_pin.sym} 1220 230 0 0 {name=l57 lab=out}
 C {lab_pin.sym} 1220 200 0 0 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=M9 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 370 0 0 {name=l59 lab=p1}
-C {lab_pin.sym} 880 400 0 0 {name=l60 lab=vbpc}
-C {lab_pin.sym} 920 430 0 0 {name=l61 lab=o1}
-C {lab_pin.sym} 920 400 0 0 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M10 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 0 {name=l63 lab=p2}
-C {lab_pin.sym} 1180 400 0 0 {name=l64 lab=vbpc}
-C {lab_pin.sym} 1220 430 0 0 {name=l65 lab=out}
-C {lab_pin.sym} 1220 400 0 0 {name=l66 lab=vdd}
 T {low bandwidth load, switched at its bottom plate} 1420 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=Cbw model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 0 {name=l67 lab=out}

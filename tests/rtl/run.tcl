@@ -196,6 +196,5 @@ foreach {name ok detail} $results {
 }
 
 puts "unknown_outputs = $unknown_total"
-puts "failures = $failed"
 puts "$passed passed, $failed failed"
 exit [expr {$blocking > 0}]

@@ -1,0 +1,54 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS = bias exc pga integrator comparator clkgen
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+RTL = rtl/milcor_seq.sv rtl/milcor_search.sv rtl/milcor_ctrl.sv
+
+.PHONY: all run netlists rtl test test-noise test-rtl signoff pending clean
+
+all: run
+
+# whole circuit at tt: start-up trim on refr, then readings of 10 kohm, 20 kohm and an open pin
+run: netlists rtl
+	signoff sim signoff/milcor.toml system --corner tt
+
+netlists: $(NETLISTS)
+
+# xschem can exit 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/milcor_ctrl.vvp build/rtl/milcor_seq.vvp
+
+build/rtl/milcor_ctrl.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s milcor_ctrl $(RTL)
+
+build/rtl/milcor_seq.vvp: rtl/milcor_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s milcor_seq rtl/milcor_seq.sv
+
+test: netlists rtl test-noise test-rtl signoff pending
+
+test-noise:
+	$(PYTHON) -m pytest -q tests/noise
+
+test-rtl:
+	tclsh tests/rtl/run.tcl
+
+signoff: netlists rtl
+	signoff run signoff/milcor.toml
+
+pending:
+	@echo "signoff/pending, the rows, cells and faults not yet met or built:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

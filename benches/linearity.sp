@@ -1,0 +1,69 @@
+milcor linearity: readings of 0, 5, 10, 15 and 20 kohm at m = 1 with a fixed code, against their best-fit line
+
+.include netlist/milcor_core.spice
+.include netlist/milcor.spice
+
+.option method=gear reltol=1e-4
+
+xdut vdd 0 sense refr iref vcal clk en lo lo lo bw lo hi hi hi hi hi hi vout vzero ready milcor_fixed
+
+* supply and bench references
+vdd vdd 0 {vdd}
+iref iref 0 1u
+bcal vcal_src 0 v=v(vzero)+0.5
+rcal vcal_src vcal 1k
+
+* clock and digital inputs through 1 kohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 2.5u 5u)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 3u 0 3.001u {vdd})
+ren en_src en 1k
+vhi hi_src 0 {vdd}
+rhi hi_src hi 1k
+vlo lo_src 0 0
+rlo lo_src lo 1k
+vbw bw_src 0 {vdd}
+rbw bw_src bw 1k
+
+* board wiring and sensor; each m = 1 frame lasts 70 us and the sensor steps late in its hold
+rws sense sense_b 1
+cws sense_b 0 10p
+vrs rsens 0 pwl(0 1m 115u 1m 116u 5k 185u 5k 186u 10k 255u 10k 256u 15k 325u 15k 326u 20k)
+bsens sense_b 0 i=v(sense_b)/v(rsens)
+rwr refr refr_b 1
+cwr refr_b 0 10p
+rref refr_b 0 20k
+
+* housekeeping adc inputs
+radc1 vout adc1 1k
+cadc1 adc1 0 2p
+radc2 vzero adc2 1k
+cadc2 adc2 0 2p
+cready ready 0 10f
+
+.control
+save v(vout) v(vzero) v(ready)
+tran 20n 400u
+let rd = v(vout)-v(vzero)
+let x = vector(5)*5e3
+let y = vector(5)
+let k = 0
+while k < 5
+  let kk = k + 1
+  meas tran tk when v(ready)=0.6 rise=$&kk
+  meas tran rk avg rd from={tk+10u} to={tk+30u}
+  let y[k] = rk
+  let k = k + 1
+end
+let xm = mean(x)
+let ym = mean(y)
+let slope = mean((x-xm)*(y-ym))/mean((x-xm)*(x-xm))
+let fit = ym + slope*(x-xm)
+let inl_pct_fs = vecmax(abs(y-fit))/0.5*100
+let full_scale_mv = (ym + slope*(20e3-xm))*1000
+let zero_mv = y[0]*1000
+echo "inl_pct_fs = $&inl_pct_fs"
+echo "full_scale_mv = $&full_scale_mv"
+echo "zero_mv = $&zero_mv"
+.endc
+.end

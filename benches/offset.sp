@@ -1,0 +1,64 @@
+milcor offset: sense pin shorted at the pin, fixed code, readings at m = 1 and m = 16
+
+.include netlist/milcor_core.spice
+.include netlist/milcor.spice
+
+.option method=gear reltol=1e-4
+
+xdut vdd 0 0 refr iref vcal clk en msel2 msel1 msel0 bw lo hi hi hi hi hi hi vout vzero ready milcor_fixed
+
+* supply and bench references
+vdd vdd 0 {vdd}
+iref iref 0 1u
+bcal vcal_src 0 v=v(vzero)+0.5
+rcal vcal_src vcal 1k
+
+* clock and digital inputs through 1 kohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 2.5u 5u)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 3u 0 3.001u {vdd})
+ren en_src en 1k
+vhi hi_src 0 {vdd}
+rhi hi_src hi 1k
+vlo lo_src 0 0
+rlo lo_src lo 1k
+vbw bw_src 0 {vdd}
+rbw bw_src bw 1k
+
+* m = 1 for the first frame, then m = 16
+vm2 m2_src 0 pwl(0 0 85u 0 85.001u {vdd})
+rm2 m2_src msel2 1k
+rm1 lo msel1 1k
+rm0 lo msel0 1k
+
+* reference resistor idle on its pin
+rwr refr refr_b 1
+cwr refr_b 0 10p
+rref refr_b 0 20k
+
+* housekeeping adc inputs
+radc1 vout adc1 1k
+cadc1 adc1 0 2p
+radc2 vzero adc2 1k
+cadc2 adc2 0 2p
+cready ready 0 10f
+
+.control
+save v(vout) v(vzero) v(ready)
+tran 20n 345u
+meas tran t1 when v(ready)=0.6 rise=1
+meas tran t2 when v(ready)=0.6 rise=2
+let rd = v(vout)-v(vzero)
+meas tran r1 avg rd from={t1+10u} to={t1+30u}
+meas tran r16 avg rd from={t2+10u} to={t2+30u}
+let offset_m1_uv = r1/8*1e6
+let offset_m16_uv = r16/8*1e6
+let both = vector(2)
+let both[0] = abs(offset_m1_uv)
+let both[1] = abs(offset_m16_uv)
+let offset_uv = vecmax(both)
+echo "offset_m1_uv = $&offset_m1_uv"
+echo "offset_m16_uv = $&offset_m16_uv"
+echo "offset_uv = $&offset_uv"
+.endc
+.end
