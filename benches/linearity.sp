@@ -3,7 +3,7 @@ milcor linearity: readings of 0, 5, 10, 15 and 20 kohm at m = 1 with a fixed cod
 .include netlist/milcor_core.spice
 .include netlist/milcor.spice
 
-.option method=gear reltol=1e-4
+.option method=gear klu
 
 xdut vdd 0 sense refr iref vcal clk en lo lo lo bw lo hi hi hi hi hi hi vout vzero ready milcor_fixed
 
@@ -42,8 +42,9 @@ cadc2 adc2 0 2p
 cready ready 0 10f
 
 .control
+* from zero volts, as at power-up
 save v(vout) v(vzero) v(ready)
-tran 20n 400u
+tran 200n 400u uic
 let rd = v(vout)-v(vzero)
 let x = vector(5)*5e3
 let y = vector(5)

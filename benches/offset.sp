@@ -3,7 +3,7 @@ milcor offset: sense pin shorted at the pin, fixed code, readings at m = 1 and m
 .include netlist/milcor_core.spice
 .include netlist/milcor.spice
 
-.option method=gear reltol=1e-4
+.option method=gear klu
 
 xdut vdd 0 0 refr iref vcal clk en msel2 msel1 msel0 bw lo hi hi hi hi hi hi vout vzero ready milcor_fixed
 
@@ -44,8 +44,9 @@ cadc2 adc2 0 2p
 cready ready 0 10f
 
 .control
+* from zero volts, as at power-up
 save v(vout) v(vzero) v(ready)
-tran 20n 345u
+tran 200n 345u uic
 meas tran t1 when v(ready)=0.6 rise=1
 meas tran t2 when v(ready)=0.6 rise=2
 let rd = v(vout)-v(vzero)

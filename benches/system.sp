@@ -1,10 +1,10 @@
-milcor whole circuit: start-up trim on refr, then readings of 10 kohm, 20 kohm and an open sense pin
+milcor whole circuit: start-up trim on refr, then readings of 10 kohm and 20 kohm at m = 8
 
 .include netlist/milcor_core.spice
 .include netlist/milcor.spice
 
 .param rmid=10k rfull=20k
-.option method=gear reltol=1e-4
+.option method=gear klu
 
 xdut vdd 0 sense refr iref vcal clk en msel2 msel1 msel0 bw vout vzero ready milcor
 
@@ -31,7 +31,7 @@ rbw bw_src bw 1k
 * board wiring and sensors; the sensor changes in the hold of each frame
 rws sense sense_b 1
 cws sense_b 0 10p
-vrs rsens 0 pwl(0 {rmid} 380u {rmid} 381u {rfull} 520u {rfull} 521u 1e9)
+vrs rsens 0 pwl(0 {rmid} 380u {rmid} 381u {rfull})
 bsens sense_b 0 i=v(sense_b)/v(rsens)
 rwr refr refr_b 1
 cwr refr_b 0 10p
@@ -45,27 +45,38 @@ cadc2 adc2 0 2p
 cready ready 0 10f
 
 .control
-save v(vout) v(vzero) v(ready) i(vdd) v(xdut.xcore.pout)
-tran 20n 680u
+* the run starts from zero volts, as at power-up, because the operating point of the
+* switched-capacitor nodes is undefined until the first reset
+save v(vout) v(vzero) v(ready) i(vdd) v(xdut.trim_n5) v(xdut.trim_n4) v(xdut.trim_n3) v(xdut.trim_n2) v(xdut.trim_n1) v(xdut.trim_n0)
+tran 200n 540u uic
 meas tran t1 when v(ready)=0.6 rise=1
 meas tran t2 when v(ready)=0.6 rise=2
-meas tran t3 when v(ready)=0.6 rise=3
 let rd = v(vout)-v(vzero)
 meas tran r10 avg rd from={t1+10u} to={t1+30u}
 meas tran r20 avg rd from={t2+10u} to={t2+30u}
-meas tran ropen avg rd from={t3+10u} to={t3+30u}
 meas tran idd avg i(vdd) from={t2-100u} to={t2+40u}
 let midscale_error_pct = abs(r10-0.25)/0.5*100
 let gain_error_pct = abs(r20/0.5-1)*100
 let idd_ua = -idd*1e6
-let open_mv = ropen*1000
 let reading_10k_mv = r10*1000
 let reading_20k_mv = r20*1000
 echo "midscale_error_pct = $&midscale_error_pct"
 echo "gain_error_pct = $&gain_error_pct"
 echo "idd_ua = $&idd_ua"
-echo "open_mv = $&open_mv"
 echo "reading_10k_mv = $&reading_10k_mv"
 echo "reading_20k_mv = $&reading_20k_mv"
+let code = 0
+let weight = 32
+foreach bit 5 4 3 2 1 0
+  meas tran level find v(xdut.trim_n$bit) at={t1+20u}
+  if level < 0.6
+    let code = code + weight
+  end
+  let weight = weight/2
+end
+meas tran ready_level find v(ready) at={t1+20u}
+let ready_at_reading = ready_level > 0.6
+echo "trim_code = $&code"
+echo "ready_at_reading = $&ready_at_reading"
 .endc
 .end

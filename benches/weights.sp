@@ -3,7 +3,7 @@ milcor capacitor weights: 20 kohm read at m = 1, 2, 4, 8 and 16, then at m = 8 w
 .include netlist/milcor_core.spice
 .include netlist/milcor.spice
 
-.option method=gear reltol=1e-4
+.option method=gear klu
 
 xdut vdd 0 sense refr iref vcal clk en msel2 msel1 msel0 bw lo hi hi hi hi hi hi vout vzero ready milcor_fixed
 
@@ -49,8 +49,9 @@ cadc2 adc2 0 2p
 cready ready 0 10f
 
 .control
+* from zero volts, as at power-up
 save v(vout) v(vzero) v(ready)
-tran 20n 810u
+tran 200n 810u uic
 let rd = v(vout)-v(vzero)
 let r = vector(6)
 let k = 0

@@ -69,8 +69,8 @@ C {lab_pin.sym} 1200 430 0 0 {name=l44 lab=r[2:0],vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=C2 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 0 {name=l45 lab=vcm}
 C {lab_pin.sym} 1400 430 0 0 {name=l46 lab=vss}
-T {vzero buffer, unity-gain 5T ota} 1620 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=M13 l=10u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vzero buffer, unity-gain 5T ota with a 2 uA tail to sink the bank kicks} 1620 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=M13 l=10u w=38.4u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1680 -100 0 0 {name=l48 lab=iref}
 C {lab_pin.sym} 1720 -70 0 0 {name=l49 lab=tail}
@@ -85,18 +85,18 @@ C {lab_pin.sym} 1820 70 0 0 {name=l55 lab=tail}
 C {lab_pin.sym} 1780 100 0 0 {name=l56 lab=vzero}
 C {lab_pin.sym} 1820 130 0 0 {name=l57 lab=vzero}
 C {lab_pin.sym} 1820 100 0 0 {name=l58 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M16 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M16 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l59 lab=mirror}
 C {lab_pin.sym} 1580 300 0 0 {name=l60 lab=mirror}
 C {lab_pin.sym} 1620 330 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M17 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M17 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l63 lab=vzero}
 C {lab_pin.sym} 1780 300 0 0 {name=l64 lab=mirror}
 C {lab_pin.sym} 1820 330 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l66 lab=vss}
 T {holds vzero through the bank kicks} 1920 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=C1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=C1 model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 370 0 0 {name=l67 lab=vzero}
 C {lab_pin.sym} 2000 430 0 0 {name=l68 lab=vss}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=iref}

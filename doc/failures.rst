@@ -37,3 +37,13 @@ Low-bandwidth settling at 2 pi fC T_CMS of 5.9
 ----------------------------------------------
 
 A 1.2 pF bandwidth load gave a PGA loop crossover of 188 kHz at tt, so 2 pi fC T_CMS was 5.9 against the 6 that the settling needs. The load is now 0.8 pF, which gives 6.6 or more over the three corners.
+
+Controller stepped twice a cycle in co-simulation
+-------------------------------------------------
+
+The first whole-circuit run showed bank A sampling in every cycle and a reset duty of 62 % instead of one cycle in seven. The bridges into d_cosim had separate low and high thresholds, so each clock edge passed through x, and Icarus counts both 0 to x and x to 1 as rising edges. The bridges now use one threshold at vdd/2.
+
+vzero kicked by 30 to 75 mV
+---------------------------
+
+With a 0.5 uA buffer and 5 pF the reference took a charge near 1 pC at each bank switch and slewed back for several microseconds, so the PGA output and the summing node moved with it. A sampling bank and an up transfer both push charge into vzero, which the buffer must sink. The buffer tail was raised to 2 uA and its capacitor to 10 pF, which leaves under 20 mV at the switching instant and a settled level well before the cycle ends.
