@@ -1,8 +1,9 @@
 * milcor: analog core and its controller through d_cosim
 
-.model milcor_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n)
+* the controller's outputs switch within 0.5 ns of clk_ctrl, well inside the shortest blank
+.model milcor_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.3n t_fall=0.3n)
 * one threshold, so that an edge never passes through x: icarus takes 0-x and x-1 as two rising edges
-.model milcor_adc adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model milcor_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 .model milcor_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/milcor_ctrl.vvp"]
 .model milcor_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/milcor_seq.vvp"]
 
