@@ -44,9 +44,14 @@ rmid mid xpga.inp 10g noisy=0
 rdc pout xpga.inn 10g noisy=0
 
 .control
-ac lin 1 20k 20k
-let gain_lf = abs(v(pout))
+ac dec 20 1k 100meg
+let gain = abs(v(pout))
+meas ac gain_lf find gain at=20k
+meas ac fc_loop when gain={gain_lf/sqrt(2)} fall=1
 set gain = "$&gain_lf"
+let fc_khz = fc_loop/1000
+set fckhz = "$&fc_khz"
+print fc_loop > fc.txt
 noise v(pout) vsens dec 20 1 100meg
 setplot noise1
 let s = onoise_spectrum/$gain
@@ -59,5 +64,6 @@ setplot noise3
 let s = onoise_spectrum/$gain
 wrdata noise_dump.txt s
 echo "pga_gain = $gain"
+echo "fc_loop_khz = $fckhz"
 .endc
 .end
