@@ -47,3 +47,18 @@ vzero kicked by 30 to 75 mV
 ---------------------------
 
 With a 0.5 uA buffer and 5 pF the reference took a charge near 1 pC at each bank switch and slewed back for several microseconds, so the PGA output and the summing node moved with it. A sampling bank and an up transfer both push charge into vzero, which the buffer must sink. The buffer tail was raised to 2 uA and its capacitor to 10 pF, which leaves under 20 mV at the switching instant and a settled level well before the cycle ends.
+
+Clock generator dead in the whole circuit
+-----------------------------------------
+
+In the first whole-circuit run every clock generator output stayed near 0 V. ngspice had replaced the node vdd, which stood far along the 150-node instance line of the clock generator, by the deck's parameter of the same name, so the generator's supply was a floating local node. The supplies of milcor_core are now named avdd and avss, which match no parameter.
+
+Comparator decisions moved by kickback
+--------------------------------------
+
+A StrongARM with a strong tail pulled vout down by 60 mV within 5 ns of the strobe, because the integrator output has a far higher impedance at that speed than the bench's vcal source. Four of the six search decisions of the first calibration then came out on the wrong side, and the gain error was 2.0 %. The comparator now evaluates through a weak, long-channel tail and buffers its latch nodes with long-channel inverters, which left a decision threshold shift near 1.4 mV in a comparator run at tt with 10 kohm and 2 pF on the input. A first attempt with a preamplifier ahead of the latch was dropped, because its set-reset latch on NAND gates took both falling outputs as a set and a reset together.
+
+Summing-node charge with one blanking edge
+------------------------------------------
+
+With a single early and a single late blanking phase, an on-window transfer moved vout by 0.44 mV and an off-window transfer by 0.19 mV with the sense pin shorted, where both should have been equal and opposite. The summing-node switch of a down transfer opened after the right-plate switch, so all of its channel charge went into the summing node, while in an up transfer it opened first and shared its charge with the unit. The blanking is now nested: the summing-node switches open first and close last, the right-plate switches come next, and the left-plate switches open last and close first. This did not close the offset row. The offset bench at tt now reads -156 uV at M = 1 and -777 uV at M = 16, against -48 uV and -407 uV before, so a second error grows with the frame length, and the row stays open on the pending list.
