@@ -23,14 +23,15 @@ rhi hi_src hi 1k
 vlo lo_src 0 0
 rlo lo_src lo 1k
 
-* msel steps early in each hold: 0, 1, 2, 3, 4, then 3 with bw low
-vm2 m2_src 0 pwl(0 0 405u 0 405.001u {vdd} 625u {vdd} 625.001u 0)
+* msel steps early in each hold: 0, 1, 2, 3, 4, then 3 with bw low; the bw change restarts
+* the sequencer, so it waits until the m = 16 reading has been taken
+vm2 m2_src 0 pwl(0 0 405u 0 405.001u {vdd} 652u {vdd} 652.001u 0)
 rm2 m2_src msel2 1k
-vm1 m1_src 0 pwl(0 0 165u 0 165.001u {vdd} 405u {vdd} 405.001u 0 625u 0 625.001u {vdd})
+vm1 m1_src 0 pwl(0 0 165u 0 165.001u {vdd} 405u {vdd} 405.001u 0 652u 0 652.001u {vdd})
 rm1 m1_src msel1 1k
-vm0 m0_src 0 pwl(0 0 85u 0 85.001u {vdd} 165u {vdd} 165.001u 0 265u 0 265.001u {vdd} 405u {vdd} 405.001u 0 625u 0 625.001u {vdd})
+vm0 m0_src 0 pwl(0 0 85u 0 85.001u {vdd} 165u {vdd} 165.001u 0 265u 0 265.001u {vdd} 405u {vdd} 405.001u 0 652u 0 652.001u {vdd})
 rm0 m0_src msel0 1k
-vbw bw_src 0 pwl(0 {vdd} 625u {vdd} 625.001u 0)
+vbw bw_src 0 pwl(0 {vdd} 652u {vdd} 652.001u 0)
 rbw bw_src bw 1k
 
 * board wiring and sensor
@@ -51,7 +52,7 @@ cready ready 0 10f
 .control
 * from zero volts, as at power-up
 save v(vout) v(vzero) v(ready)
-tran 200n 810u uic
+tran 200n 860u uic
 let rd = v(vout)-v(vzero)
 let r = vector(6)
 let k = 0

@@ -139,7 +139,7 @@ C {lab_pin.sym} 1260 400 0 0 {name=l91 lab=b_rs[4:0]}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 400 0 0 {name=xbrsd[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1360 400 0 0 {name=l92 lab=b_rs[4:0]}
 C {lab_pin.sym} 1440 400 0 0 {name=l93 lab=b_rs_d[4:0]}
-T {resets: zeroing switch first, output switch last} -80 520 0 0 0.2 0.2 {}
+T {zeroing switch opens first, output switch closes last} -80 520 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 600 0 0 {name=xpr VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -60 580 0 0 {name=l94 lab=pga_rst_n}
 C {lab_pin.sym} -60 620 0 0 {name=l95 lab=blank3}

@@ -14,7 +14,28 @@ milcor is a resistive-sensor front end for the battery-thermistor input of a PMI
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on the schematic with estimated wire loads (no layout is drawn yet). Unmarked figures come from one `signoff run signoff/milcor.toml` in a clean clone of the sources that this table describes; figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` on the same sources. Nothing here comes from the channel model, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_typical: 10 kOhm reading at M = 8 after trim | 2 % FS | 0.81 % FS | | | met |
+| function | 2 % FS | 0.81 % FS | 0.30 % FS | 2.45 % FS | unmet at ff_hot |
+| gain_error: 20 kOhm after trim, M = 8 | 2 % | 0.33 % | 0.61 % | 0.66 % | met |
+| gain_error_mismatch: 5 samples at tt | 2 % | 0.04 % to 0.82 % | | | met |
+| supply_current while converting | 18 uA | 16.2 uA | | | met |
+| offset: sense pin shorted, worst of M = 1 and 16, 5 samples | 250 uV | 723 uV to 796 uV | 452 uV to 484 uV | 1841 uV to 2067 uV | unmet |
+| linearity: 0 to 20 kOhm, M = 1 | 0.5 % FS | 0.36 % FS | 0.18 % FS | 0.85 % FS | unmet at ff_hot |
+| noise: M = 8, high bandwidth | 40 uV | 35.1 uV | 41.3 uV | 43.0 uV | unmet at ss_cold and ff_hot |
+| pga_phase_margin, bw = 0 and 1 | 55 deg | 91.7, 92.3 deg | 103.0, 116.5 deg | 90.4, 90.7 deg | met |
+| integrator_phase_margin | 55 deg | 69.1 deg | 70.4 deg | 66.6 deg | met |
+| logic_reset | 0 | 0 | | | met |
+| weights_m: 20 kOhm at M = 2 to 16 against M = 1 (project row) | 1 % | M = 2, 4, 8 within 0.4 %, M = 16 reads 147.7 mV against 488.2 mV (sim) | | | unmet |
+| open_sense (project row) | above 500 mV | 909 mV | | | met |
+| exc span, code 0 and 63 (project rows) | -15 %, +15 % | -15.4 %, +15.5 % | -15.7 %, +15.2 % | -15.3 %, +15.8 % | met |
+| exc largest and smallest step (project rows) | 0.476 % to 0.5 % | 0.492 % | 0.490 % | 0.493 % | met |
+| pga_settling, 2 pi fC T_CMS at bw = 0 (project row) | 6 | 7.6 | 8.6 | 7.0 | met |
+
+The model, logic-bench and flow rows (model_agreement, noise_best_m, logic_bench, flow_slack, flow_violations) have no figure yet. signoff/pending lists them with every unmet row and every part that is not built.
 
 ## Tools
 
@@ -41,4 +62,15 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 
 ## CPU time
 
-CPU_TABLE
+The whole circuit holds 549 transistors (364 of them in the clock generator, standard cells counted by their transistors), 65 MIM capacitors and 5 poly resistors, against the plan's estimate of about 500 devices. A transient costs 1.0 to 2.0 s of CPU per microsecond of circuit time with KLU and gear integration, two to three times the plan's estimate of 0.65 s.
+
+| Bench | Runs in `signoff run` | Transient | Minutes per run, longest | Minutes in all | Plan's minutes in all |
+|---|---|---|---|---|---|
+| system | 3 corners + 5 samples | 540 us | 13.4 | 106 | 48 |
+| offset | 5 samples x 3 corners | 345 us | 6.5 | 90 | 45 |
+| linearity | 3 corners | 400 us | 6.6 | 20 | 11 |
+| weights | tt | 860 us | about 30 | about 30 | |
+| open | tt | 195 us | 3.2 | 3.2 | |
+| noise, pga_loop, int_loop, exc, logic | 3 corners (logic once) | ac, noise, dc | 0.2 | 0.8 | 15 |
+
+The minutes are the wall time of each single-threaded ngspice run while eight shared the 8 cores, in the clean-clone run that gave the table of results. That is about 250 CPU minutes, and the whole `signoff run` took near an hour on 8 cores because the weights run is scheduled last. Both are over the 30 minutes that CI aims at.
