@@ -66,4 +66,4 @@ The plan was reviewed before design work began. Each line gives the failing case
      - No transistor run read a signal at M = 2, 4 or 16 or at bw = 0, so enables of the 8-unit and 4-unit groups swapped between controller and core would pass every row.
      - silent wrong gain at some M
      - The weights bench reads 20 kohm at every M and at bw = 0 with the sequencer and a fixed code, and compares each reading with the one at M = 1.
-     - rows weights_m and weights_bw; the first run read 147.7 mV at M = 16 against 488.2 mV at M = 1, which is open on the pending list
+     - rows weights_m and weights_bw; at tt M = 2, 4 and 8 agree with M = 1 within 0.4 %, while M = 16 (1.12 %) and bw = 0 (1.27 %) carry the zero error of the offset row and stay open

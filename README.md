@@ -29,7 +29,8 @@ Every figure below is on the schematic with estimated wire loads (no layout is d
 | pga_phase_margin, bw = 0 and 1 | 55 deg | 91.7, 92.3 deg | 103.0, 116.5 deg | 90.4, 90.7 deg | met |
 | integrator_phase_margin | 55 deg | 69.1 deg | 70.4 deg | 66.6 deg | met |
 | logic_reset | 0 | 0 | | | met |
-| weights_m: 20 kOhm at M = 2 to 16 against M = 1 (project row) | 1 % | M = 2, 4, 8 within 0.4 %, M = 16 reads 147.7 mV against 488.2 mV (sim) | | | unmet |
+| weights_m: 20 kOhm at M = 2 to 16 against M = 1 (project row) | 1 % | 1.12 % (sim), M = 16 reads 482.8 mV against 488.2 mV | | | unmet |
+| weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 1.27 % (sim) | | | unmet |
 | open_sense (project row) | above 500 mV | 909 mV | | | met |
 | exc span, code 0 and 63 (project rows) | -15 %, +15 % | -15.4 %, +15.5 % | -15.7 %, +15.2 % | -15.3 %, +15.8 % | met |
 | exc largest and smallest step (project rows) | 0.476 % to 0.5 % | 0.492 % | 0.490 % | 0.493 % | met |
@@ -69,8 +70,8 @@ The whole circuit holds 549 transistors (364 of them in the clock generator, sta
 | system | 3 corners + 5 samples | 540 us | 13.4 | 106 | 48 |
 | offset | 5 samples x 3 corners | 345 us | 6.5 | 90 | 45 |
 | linearity | 3 corners | 400 us | 6.6 | 20 | 11 |
-| weights | tt | 860 us | about 30 | about 30 | |
+| weights | tt | 860 us | 14 | 14 | |
 | open | tt | 195 us | 3.2 | 3.2 | |
 | noise, pga_loop, int_loop, exc, logic | 3 corners (logic once) | ac, noise, dc | 0.2 | 0.8 | 15 |
 
-The minutes are the wall time of each single-threaded ngspice run while eight shared the 8 cores, in the clean-clone run that gave the table of results. That is about 250 CPU minutes, and the whole `signoff run` took near an hour on 8 cores because the weights run is scheduled last. Both are over the 30 minutes that CI aims at.
+The minutes are the wall time of each single-threaded ngspice run while eight shared the 8 cores, in the clean-clone run that gave the table of results. That is about 235 CPU minutes, and the whole `.ci/run` took 41 minutes on 8 cores (218 CPU minutes), over the 30 minutes that CI aims at. The weights run is scheduled last and sets the tail.
