@@ -3,10 +3,9 @@ milcor integrator loop gain, opened between the ota output and its feedback swit
 .param xfer=0 hold=0 zero=1
 
 xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
-xint in vzero vout vfb
-+ alp alpb alz4 alz3 alz2 alz1 alz0 lo lo lo lo lo hi hi hi hi hi hi hi hi arz1 hi ars4 ars3 ars2 ars1 ars0 arsd4 arsd3 arsd2 arsd1 arsd0
-+ lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi
-+ rst rst o iref vdd 0 integrator
+xint in vzero vout vfb alp alpb alz4 alz3 alz2 alz1 alz0 lo lo lo lo lo hi hi hi arz1 hi ars4 ars3
++ ars2 ars1 ars0 lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo rst rst o iref
++ vdd 0 integrator
 vt vout vfb dc 0 ac 1
 
 * next stages: comparator idle, housekeeping adc
@@ -44,12 +43,6 @@ rars4 lo ars4 1k
 rars3 lo ars3 1k
 rars2 lo ars2 1k
 rars0 lo ars0 1k
-varsd arsd_s 0 {(1-xfer)*vdd}
-rarsd1 arsd_s arsd1 1k
-rarsd4 hi arsd4 1k
-rarsd3 hi arsd3 1k
-rarsd2 hi arsd2 1k
-rarsd0 hi arsd0 1k
 
 * integrator reset and output switch
 vrst rst_s 0 {zero*vdd}

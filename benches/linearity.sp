@@ -1,11 +1,11 @@
-milcor linearity: readings of 0, 5, 10, 15 and 20 kohm at m = 1 with a fixed code, against their best-fit line
+milcor linearity: readings of 0, 5, 10, 15 and 20 kohm at m = 8 with a fixed code, against their best-fit line
 
 .include netlist/milcor_core.spice
 .include netlist/milcor.spice
 
 .option method=gear klu
 
-xdut vdd 0 sense refr iref vcal clk en lo lo lo bw lo hi hi hi hi hi hi vout vzero ready milcor_fixed
+xdut vdd 0 sense refr iref vcal clk en lo hi hi bw lo hi hi hi hi hi hi vout vzero ready milcor_fixed
 
 * supply and bench references
 vdd vdd 0 {vdd}
@@ -25,10 +25,10 @@ rlo lo_src lo 1k
 vbw bw_src 0 {vdd}
 rbw bw_src bw 1k
 
-* board wiring and sensor; each m = 1 frame lasts 70 us and the sensor steps late in its hold
+* board wiring and sensor; each m = 8 frame lasts 140 us and the sensor steps late in its hold
 rws sense sense_b 1
 cws sense_b 0 10p
-vrs rsens 0 pwl(0 1m 115u 1m 116u 5k 185u 5k 186u 10k 255u 10k 256u 15k 325u 15k 326u 20k)
+vrs rsens 0 pwl(0 1m 185u 1m 186u 5k 325u 5k 326u 10k 465u 10k 466u 15k 605u 15k 606u 20k)
 bsens sense_b 0 i=v(sense_b)/v(rsens)
 rwr refr refr_b 1
 cwr refr_b 0 10p
@@ -44,7 +44,7 @@ cready ready 0 10f
 .control
 * from zero volts, as at power-up
 save v(vout) v(vzero) v(ready)
-tran 200n 400u uic
+tran 200n 745u uic
 let rd = v(vout)-v(vzero)
 let x = vector(5)*5e3
 let y = vector(5)

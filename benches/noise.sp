@@ -7,9 +7,8 @@ xexc lo hi hi hi hi hi hi lo lo lo lo lo hi lo ssb srb sdb lo sense refr iref vb
 xpga sense refr hi lo lo lo lo vcm pout pout iref vbpc vbn vbnc vdd 0 pga
 
 * next stage: bank a sampling, bank b dumping, integrator zeroing
-xint pout vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi
-+ lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi
-+ hi hi lo iref vdd 0 integrator
+xint pout vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo hi hi
++ hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo iref vdd 0 integrator
 radc vout adc 1k
 cadc adc 0 2p
 

@@ -7,9 +7,8 @@ xpga sense refr ms mr rst lo bwlo vcm pout pfb iref vbpc vbn vbnc vdd 0 pga
 vt pout pfb dc 0 ac 1
 
 * next stage: bank a sampling, bank b dumping, integrator zeroing so that its dc point is defined
-xint pout vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi
-+ lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi
-+ hi hi lo iref vdd 0 integrator
+xint pout vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo hi hi
++ hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo iref vdd 0 integrator
 cout vout 0 2p
 
 vdd vdd 0 {vdd}

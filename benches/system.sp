@@ -47,7 +47,7 @@ cready ready 0 10f
 .control
 * the run starts from zero volts, as at power-up, because the operating point of the
 * switched-capacitor nodes is undefined until the first reset
-save v(vout) v(vzero) v(ready) i(vdd) v(xdut.trim_n5) v(xdut.trim_n4) v(xdut.trim_n3) v(xdut.trim_n2) v(xdut.trim_n1) v(xdut.trim_n0)
+save v(vout) v(vzero) v(ready) i(vdd) i(iref) v(xdut.trim_n5) v(xdut.trim_n4) v(xdut.trim_n3) v(xdut.trim_n2) v(xdut.trim_n1) v(xdut.trim_n0)
 tran 200n 540u uic
 meas tran t1 when v(ready)=0.6 rise=1
 meas tran t2 when v(ready)=0.6 rise=2
@@ -55,9 +55,11 @@ let rd = v(vout)-v(vzero)
 meas tran r10 avg rd from={t1+10u} to={t1+30u}
 meas tran r20 avg rd from={t2+10u} to={t2+30u}
 meas tran idd avg i(vdd) from={t2-100u} to={t2+40u}
+meas tran ibench avg i(iref) from={t2-100u} to={t2+40u}
 let midscale_error_pct = abs(r10-0.25)/0.5*100
 let gain_error_pct = abs(r20/0.5-1)*100
-let idd_ua = -idd*1e6
+* the bench reference current flows from vdd through the bias diode, so it is taken out
+let idd_ua = (-idd-ibench)*1e6
 let reading_10k_mv = r10*1000
 let reading_20k_mv = r20*1000
 echo "midscale_error_pct = $&midscale_error_pct"

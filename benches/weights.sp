@@ -1,8 +1,9 @@
-milcor capacitor weights: 20 kohm read at m = 1, 2, 4, 8 and 16, then at m = 8 with low bandwidth, fixed code
+milcor capacitor weights: 20 kohm read at m = 1, then at m = 2^mk with bandwidth bwk, fixed code
 
 .include netlist/milcor_core.spice
 .include netlist/milcor.spice
 
+.param mk=4 bwk=1
 .option method=gear klu
 
 xdut vdd 0 sense refr iref vcal clk en msel2 msel1 msel0 bw lo hi hi hi hi hi hi vout vzero ready milcor_fixed
@@ -23,15 +24,15 @@ rhi hi_src hi 1k
 vlo lo_src 0 0
 rlo lo_src lo 1k
 
-* msel steps early in each hold: 0, 1, 2, 3, 4, then 3 with bw low; the bw change restarts
-* the sequencer, so it waits until the m = 16 reading has been taken
-vm2 m2_src 0 pwl(0 0 405u 0 405.001u {vdd} 652u {vdd} 652.001u 0)
+* msel steps early in the first hold and takes effect at the next reset; a bw change
+* restarts the sequencer at once, so it waits until the m = 1 reading has been taken
+vm2 m2_src 0 pwl(0 0 85u 0 85.001u {vdd*floor(mk/4)})
 rm2 m2_src msel2 1k
-vm1 m1_src 0 pwl(0 0 165u 0 165.001u {vdd} 405u {vdd} 405.001u 0 652u 0 652.001u {vdd})
+vm1 m1_src 0 pwl(0 0 85u 0 85.001u {vdd*(floor(mk/2)-2*floor(mk/4))})
 rm1 m1_src msel1 1k
-vm0 m0_src 0 pwl(0 0 85u 0 85.001u {vdd} 165u {vdd} 165.001u 0 265u 0 265.001u {vdd} 405u {vdd} 405.001u 0 652u 0 652.001u {vdd})
+vm0 m0_src 0 pwl(0 0 85u 0 85.001u {vdd*(mk-2*floor(mk/2))})
 rm0 m0_src msel0 1k
-vbw bw_src 0 pwl(0 {vdd} 652u {vdd} 652.001u 0)
+vbw bw_src 0 pwl(0 {vdd} 110u {vdd} 110.001u {vdd*bwk})
 rbw bw_src bw 1k
 
 * board wiring and sensor
@@ -49,28 +50,22 @@ radc2 vzero adc2 1k
 cadc2 adc2 0 2p
 cready ready 0 10f
 
+.tran 200n {155u+(2*pwr(2,mk)+4)*5u} uic
+
 .control
 * from zero volts, as at power-up
 save v(vout) v(vzero) v(ready)
-tran 200n 860u uic
+run
 let rd = v(vout)-v(vzero)
-let r = vector(6)
-let k = 0
-while k < 6
-  let kk = k + 1
-  meas tran tk when v(ready)=0.6 rise=$&kk
-  meas tran rk avg rd from={tk+10u} to={tk+30u}
-  let r[k] = rk
-  let k = k + 1
-end
-let dev = abs(r/r[0]-1)*100
-let m_spread_pct = vecmax(dev[1,4])
-let bw0_pct = dev[5]
-let r_m1_mv = r[0]*1000
-let r_m16_mv = r[4]*1000
+meas tran t1 when v(ready)=0.6 rise=1
+meas tran t2 when v(ready)=0.6 rise=2
+meas tran r1 avg rd from={t1+10u} to={t1+30u}
+meas tran rk avg rd from={t2+10u} to={t2+30u}
+let dev_pct = abs(rk/r1-1)*100
+let r_m1_mv = r1*1000
+let r_mk_mv = rk*1000
 echo "r_m1_mv = $&r_m1_mv"
-echo "r_m16_mv = $&r_m16_mv"
-echo "m_spread_pct = $&m_spread_pct"
-echo "bw0_pct = $&bw0_pct"
+echo "r_mk_mv = $&r_mk_mv"
+echo "dev_pct = $&dev_pct"
 .endc
 .end

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {blanking, nested so the summing-node switches open first and close last} -80 -480 0 0 0.2 0.2 {}
+T {blanking, nested so the zero switches open first and the sampling gates last} -80 -480 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 -400 0 0 {name=xs1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 -400 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 40 -400 0 0 {name=l2 lab=s1}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 240 -200 0 0 {name=l38 lab=s1_b}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 -200 0 0 {name=xi2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 360 -200 0 0 {name=l39 lab=s2}
 C {lab_pin.sym} 440 -200 0 0 {name=l40 lab=s2_b}
-T {sum side, then right plates, then left plates} 1820 -280 0 0 0.2 0.2 {}
+T {zero switches, then summing node, then sampling gates} 1820 -280 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1900 -200 0 0 {name=xb1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1840 -220 0 0 {name=l41 lab=clk_b}
 C {lab_pin.sym} 1840 -180 0 0 {name=l42 lab=e2}
@@ -89,26 +89,20 @@ C {lab_pin.sym} 160 200 0 0 {name=l55 lab=a_lp}
 C {lab_pin.sym} 240 200 0 0 {name=l56 lab=a_lp_b}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 200 0 0 {name=xalz[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 340 180 0 0 {name=l57 lab=a_lz_n[4:0]}
-C {lab_pin.sym} 340 220 0 0 {name=l58 lab=blank3*5}
+C {lab_pin.sym} 340 220 0 0 {name=l58 lab=blank1*5}
 C {lab_pin.sym} 460 200 0 0 {name=l59 lab=a_lz[4:0]}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 600 200 0 0 {name=xals[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 540 180 0 0 {name=l60 lab=a_ls_n[4:0]}
-C {lab_pin.sym} 540 220 0 0 {name=l61 lab=blank1*5}
+C {lab_pin.sym} 540 220 0 0 {name=l61 lab=blank2*5}
 C {lab_pin.sym} 660 200 0 0 {name=l62 lab=a_ls[4:0]}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 200 0 0 {name=xalsd[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 760 200 0 0 {name=l63 lab=a_ls[4:0]}
-C {lab_pin.sym} 840 200 0 0 {name=l64 lab=a_ls_d[4:0]}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1000 200 0 0 {name=xarz[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 940 180 0 0 {name=l65 lab=a_rz_n[4:0]}
-C {lab_pin.sym} 940 220 0 0 {name=l66 lab=blank2*5}
+C {lab_pin.sym} 940 220 0 0 {name=l66 lab=blank1*5}
 C {lab_pin.sym} 1060 200 0 0 {name=l67 lab=a_rz[4:0]}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 200 0 0 {name=xars[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1140 180 0 0 {name=l68 lab=a_rs_n[4:0]}
-C {lab_pin.sym} 1140 220 0 0 {name=l69 lab=blank1*5}
+C {lab_pin.sym} 1140 220 0 0 {name=l69 lab=blank2*5}
 C {lab_pin.sym} 1260 200 0 0 {name=l70 lab=a_rs[4:0]}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 200 0 0 {name=xarsd[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1360 200 0 0 {name=l71 lab=a_rs[4:0]}
-C {lab_pin.sym} 1440 200 0 0 {name=l72 lab=a_rs_d[4:0]}
 T {bank b} -80 320 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 400 0 0 {name=xblp VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -60 380 0 0 {name=l73 lab=b_lp_n}
@@ -119,26 +113,20 @@ C {lab_pin.sym} 160 400 0 0 {name=l76 lab=b_lp}
 C {lab_pin.sym} 240 400 0 0 {name=l77 lab=b_lp_b}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 400 0 0 {name=xblz[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 340 380 0 0 {name=l78 lab=b_lz_n[4:0]}
-C {lab_pin.sym} 340 420 0 0 {name=l79 lab=blank3*5}
+C {lab_pin.sym} 340 420 0 0 {name=l79 lab=blank1*5}
 C {lab_pin.sym} 460 400 0 0 {name=l80 lab=b_lz[4:0]}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 600 400 0 0 {name=xbls[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 540 380 0 0 {name=l81 lab=b_ls_n[4:0]}
-C {lab_pin.sym} 540 420 0 0 {name=l82 lab=blank1*5}
+C {lab_pin.sym} 540 420 0 0 {name=l82 lab=blank2*5}
 C {lab_pin.sym} 660 400 0 0 {name=l83 lab=b_ls[4:0]}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 400 0 0 {name=xblsd[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 760 400 0 0 {name=l84 lab=b_ls[4:0]}
-C {lab_pin.sym} 840 400 0 0 {name=l85 lab=b_ls_d[4:0]}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1000 400 0 0 {name=xbrz[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 940 380 0 0 {name=l86 lab=b_rz_n[4:0]}
-C {lab_pin.sym} 940 420 0 0 {name=l87 lab=blank2*5}
+C {lab_pin.sym} 940 420 0 0 {name=l87 lab=blank1*5}
 C {lab_pin.sym} 1060 400 0 0 {name=l88 lab=b_rz[4:0]}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 400 0 0 {name=xbrs[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1140 380 0 0 {name=l89 lab=b_rs_n[4:0]}
-C {lab_pin.sym} 1140 420 0 0 {name=l90 lab=blank1*5}
+C {lab_pin.sym} 1140 420 0 0 {name=l90 lab=blank2*5}
 C {lab_pin.sym} 1260 400 0 0 {name=l91 lab=b_rs[4:0]}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 400 0 0 {name=xbrsd[4:0] VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1360 400 0 0 {name=l92 lab=b_rs[4:0]}
-C {lab_pin.sym} 1440 400 0 0 {name=l93 lab=b_rs_d[4:0]}
 T {zeroing switch opens first, output switch closes last} -80 520 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 600 0 0 {name=xpr VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -60 580 0 0 {name=l94 lab=pga_rst_n}
@@ -234,18 +222,14 @@ C {opin.sym} -400 480 0 0 {name=p1480 lab=a_lp}
 C {opin.sym} -400 520 0 0 {name=p1520 lab=a_lp_b}
 C {opin.sym} -400 560 0 0 {name=p1560 lab=a_lz[4:0]}
 C {opin.sym} -400 600 0 0 {name=p1600 lab=a_ls[4:0]}
-C {opin.sym} -400 640 0 0 {name=p1640 lab=a_ls_d[4:0]}
 C {opin.sym} -400 680 0 0 {name=p1680 lab=a_rz[4:0]}
 C {opin.sym} -400 720 0 0 {name=p1720 lab=a_rs[4:0]}
-C {opin.sym} -400 760 0 0 {name=p1760 lab=a_rs_d[4:0]}
 C {opin.sym} -400 800 0 0 {name=p1800 lab=b_lp}
 C {opin.sym} -400 840 0 0 {name=p1840 lab=b_lp_b}
 C {opin.sym} -400 880 0 0 {name=p1880 lab=b_lz[4:0]}
 C {opin.sym} -400 920 0 0 {name=p1920 lab=b_ls[4:0]}
-C {opin.sym} -400 960 0 0 {name=p1960 lab=b_ls_d[4:0]}
 C {opin.sym} -400 1000 0 0 {name=p2000 lab=b_rz[4:0]}
 C {opin.sym} -400 1040 0 0 {name=p2040 lab=b_rs[4:0]}
-C {opin.sym} -400 1080 0 0 {name=p2080 lab=b_rs_d[4:0]}
 C {opin.sym} -400 1120 0 0 {name=p2120 lab=pga_rst}
 C {opin.sym} -400 1160 0 0 {name=p2160 lab=int_rst}
 C {opin.sym} -400 1200 0 0 {name=p2200 lab=int_az}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bank a: groups 8 4 2 1 1, bottom-plate switched} -80 -680 0 0 0.2 0.2 {}
+T {bank a: groups 8 4 2 1 1, bottom-plate switched, minimum-width zero and summing-node switches, equal so that their channel charges cancel at the end of a transfer} -80 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MAN[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=in*5}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=a_lp*5}
@@ -19,38 +19,27 @@ T {100 fF units} 520 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CA[15:0] model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -630 0 0 {name=l9 lab=al[4]*8,al[3]*4,al[2]*2,al[1],al[0]}
 C {lab_pin.sym} 600 -570 0 0 {name=l10 lab=ar[4]*8,ar[3]*4,ar[2]*2,ar[1],ar[0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=MALZ[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=MALZ[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 0 {name=l11 lab=al[4:0]}
 C {lab_pin.sym} 880 -600 0 0 {name=l12 lab=a_lz[4:0]}
 C {lab_pin.sym} 920 -570 0 0 {name=l13 lab=vzero*5}
 C {lab_pin.sym} 920 -600 0 0 {name=l14 lab=vss*5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MALS[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MALS[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 0 {name=l15 lab=al[4:0]}
 C {lab_pin.sym} 1180 -600 0 0 {name=l16 lab=a_ls[4:0]}
 C {lab_pin.sym} 1220 -570 0 0 {name=l17 lab=sum*5}
 C {lab_pin.sym} 1220 -600 0 0 {name=l18 lab=vss*5}
-T {half-size dummies on the summing node} 1420 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=MALD[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -630 0 0 {name=l19 lab=sum*5}
-C {lab_pin.sym} 1480 -600 0 0 {name=l20 lab=a_ls_d[4:0]}
-C {lab_pin.sym} 1520 -570 0 0 {name=l21 lab=sum*5}
-C {lab_pin.sym} 1520 -600 0 0 {name=l22 lab=vss*5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=MARZ[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=MARZ[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -630 0 0 {name=l23 lab=ar[4:0]}
 C {lab_pin.sym} 1780 -600 0 0 {name=l24 lab=a_rz[4:0]}
 C {lab_pin.sym} 1820 -570 0 0 {name=l25 lab=vzero*5}
 C {lab_pin.sym} 1820 -600 0 0 {name=l26 lab=vss*5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MARS[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MARS[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -630 0 0 {name=l27 lab=ar[4:0]}
 C {lab_pin.sym} 2080 -600 0 0 {name=l28 lab=a_rs[4:0]}
 C {lab_pin.sym} 2120 -570 0 0 {name=l29 lab=sum*5}
 C {lab_pin.sym} 2120 -600 0 0 {name=l30 lab=vss*5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=MARD[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -630 0 0 {name=l31 lab=sum*5}
-C {lab_pin.sym} 2380 -600 0 0 {name=l32 lab=a_rs_d[4:0]}
-C {lab_pin.sym} 2420 -570 0 0 {name=l33 lab=sum*5}
-C {lab_pin.sym} 2420 -600 0 0 {name=l34 lab=vss*5}
-T {bank b: groups 8 4 2 1 1, bottom-plate switched} -80 -380 0 0 0.2 0.2 {}
+T {bank b: groups 8 4 2 1 1, bottom-plate switched, minimum-width zero and summing-node switches, equal so that their channel charges cancel at the end of a transfer} -80 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MBN[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l35 lab=in*5}
 C {lab_pin.sym} -20 -300 0 0 {name=l36 lab=b_lp*5}
@@ -65,43 +54,32 @@ T {100 fF units} 520 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CB[15:0] model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l43 lab=bl[4]*8,bl[3]*4,bl[2]*2,bl[1],bl[0]}
 C {lab_pin.sym} 600 -270 0 0 {name=l44 lab=br[4]*8,br[3]*4,br[2]*2,br[1],br[0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MBLZ[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MBLZ[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 0 {name=l45 lab=bl[4:0]}
 C {lab_pin.sym} 880 -300 0 0 {name=l46 lab=b_lz[4:0]}
 C {lab_pin.sym} 920 -270 0 0 {name=l47 lab=vzero*5}
 C {lab_pin.sym} 920 -300 0 0 {name=l48 lab=vss*5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MBLS[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MBLS[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l49 lab=bl[4:0]}
 C {lab_pin.sym} 1180 -300 0 0 {name=l50 lab=b_ls[4:0]}
 C {lab_pin.sym} 1220 -270 0 0 {name=l51 lab=sum*5}
 C {lab_pin.sym} 1220 -300 0 0 {name=l52 lab=vss*5}
-T {half-size dummies on the summing node} 1420 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MBLD[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -330 0 0 {name=l53 lab=sum*5}
-C {lab_pin.sym} 1480 -300 0 0 {name=l54 lab=b_ls_d[4:0]}
-C {lab_pin.sym} 1520 -270 0 0 {name=l55 lab=sum*5}
-C {lab_pin.sym} 1520 -300 0 0 {name=l56 lab=vss*5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=MBRZ[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=MBRZ[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 0 {name=l57 lab=br[4:0]}
 C {lab_pin.sym} 1780 -300 0 0 {name=l58 lab=b_rz[4:0]}
 C {lab_pin.sym} 1820 -270 0 0 {name=l59 lab=vzero*5}
 C {lab_pin.sym} 1820 -300 0 0 {name=l60 lab=vss*5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=MBRS[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=MBRS[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 0 {name=l61 lab=br[4:0]}
 C {lab_pin.sym} 2080 -300 0 0 {name=l62 lab=b_rs[4:0]}
 C {lab_pin.sym} 2120 -270 0 0 {name=l63 lab=sum*5}
 C {lab_pin.sym} 2120 -300 0 0 {name=l64 lab=vss*5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=MBRD[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -330 0 0 {name=l65 lab=sum*5}
-C {lab_pin.sym} 2380 -300 0 0 {name=l66 lab=b_rs_d[4:0]}
-C {lab_pin.sym} 2420 -270 0 0 {name=l67 lab=sum*5}
-C {lab_pin.sym} 2420 -300 0 0 {name=l68 lab=vss*5}
 T {feedback equal to one bank, fb is tied to vout a level up so the loop can be opened there} -80 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CF[15:0] model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l69 lab=cfo*16}
 C {lab_pin.sym} 0 230 0 0 {name=l70 lab=sum*16}
-T {offset store, in series with the ota input} 220 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CAZ model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+T {offset store in series with the ota input, 2 pF so that the input gate current ramps it slowly} 220 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CAZ model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l71 lab=sum}
 C {lab_pin.sym} 300 230 0 0 {name=l72 lab=inn}
 T {reset and auto-zero} 520 120 0 0 0.2 0.2 {}
@@ -134,18 +112,18 @@ C {lab_pin.sym} 1820 200 0 0 {name=l92 lab=vdd}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2100 200 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2060 200 0 0 {name=l93 lab=int_o}
 C {lab_pin.sym} 2140 200 0 0 {name=l94 lab=int_o_b}
-T {two-stage miller ota, 0.5 uA input stage} -80 520 0 0 0.2 0.2 {}
+T {two-stage miller ota, 0.5 uA input stage, 4 um2 input gates to keep their tunnelling current low} -80 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M0 l=10u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l96 lab=vbp}
 C {lab_pin.sym} 20 630 0 0 {name=l97 lab=tail}
 C {lab_pin.sym} 20 600 0 0 {name=l98 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M1 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 0 {name=l99 lab=tail}
 C {lab_pin.sym} 280 800 0 0 {name=l100 lab=inn}
 C {lab_pin.sym} 320 830 0 0 {name=l101 lab=d1}
 C {lab_pin.sym} 320 800 0 0 {name=l102 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M2 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l103 lab=tail}
 C {lab_pin.sym} 580 800 0 0 {name=l104 lab=vzero}
 C {lab_pin.sym} 620 830 0 0 {name=l105 lab=x}
@@ -186,18 +164,14 @@ C {ipin.sym} -400 -240 0 0 {name=p760 lab=a_lp}
 C {ipin.sym} -400 -200 0 0 {name=p800 lab=a_lp_b}
 C {ipin.sym} -400 -160 0 0 {name=p840 lab=a_lz[4:0]}
 C {ipin.sym} -400 -120 0 0 {name=p880 lab=a_ls[4:0]}
-C {ipin.sym} -400 -80 0 0 {name=p920 lab=a_ls_d[4:0]}
 C {ipin.sym} -400 -40 0 0 {name=p960 lab=a_rz[4:0]}
 C {ipin.sym} -400 0 0 0 {name=p1000 lab=a_rs[4:0]}
-C {ipin.sym} -400 40 0 0 {name=p1040 lab=a_rs_d[4:0]}
 C {ipin.sym} -400 80 0 0 {name=p1080 lab=b_lp}
 C {ipin.sym} -400 120 0 0 {name=p1120 lab=b_lp_b}
 C {ipin.sym} -400 160 0 0 {name=p1160 lab=b_lz[4:0]}
 C {ipin.sym} -400 200 0 0 {name=p1200 lab=b_ls[4:0]}
-C {ipin.sym} -400 240 0 0 {name=p1240 lab=b_ls_d[4:0]}
 C {ipin.sym} -400 280 0 0 {name=p1280 lab=b_rz[4:0]}
 C {ipin.sym} -400 320 0 0 {name=p1320 lab=b_rs[4:0]}
-C {ipin.sym} -400 360 0 0 {name=p1360 lab=b_rs_d[4:0]}
 C {ipin.sym} -400 400 0 0 {name=p1400 lab=int_rst}
 C {ipin.sym} -400 440 0 0 {name=p1440 lab=int_az}
 C {ipin.sym} -400 480 0 0 {name=p1480 lab=int_o}
