@@ -7,11 +7,17 @@ xexc lo hi hi hi hi hi hi lo lo lo lo lo hi lo ssb srb sdb lo sense refr iref vb
 xpga sense refr hi lo lo lo lo vcm pout pout iref vbpc vbn vbnc vdd 0 pga
 
 * next stage: bank a sampling, bank b dumping, integrator zeroing
-xint pout vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi
+* vbank reads the current into the sampling bank, from which its capacitance at the corner is taken
+vbank pout pbank dc 0
+xint pbank vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi
 + lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi
 + hi hi lo iref vdd 0 integrator
-radc vout adc 1k
-cadc adc 0 2p
+
+* housekeeping adc inputs
+radc1 vout adc1 1k
+cadc1 adc1 0 2p
+radc2 vzero adc2 1k
+cadc2 adc2 0 2p
 
 vdd vdd 0 {vdd}
 iref iref 0 1u
@@ -30,28 +36,43 @@ rsrb srb_s srb 1k
 vsdb sdb_s 0 {pin*vdd}
 rsdb sdb_s sdb 1k
 
-* sensor and board wiring; the noise is referred to vsens, in series with the sensor
+* sensor, reference resistor and their board wiring; the noise is referred to vsens, in series with the sensor
 rws sense sense_b 1
 cws sense_b 0 10p
 rsens sense_b sg 20k
 vsens sg 0 dc 0 ac 1
-rref refr 0 20k
+rwr refr refr_b 1
+cwr refr_b 0 10p
+rref refr_b 0 20k
 
-* output held at mid-scale through the sampled reference, and the dc loop
-* closed through noiseless resistors far above the capacitor impedances
-bmid mid 0 v=v(vcm)+0.25
-rmid mid xpga.inp 10g noisy=0
-rdc pout xpga.inn 10g noisy=0
+* inp held at vcm as after reset, and the output at mid-scale, 250 mV above vcm, by a level
+* shift in the dc loop. Both paths are equal noiseless resistors so that the gate leakage of the
+* pair moves the two inputs alike, and far above the capacitor impedances from 1 Hz up.
+rinp vcm xpga.inp 1g noisy=0
+bdc dcfb 0 v=v(pout)-0.25
+rdc dcfb xpga.inn 1g noisy=0
 
 .control
+op
+let out_mv = (v(pout)-v(vcm))*1000
+echo "out_above_vcm_mv = $&out_mv"
+
+* closed-loop gain, roll-off and sampling bank at the corner, for the post step
 ac dec 20 1k 100meg
 let gain = abs(v(pout))
+let bank = abs(i(vbank))/(2*pi*frequency*abs(v(pout)-v(vzero)))
 meas ac gain_lf find gain at=20k
+meas ac bank_f find bank at=20k
 meas ac fc_loop when gain={gain_lf/sqrt(2)} fall=1
-set gain = "$&gain_lf"
+let bank_pf = bank_f*1e12
 let fc_khz = fc_loop/1000
+set gain = "$&gain_lf"
+set bankpf = "$&bank_pf"
 set fckhz = "$&fc_khz"
-print fc_loop > fc.txt
+echo "gain = $&gain_lf" > circuit.txt
+echo "bank_f = $&bank_f" >> circuit.txt
+echo "fc_hz = $&fc_loop" >> circuit.txt
+
 noise v(pout) vsens dec 20 1 100meg
 setplot noise1
 let s = onoise_spectrum/$gain
@@ -64,6 +85,7 @@ setplot noise3
 let s = onoise_spectrum/$gain
 wrdata noise_dump.txt s
 echo "pga_gain = $gain"
+echo "bank_pf = $bankpf"
 echo "fc_loop_khz = $fckhz"
 .endc
 .end

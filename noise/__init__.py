@@ -13,5 +13,6 @@ from .cms import (
     fit_spectrum,
     ktc_variance,
     model_power,
+    read_figures,
     read_spectrum,
 )

@@ -3,7 +3,13 @@
 import argparse
 import sys
 
-from .cms import SpectrumError, estimate, read_spectrum
+from .cms import SpectrumError, estimate, read_figures, read_spectrum
+
+# what the noise deck measures at the corner and writes for this step
+CIRCUIT_FIGURES = ("gain", "bank_f", "fc_hz")
+
+LEFT_OUT = ("the estimate leaves out the integrator's OTA and the references "
+            "(vzero and the vcm sample), whose noise is not in the .noise run")
 
 
 def _capacitor(text):
@@ -12,6 +18,16 @@ def _capacitor(text):
         return float(capacitance), int(count) if count else 1
     except ValueError:
         raise argparse.ArgumentTypeError(f"expected C or C:N, got {text!r}") from None
+
+
+def _count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"expected a positive integer, got {text!r}")
+    return count
 
 
 def _parser():
@@ -26,28 +42,45 @@ def _parser():
     parser.add_argument("--gap", type=int, default=1,
                         help="cycles between the on and off windows beyond M")
     parser.add_argument("--f-low", type=float, default=1.0, help="lower integration limit in Hz")
+    parser.add_argument("--circuit", metavar="FILE",
+                        help="name = value file from the noise deck with the closed-loop gain "
+                             "(gain), the sampling bank in F (bank_f) and the roll-off in Hz "
+                             "(fc_hz) at the corner; replaces --fc and --gain")
+    parser.add_argument("--bank-samples", type=_count, metavar="N",
+                        help="kT/C of the bank from --circuit, taken N times per reading")
     parser.add_argument("--fc", type=float, help="hold the roll-off at this frequency in Hz")
-    parser.add_argument("--gain", type=float, default=8.0,
-                        help="gain from the input to the integrator, for kT/C only")
+    parser.add_argument("--gain", type=float,
+                        help="gain from the input to the integrator, for kT/C only (default 8)")
     parser.add_argument("--cap", type=_capacitor, action="append", default=[], metavar="C[:N]",
                         help="capacitor in F sampled N times per reading, repeatable")
-    parser.add_argument("--temp-c", type=float, help="temperature in C, needed with --cap")
+    parser.add_argument("--temp-c", type=float, help="temperature in C, needed with kT/C")
     return parser
 
 
 def main(argv=None):
     parser = _parser()
     arguments = parser.parse_args(argv)
-    if arguments.cap and arguments.temp_c is None:
-        parser.error("--cap needs --temp-c")
+    if arguments.circuit and (arguments.fc is not None or arguments.gain is not None):
+        parser.error("--circuit gives the roll-off and the gain, so --fc and --gain are not taken")
+    if arguments.bank_samples and not arguments.circuit:
+        parser.error("--bank-samples needs --circuit")
+    if (arguments.cap or arguments.bank_samples) and arguments.temp_c is None:
+        parser.error("kT/C (--cap, --bank-samples) needs --temp-c")
 
+    fc, gain, capacitors = arguments.fc, arguments.gain, list(arguments.cap)
     try:
+        if arguments.circuit:
+            circuit = read_figures(arguments.circuit, CIRCUIT_FIGURES)
+            fc, gain = circuit["fc_hz"], circuit["gain"]
+            if arguments.bank_samples:
+                capacitors.append((circuit["bank_f"], arguments.bank_samples))
         spectrum = read_spectrum(arguments.spectrum)
         excitation_on = read_spectrum(arguments.exc_on) if arguments.exc_on else None
         result = estimate(
             spectrum, arguments.m, t_cms=arguments.t_cms, gap=arguments.gap,
-            f_low=arguments.f_low, fc=arguments.fc, excitation_on=excitation_on,
-            gain=arguments.gain, capacitors=arguments.cap, temperature_c=arguments.temp_c)
+            f_low=arguments.f_low, fc=fc, excitation_on=excitation_on,
+            gain=8.0 if gain is None else gain, capacitors=capacitors,
+            temperature_c=arguments.temp_c)
     except (SpectrumError, ValueError) as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1
@@ -62,6 +95,9 @@ def main(argv=None):
         figures.append(("exc_uv", result.excitation * 1e6))
     if result.ktc is not None:
         figures.append(("ktc_uv", result.ktc * 1e6))
+        figures.append(("ktc_gain", 8.0 if gain is None else gain))
+        figures += [(f"ktc_cap{index}_pf", capacitance * 1e12)
+                    for index, (capacitance, _) in enumerate(capacitors)]
     figures += [
         ("k_th", result.fit.k_th),
         ("k_1f", result.fit.k_1f),
@@ -73,6 +109,7 @@ def main(argv=None):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 
+    print(f"noise: note: {LEFT_OUT}", file=sys.stderr)
     if result.fit.corner < spectrum.frequency[0]:
         print(f"noise: note: the 1/f corner lies below {spectrum.frequency[0]:g} Hz, "
               "so e_fit is not determined by the sweep", file=sys.stderr)

@@ -98,6 +98,37 @@ def read_spectrum(path):
     return Spectrum(data[:, 0], data[:, 1], source=path)
 
 
+def read_figures(path, names):
+    """Read "name = value" lines, as ngspice echo writes them, and return the named values."""
+    path = str(path)
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SpectrumError(f"{path}: cannot read ({error.strerror})") from error
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        try:
+            value = float(text)
+        except ValueError:
+            value = None
+        if not equals or not name or value is None or not math.isfinite(value):
+            raise SpectrumError(f"{path}: line {number} is not name = number: {line.strip()!r}")
+        if name in values:
+            raise SpectrumError(f"{path}: {name} is given twice")
+        values[name] = value
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SpectrumError(f"{path}: no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
 def model_power(frequency, k_th, k_1f, exponent, fc):
     frequency = np.asarray(frequency, dtype=float)
     return (k_th + k_1f / frequency ** exponent) / (1.0 + (frequency / fc) ** 2)
