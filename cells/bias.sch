@@ -82,7 +82,7 @@ C {lab_pin.sym} 1620 130 0 0 {name=l53 lab=mirror}
 C {lab_pin.sym} 1620 100 0 0 {name=l54 lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=M15 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l55 lab=tail}
-C {lab_pin.sym} 1780 100 0 0 {name=l56 lab=vzero}
+C {lab_pin.sym} 1780 100 0 0 {name=l56 lab=vzero_sense}
 C {lab_pin.sym} 1820 130 0 0 {name=l57 lab=vzero}
 C {lab_pin.sym} 1820 100 0 0 {name=l58 lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M16 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -95,6 +95,10 @@ C {lab_pin.sym} 1820 270 0 0 {name=l63 lab=vzero}
 C {lab_pin.sym} 1780 300 0 0 {name=l64 lab=mirror}
 C {lab_pin.sym} 1820 330 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l66 lab=vss}
+T {feedback gate fed through R2, where the loop bench opens the loop} 1620 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 520 0 0 {name=R2 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 490 0 0 {name=l69 lab=vzero}
+C {lab_pin.sym} 1700 550 0 0 {name=l70 lab=vzero_sense}
 T {holds vzero through the bank kicks} 1920 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=C1 model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 370 0 0 {name=l67 lab=vzero}

@@ -15,78 +15,84 @@ C {lab_pin.sym} 320 -230 0 0 {name=l5 lab=refr}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=mux_refr}
 C {lab_pin.sym} 320 -170 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 320 -200 0 0 {name=l8 lab=vss}
-T {gain 8 from 100 fF units} 520 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=Cin[7:0] model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+T {gain 8 from 200 fF units, large against the gate current noise on inn} 520 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=Cin[7:0] model=cap_cmim w=11.6u l=11.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l9 lab=x}
 C {lab_pin.sym} 600 -170 0 0 {name=l10 lab=inn}
-C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=Cf model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=Cf model=cap_cmim w=11.6u l=11.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -230 0 0 {name=l11 lab=inn}
 C {lab_pin.sym} 900 -170 0 0 {name=l12 lab=fb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset switch 1 um wide, so that with inn it keeps a pole far above the reset loop's crossover} 1120 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 1180 -200 0 0 {name=l14 lab=pga_rst}
 C {lab_pin.sym} 1220 -170 0 0 {name=l15 lab=inn}
 C {lab_pin.sym} 1220 -200 0 0 {name=l16 lab=vss}
-T {vcm sampled in reset, so its noise is common to both windows} 1420 -280 0 0 0.2 0.2 {}
+T {vcm sampled in reset onto 2 pF, large against the gate current noise on inp} 1420 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 0 {name=l17 lab=vcm}
 C {lab_pin.sym} 1480 -200 0 0 {name=l18 lab=ref_smp}
 C {lab_pin.sym} 1520 -170 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 1520 -200 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=Ch model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=Ch model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 0 {name=l21 lab=inp}
 C {lab_pin.sym} 1800 -170 0 0 {name=l22 lab=vss}
-T {tail 3 uA, 192 fingers of the reference} -80 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M0 l=10u w=57.6u ng=192 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 4.4 uA, 288 fingers of the reference} -80 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M0 l=10u w=86.4u ng=288 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 20 200 0 0 {name=l26 lab=vdd}
-T {wide input pair for 1/f noise} 220 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair of 40 um2 each, where its 1/f noise and gate current noise balance} 220 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M1 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 280 400 0 0 {name=l28 lab=inp}
 C {lab_pin.sym} 320 430 0 0 {name=l29 lab=f1}
 C {lab_pin.sym} 320 400 0 0 {name=l30 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M2 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 580 400 0 0 {name=l32 lab=inn}
 C {lab_pin.sym} 620 430 0 0 {name=l33 lab=f2}
 C {lab_pin.sym} 620 400 0 0 {name=l34 lab=tail}
-T {sinks 2.25 uA, 9x the bias diode, long for output resistance} -80 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M3 l=10u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks 2.7 uA, 11 fingers of the bias diode, leaving 0.5 uA for the cascodes} -80 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M3 l=10u w=12.1u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l35 lab=f1}
 C {lab_pin.sym} -20 800 0 0 {name=l36 lab=vbn}
 C {lab_pin.sym} 20 830 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M4 l=10u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M4 l=10u w=12.1u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 0 {name=l39 lab=f2}
 C {lab_pin.sym} 280 800 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 320 830 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 320 800 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M5 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short cascodes keep the fold poles high} 520 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l43 lab=o1}
 C {lab_pin.sym} 580 800 0 0 {name=l44 lab=vbnc}
 C {lab_pin.sym} 620 830 0 0 {name=l45 lab=f1}
 C {lab_pin.sym} 620 800 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=M6 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 770 0 0 {name=l47 lab=out}
 C {lab_pin.sym} 880 800 0 0 {name=l48 lab=vbnc}
 C {lab_pin.sym} 920 830 0 0 {name=l49 lab=f2}
 C {lab_pin.sym} 920 800 0 0 {name=l50 lab=vss}
-T {long-channel mirror, 0.75 uA a side, no cascode for headroom at 1.08 V} 820 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M7 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long-channel mirror, 0.5 uA a side at low gm/Id, no cascode for headroom at 1.08 V} 820 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M7 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l52 lab=o1}
 C {lab_pin.sym} 920 230 0 0 {name=l53 lab=o1}
 C {lab_pin.sym} 920 200 0 0 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M8 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M8 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l56 lab=o1}
 C {lab_pin.sym} 1220 230 0 0 {name=l57 lab=out}
 C {lab_pin.sym} 1220 200 0 0 {name=l58 lab=vdd}
-T {low bandwidth load, switched at its bottom plate} 1420 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=Cbw model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+T {1.2 pF fixed load, sets the high bandwidth and so the noise} 1120 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=Cl model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 370 0 0 {name=l73 lab=out}
+C {lab_pin.sym} 1200 430 0 0 {name=l74 lab=vss}
+T {0.7 pF low bandwidth load, switched at its bottom plate} 1420 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=Cbw model=cap_cmim w=21.6u l=21.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 0 {name=l67 lab=out}
 C {lab_pin.sym} 1500 430 0 0 {name=l68 lab=bwb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
