@@ -68,6 +68,23 @@ def test_alpha_th_exact_for_cds():
     assert alpha_th(1, T_CMS, 1 / (2 * math.pi * T_CMS), 0) < 0.7
 
 
+# CDS of 1/f^2 noise behind one pole has a closed form: the weight 4 sin^2(pi f T)
+# against 1/f^2 - 1/(f^2 + fC^2) gives pi (x - 1 + exp(-x)) at x = 2 pi fC T, and
+# an E other than 1 makes the normalisation by fC^(E-1) matter
+@pytest.mark.parametrize("x", [1.0, 3.0, 10.0])
+def test_alpha_1f_exact_for_cds_of_e_2(x):
+    fc = x / (2 * math.pi * T_CMS)
+    expected = math.pi * (x - 1 + math.exp(-x))
+    assert alpha_1f(1, T_CMS, fc, 2.0, 0) == pytest.approx(expected, rel=1e-4, abs=0)
+
+
+def test_alpha_1f_depends_on_fc_t_only():
+    for exponent in (0.8, 1.3):
+        short = alpha_1f(8, T_CMS, 10 / (2 * math.pi * T_CMS), exponent, 1)
+        long = alpha_1f(8, 10 * T_CMS, 1 / (2 * math.pi * T_CMS), exponent, 1)
+        assert long == pytest.approx(short, rel=1e-3, abs=0)
+
+
 # same paper, section "CMS analysis", its discussion of E = 1.2
 def test_m4_beats_m16_and_m64_for_e_1_2():
     fc = 10 / (2 * math.pi * T_CMS)
