@@ -54,7 +54,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 580 400 0 0 {name=l32 lab=inn}
 C {lab_pin.sym} 620 430 0 0 {name=l33 lab=f2}
 C {lab_pin.sym} 620 400 0 0 {name=l34 lab=tail}
-T {sinks 2.7 uA, 11 fingers of the bias diode, leaving 0.5 uA for the cascodes} -80 720 0 0 0.2 0.2 {}
+T {sinks 2.7 uA, 11 fingers of the bias diode, leaving about 0.45 uA for the cascodes} -80 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M3 l=10u w=12.1u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l35 lab=f1}
 C {lab_pin.sym} -20 800 0 0 {name=l36 lab=vbn}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 920 770 0 0 {name=l47 lab=out}
 C {lab_pin.sym} 880 800 0 0 {name=l48 lab=vbnc}
 C {lab_pin.sym} 920 830 0 0 {name=l49 lab=f2}
 C {lab_pin.sym} 920 800 0 0 {name=l50 lab=vss}
-T {long-channel mirror, 0.5 uA a side at low gm/Id, no cascode for headroom at 1.08 V} 820 120 0 0 0.2 0.2 {}
+T {long-channel mirror, 0.45 uA a side at low gm/Id, no cascode for headroom at 1.08 V} 820 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M7 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l52 lab=o1}

@@ -67,3 +67,23 @@ The plan was reviewed before design work began. Each line gives the failing case
      - silent wrong gain at some M
      - The weights bench reads 20 kohm at every M and at bw = 0 with the sequencer and a fixed code, and compares each reading with the one at M = 1.
      - rows weights_m and weights_bw; at tt M = 2, 4 and 8 agree with M = 1 within 0.4 %, while M = 16 (1.12 %) and bw = 0 (1.27 %) carry the zero error of the offset row and stay open
+   * - C2
+     - The PGA loop and noise benches held inp at vcm + 0.25 V, so the tail had 0.33 V instead of 0.58 V and margin, settling and noise were taken at a bias the circuit never has.
+     - noise and stability rows taken off the circuit's bias
+     - inp is held at vcm, and the 0.25 V shift sits in the dc feedback path; the noise bench has the ADC load on vzero and the wired 20 kohm on refr, pga_loop 2 pF through 1 kohm on vout.
+     - pga_loop and noise benches at every corner, which print the output's offset from vcm
+   * - C3
+     - The PGA in reset (feedback factor near 1) and the vzero buffer had no stability figure.
+     - stability not shown
+     - Loop benches with rows of 55 degrees. The reset loop had 45.4 degrees with no bank on the output and was fixed with shorter cascodes and a wider reset switch.
+     - rows pga_reset_phase_margin and vzero_phase_margin
+   * - C5
+     - The noise estimate took its kT/C capacitance and its gain as typed constants at every corner.
+     - noise row off by the corner's capacitance
+     - The noise deck measures the closed-loop gain, the sampling bank and the roll-off at the corner and writes them to a file that the noise integrator reads.
+     - noise bench; noise integrator tests of the circuit file
+   * - C10
+     - A flipped sign of the exponent in alpha_1/f passed every noise test.
+     - noise integrator untested there
+     - A test against the closed form of alpha_1/f for CDS at E = 2, and one of its dependence on fC T alone.
+     - tests of the noise integrator, which fail with the sign flipped

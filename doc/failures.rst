@@ -62,3 +62,75 @@ Summing-node charge with one blanking edge
 ------------------------------------------
 
 With a single early and a single late blanking phase, an on-window transfer moved vout by 0.44 mV and an off-window transfer by 0.19 mV with the sense pin shorted, where both should have been equal and opposite. The summing-node switch of a down transfer opened after the right-plate switch, so all of its channel charge went into the summing node, while in an up transfer it opened first and shared its charge with the unit. The blanking is now nested: the summing-node switches open first and close last, the right-plate switches come next, and the left-plate switches open last and close first. This did not close the offset row. The offset bench at tt now reads -156 uV at M = 1 and -777 uV at M = 16, against -48 uV and -407 uV before, so a second error grows with the frame length, and the row stays open on the pending list.
+
+PGA loop benches biased away from the circuit
+---------------------------------------------
+
+The PGA loop and noise benches held the non-inverting input at vcm + 0.25 V to put the output at mid-scale, where the circuit holds that input at vcm and only the output moves. The tail then had 0.33 V instead of 0.58 V at tt. Both benches now hold inp at vcm through 1 Gohm and shift the output by 0.25 V inside the dc feedback path, and the output sits within 1 mV of vcm + 0.25 V at every corner.
+
+PGA in reset with 45 degrees
+----------------------------
+
+In reset the switch closes the output onto inn, so the feedback factor is near 1 and the crossover moves to 2 to 4 MHz. With no bank on the output (the idle cycles after enable) the loop had 45.4 to 53.0 degrees over the corners and bandwidth settings, and 59 to 65 degrees with a sampling bank. The 10 um by 10 um cascodes put a pole near 3 MHz on each fold node, and the 0.3 um reset switch with inn's 0.9 pF put another near the crossover. A first bench read 69 to 77 degrees, because it opened the loop with a voltage injection alone, while the reset switch makes the impedance on the far side of the break as low as the OTA's output impedance. The bench now combines a voltage and a current injection. The cascodes are now 2 um by 2 um and the reset switch 1 um wide, which gives 58.9 to 66.7 degrees with the sizes below.
+
+PGA noise above 40 uV at ss_cold and ff_hot
+-------------------------------------------
+
+With the bench bias corrected and the gain and bank capacitance taken from the circuit, the noise row read 34.1, 40.9 and 39.8 uV at tt, ss_cold and ff_hot. A breakdown of the .noise run by device, each weighted by the CMS transfer function, showed three causes. The fold sinks carried 2.6 to 3.1 uA instead of 2.25 uA, because their 5 um fingers do not match the 1.1 um bias diode, so the cascode branches carried 1.1 to 1.6 uA and the sinks and load mirror added as much noise as the pair. The shot noise of the pair's gate current on inn and inp (11 uV each at ff_hot) was as large as its 1/f noise. Above the mirror pole the tail's noise reached the output, and the output-side devices' noise was integrated up to the bank's sampling bandwidth.
+
+Each attempt below was run with the noise, pga_loop and pga_reset_loop benches at the three corners. The settling figure is the smallest 2 pi fC T_CMS at bw = 0 (ff_hot in every case), and the reset figure the smallest phase margin in reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10
+
+   * - Sizes
+     - tt (uV)
+     - ss_cold (uV)
+     - ff_hot (uV)
+     - settling
+     - reset (deg)
+   * - first cut
+     - 34.1
+     - 40.9
+     - 39.8
+     - 6.95
+     - 45.4
+   * - A: sinks as 8 fingers of the bias diode (2.0 uA), mirror 2 um wide
+     - 32.4
+     - 36.5
+     - 38.2
+     - 6.78
+     -
+   * - B: A with 2 um by 2 um cascodes and a 1 um reset switch
+     - 32.2
+     - 38.1
+     - 38.2
+     - 6.81
+     - 59.9
+   * - C: B with a 0.4 um by 2 um mirror, dropped for its 1/f noise
+     - 33.8
+     - 40.9
+     - 40.2
+     - 6.87
+     - 78.9
+   * - D: B with a 4.4 uA tail and sinks of 11 fingers (2.7 uA)
+     - 32.6
+     - 39.3
+     - 38.7
+     - 9.12
+     - 57.1
+   * - E: D with a fixed 1.2 pF load and a 0.7 pF bandwidth load
+     - 28.8
+     - 26.0
+     - 35.0
+     - 6.20
+     - 57.6
+   * - F: E with a 2 pF hold, 200 fF input units and a 40 um^2 pair, taken
+     - 25.4
+     - 23.1
+     - 30.1
+     - 7.06
+     - 58.9
+
+Raising the pair current alone did little, since the sinks must carry it too, and the thermal noise of the clocked PGA goes with kT over its load, so the fixed load with the larger tail was the step that counted. The larger hold and input capacitors halve the voltage that the gate current's shot noise leaves on inp and inn, which let the pair grow to 40 um^2 for its 1/f noise. The bandwidth bit now changes the crossover by about 25 % instead of 50 %. The PGA draws 5.3 uA from vdd at tt, against 5.6 uA before, because the output branches fell from 1.3 uA to 0.44 uA.

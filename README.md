@@ -25,8 +25,10 @@ Every figure below is on the schematic with estimated wire loads (no layout is d
 | supply_current while converting | 18 uA | 16.2 uA | | | met |
 | offset: sense pin shorted, worst of M = 1 and 16, 5 samples | 250 uV | 723 uV to 796 uV | 452 uV to 484 uV | 1841 uV to 2067 uV | unmet |
 | linearity: 0 to 20 kOhm, M = 1 | 0.5 % FS | 0.36 % FS | 0.18 % FS | 0.85 % FS | unmet at ff_hot |
-| noise: M = 8, high bandwidth | 40 uV | 35.1 uV | 41.3 uV | 43.0 uV | unmet at ss_cold and ff_hot |
-| pga_phase_margin, bw = 0 and 1 | 55 deg | 91.7, 92.3 deg | 103.0, 116.5 deg | 90.4, 90.7 deg | met |
+| noise: M = 8, high bandwidth | 40 uV | 25.4 uV (sim) | 23.1 uV (sim) | 30.1 uV (sim) | met |
+| pga_phase_margin, bw = 0 and 1 | 55 deg | 92.7, 93.3 deg (sim) | 99.7, 103.8 deg (sim) | 92.4, 93.1 deg (sim) | met |
+| pga_reset_phase_margin: in reset, worst of no bank and a sampling bank, bw = 0 and 1 (project row) | 55 deg | 65.3, 64.0 deg (sim) | 59.9, 58.9 deg (sim) | 66.7, 65.4 deg (sim) | met |
+| vzero_phase_margin: vzero buffer into 10 pF, the banks and the ADC (project row) | 55 deg | 92.7 deg (sim) | 93.3 deg (sim) | 92.7 deg (sim) | met |
 | integrator_phase_margin | 55 deg | 69.1 deg | 70.4 deg | 66.6 deg | met |
 | logic_reset | 0 | 0 | | | met |
 | weights_m: 20 kOhm at M = 2 to 16 against M = 1 (project row) | 1 % | 1.12 % (sim), M = 16 reads 482.8 mV against 488.2 mV | | | unmet |
@@ -34,7 +36,7 @@ Every figure below is on the schematic with estimated wire loads (no layout is d
 | open_sense (project row) | above 500 mV | 909 mV | | | met |
 | exc span, code 0 and 63 (project rows) | -15 %, +15 % | -15.4 %, +15.5 % | -15.7 %, +15.2 % | -15.3 %, +15.8 % | met |
 | exc largest and smallest step (project rows) | 0.476 % to 0.5 % | 0.492 % | 0.490 % | 0.493 % | met |
-| pga_settling, 2 pi fC T_CMS at bw = 0 (project row) | 6 | 7.6 | 8.6 | 7.0 | met |
+| pga_settling, 2 pi fC T_CMS at bw = 0 (project row) | 6 | 7.6 (sim) | 8.6 (sim) | 7.1 (sim) | met |
 
 The model, logic-bench and flow rows (model_agreement, noise_best_m, logic_bench, flow_slack, flow_violations) have no figure yet. signoff/pending lists them with every unmet row and every part that is not built.
 
@@ -63,7 +65,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 
 ## CPU time
 
-The whole circuit holds 549 transistors (364 of them in the clock generator, standard cells counted by their transistors), 65 MIM capacitors and 5 poly resistors, against the plan's estimate of about 500 devices. A transient costs 1.0 to 2.0 s of CPU per microsecond of circuit time with KLU and gear integration, two to three times the plan's estimate of 0.65 s.
+The whole circuit holds 549 transistors (364 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors, against the plan's estimate of about 500 devices. A transient costs 1.0 to 2.0 s of CPU per microsecond of circuit time with KLU and gear integration, two to three times the plan's estimate of 0.65 s.
 
 | Bench | Runs in `signoff run` | Transient | Minutes per run, longest | Minutes in all | Plan's minutes in all |
 |---|---|---|---|---|---|
