@@ -71,7 +71,7 @@ The PGA loop and noise benches held the non-inverting input at vcm + 0.25 V to p
 PGA in reset with 45 degrees
 ----------------------------
 
-In reset the switch closes the output onto inn, so the feedback factor is near 1 and the crossover moves to 2 to 4 MHz. With no bank on the output (the idle cycles after enable) the loop had 45.4 to 53.0 degrees over the corners and bandwidth settings, and 59 to 65 degrees with a sampling bank. The 10 um by 10 um cascodes put a pole near 3 MHz on each fold node, and the 0.3 um reset switch with inn's 0.9 pF put another near the crossover. A first bench read 69 to 77 degrees, because it opened the loop with a voltage injection alone, while the reset switch makes the impedance on the far side of the break as low as the OTA's output impedance. The bench now combines a voltage and a current injection. The cascodes are now 2 um by 2 um and the reset switch 1 um wide, which gives 58.9 to 66.7 degrees with the sizes below.
+In reset the switch closes the output onto inn, so the feedback factor is near 1 and the crossover moves to 2 to 4 MHz. With no bank on the output (the idle cycles after enable) the loop had 45.4 to 53.0 degrees over the corners and bandwidth settings, and 59 to 65 degrees with a sampling bank. The 10 um by 10 um cascodes put a pole near 3 MHz on each fold node, and the 0.3 um reset switch with inn's 0.9 pF put another near the crossover. Lowering the cascode current to 0.5 uA (attempt A below) lowered those poles further, to 19.0 to 40.9 degrees. A voltage injection alone read 68.9 to 74.8 degrees for the same sizes, because the reset switch makes the impedance on the far side of the break as low as the OTA's output impedance, so the bench combines a voltage and a current injection. The cascodes are now 2 um by 2 um and the reset switch 1 um wide, which gives 58.9 to 66.7 degrees with the sizes taken (attempt F).
 
 PGA noise above 40 uV at ss_cold and ff_hot
 -------------------------------------------
