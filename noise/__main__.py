@@ -9,7 +9,7 @@ from .cms import SpectrumError, estimate, read_figures, read_spectrum
 CIRCUIT_FIGURES = ("gain", "bank_f", "fc_hz")
 
 LEFT_OUT = ("the estimate leaves out the integrator's OTA and the references "
-            "(vzero and the vcm sample), whose noise is not in the .noise run")
+            "(vzero and the vcm sample), because the .noise run reads the PGA output alone")
 
 
 def _capacitor(text):
