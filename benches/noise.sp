@@ -46,7 +46,7 @@ cwr refr_b 0 10p
 rref refr_b 0 20k
 
 * inp held at vcm as after reset, and the output at mid-scale, 250 mV above vcm, by a level
-* shift in the dc loop. Both paths are equal noiseless resistors so that the gate leakage of the
+* shift in the dc loop. both paths are equal noiseless resistors so that the gate leakage of the
 * pair moves the two inputs alike, and far above the capacitor impedances from 1 Hz up.
 rinp vcm xpga.inp 1g noisy=0
 bdc dcfb 0 v=v(pout)-0.25

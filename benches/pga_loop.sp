@@ -32,7 +32,7 @@ rmr mr_src mr 1k
 vrst rst_src 0 0
 rrst rst_src rst 1k
 * inp held at vcm as after reset, and the output at mid-scale, 250 mV above vcm, by a level
-* shift in the dc loop. Both paths are 1 gohm so that the gate leakage of the pair moves the
+* shift in the dc loop. both paths are 1 gohm so that the gate leakage of the pair moves the
 * two inputs alike, and far above the feedback capacitor's impedance near crossover.
 rinp vcm xpga.inp 1g
 bdc dcfb 0 v=v(pout)-0.25
