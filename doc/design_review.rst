@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. Each line gives the failing case that was shown, its severity, the fix that was taken or the reason for none, and the test or run that covers it. Q1 comes from a second reading of the plan.
+The plan was reviewed before design work began. Each line gives the failing case that was shown, its severity, the fix that was taken or the reason for none, and the test or run that covers it. Q1 comes from a second reading of the plan, C1 to C12 from a review of the first circuit, D1 to D4 from a review of the plan's change to the integrator, and E1 to E7 from a review of the switching order that was then chosen.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,11 @@ The plan was reviewed before design work began. Each line gives the failing case
      - silent wrong gain at some M
      - The weights bench reads 20 kohm at every M and at bw = 0 with the sequencer and a fixed code, and compares each reading with the one at M = 1.
      - rows weights_m and weights_bw; at tt M = 2, 4 and 8 agree with M = 1 within 0.4 %, while M = 16 (1.12 %) and bw = 0 (1.27 %) carry the zero error of the offset row and stay open
+   * - C1
+     - Every transfer left about 0.33 fC on the summing node with the same sign up and down, so the zero error grew with the frame (offset 723 to 796 uV at tt, up to 2.1 mV at ff_hot). The summing-node switches opened first while the far plate was held, and the half-size dummies returned their own charge within each cycle while their gates at vdd leaked 51 pA into the summing node at ff_hot.
+     - breaks offset
+     - Dummies removed. Every zero switch opens on the first blanking edge, every summing-node switch on the second and the sampling gates on the third, so each transfer ends with its plate floating and the zero switch's share cancels the summing-node switch's own. Zero and summing-node switches are 0.15/0.13 um, the offset store 2 pF and the OTA's input gates 4 um^2, against gate current.
+     - transfer bench (`make transfer`); offset bench at M = 1 and 16, every corner and five samples
    * - C2
      - The PGA loop and noise benches held inp at vcm + 0.25 V, so the tail had 0.33 V instead of 0.58 V and margin, settling and noise were taken at a bias the circuit never has.
      - noise and stability rows taken off the circuit's bias
@@ -77,13 +82,103 @@ The plan was reviewed before design work began. Each line gives the failing case
      - stability not shown
      - Loop benches with rows of 55 degrees. The reset loop had 45.4 degrees with no bank on the output and was fixed with shorter cascodes and a wider reset switch.
      - rows pga_reset_phase_margin and vzero_phase_margin
+   * - C4
+     - supply_current included the 1 uA bench reference current.
+     - wrong figure
+     - The system bench subtracts the mean current of the bench reference source. The controller runs in d_cosim and draws nothing from vdd, and the charge that the bridges put into the clock generator's inputs is not in the figure either (estimated below 0.1 uA).
+     - system bench, idd_ua
    * - C5
      - The noise estimate took its kT/C capacitance and its gain as typed constants at every corner.
      - noise row off by the corner's capacitance
      - The noise deck measures the closed-loop gain, the sampling bank and the roll-off at the corner and writes them to a file that the noise integrator reads.
      - noise bench; noise integrator tests of the circuit file
+   * - C6
+     - The controller's tests recompiled the images that every d_cosim deck loads during the same signoff run.
+     - serious for CI
+     - The tests build into build/rtl_tests and never touch build/rtl.
+     - tests/rtl/run.tcl
+   * - C7
+     - The reset test could not fail, because a conditional expression that yields a string returns an empty string on both branches in Icarus 13.
+     - serious
+     - Every verdict is written with if/else.
+     - fault reset_unknown_strobe (strobe left out of the reset branch), caught by logic_reset
+   * - C8
+     - An unknown comparator output passed the search with ready high, and a bw change followed by a failing search was untested.
+     - silent wrong gain
+     - A strobe that reads x or z fails the search with ready low.
+     - controller tests open_comparator and bw_change_to_missing_reference
+   * - C9
+     - The carry step of the binary trim has a sigma near 0.05 % of the excitation, so a step over 0.5 % is likely in mismatch.
+     - specification requirement at risk
+     - None within a 6-bit binary array that spans +-15 %. Every step must lie between 0.476 % and 0.5 %, within 0.012 % of the nominal 0.49 %, which at the 31 to 32 carry needs a finger current matched to about 0.1 % (some 7600 um^2 of mirror). The gain error after trim, which the trim serves, is within the specification in every sample.
+     - row exc_step_max_mismatch (0.508 % to 0.591 % over five samples), listed in signoff/pending
    * - C10
      - A flipped sign of the exponent in alpha_1/f passed every noise test.
      - noise integrator untested there
      - A test against the closed form of alpha_1/f for CDS at E = 2, and one of its dependence on fC T alone.
      - tests of the noise integrator, which fail with the sign flipped
+   * - C11
+     - Linearity ran at M = 1, the most favourable order while the zero error grew with the frame.
+     - optimistic figure
+     - The linearity bench reads its five sensors at M = 8, the order of the function rows.
+     - linearity bench
+   * - C12
+     - CI took 41 minutes against the 30 that it aims at, and the clock generator held 364 of the 549 transistors.
+     - CI time
+     - FILL
+     - README CPU table, CI's own time
+   * - D1
+     - A passive replica node at the OTA's other input over-corrects the transfer charge by about two.
+     - serious
+     - No replica was built, because the switching order removes the charge at its cause (C1).
+     - transfer and offset benches
+   * - D2
+     - A replica collects nothing without its own moving units in every group.
+     - serious
+     - No replica was built (C1).
+     - transfer and offset benches
+   * - D3
+     - A replica's reset noise was in no estimate.
+     - moderate
+     - No replica and no sampling capacitor were added. The offset store's own kT/C is now counted (E5).
+     - noise bench
+   * - D4
+     - The per-transfer error had to be split into switch charge, leakage and virtual-ground error before anything was sized.
+     - method
+     - The transfer bench logs vout - vzero and v(sum) - vzero at the end of every cycle, at any M and corner.
+     - transfer bench
+   * - E1
+     - The plan called the sampling gate an NMOS, which at ss_cold (1.08 V) passes only 0.645 V of a 0.76 V PGA output into a unit, so a 20 kohm sensor would read about 0.40 V and the search would saturate.
+     - breaks function at ss_cold (plan text)
+     - None in the circuit, whose sampling gate was a CMOS transmission gate (0.3/0.13 um NMOS with 0.6/0.13 um PMOS) from the start; the plan's text was wrong.
+     - system bench at ss_cold
+   * - E2
+     - The sampling gate's charge lands on the left plate, which only down transfers deliver, so it does not cancel between the windows (about +150 uV a pair at vout for one unit with an NMOS gate in the reviewer's deck).
+     - risks offset
+     - No separate fix. The term is part of the measured per-transfer residual, which the transfer and offset benches give at every corner. The on-window level is the PGA's constant reset level, so the term is an offset and not a gain error.
+     - transfer bench; offset bench at M = 1 and 16, every corner
+   * - E3
+     - The summing-node switch that is on during a transfer draws gate current into the summing node (12.5 pA at ff_hot for 0.3/0.13 um), about -156 uV at the pin at M = 16.
+     - risks offset at ff_hot
+     - Zero and summing-node switches at 0.15/0.13 um, which halves the gate current and the channel charge while keeping the two equal.
+     - offset bench at ff_hot
+   * - E4
+     - The offset store ramps with the OTA's input gate current, about 7 pA at ff_hot into 1 pF, or about 170 uV at the pin at M = 16.
+     - risks offset at ff_hot
+     - Storage capacitor of 2 pF and input gates of 4 um^2 instead of 8 um^2.
+     - offset bench at ff_hot
+   * - E5
+     - The frozen kT/C of the offset store counts twice at vout and was in no estimate (about 17.6 uV at the pin with 1 pF at ff_hot).
+     - risks noise
+     - The noise deck measures the store's capacitance at the corner and the estimate counts it four times in power (`--storage-samples 4`).
+     - noise bench
+   * - E6
+     - The down path carries the left plate's parasitic, so down and up transfers differ in gain by 2 % to 3 % of a unit, an offset of that share of vcm - vzero.
+     - minor
+     - None; vzero is buffered from vcm, so the two differ by the buffer's offset (a few mV), about 16 uV at the pin.
+     - offset bench with mismatch
+   * - E7
+     - The plan's offset budget did not reproduce its own runs and left the bank A against bank B difference at M = 1 unexplained.
+     - risks offset
+     - The budget is taken from runs at each corner (transfer bench, offset bench), not from a sum of terms.
+     - transfer and offset benches

@@ -134,3 +134,16 @@ Each attempt below was run with the noise, pga_loop and pga_reset_loop benches a
      - 58.9
 
 Raising the pair current alone did little, since the sinks must carry it too, and the thermal noise of the clocked PGA goes with kT over its load, so the fixed load with the larger tail was the step that counted. The larger hold and input capacitors halve the voltage that the gate current's shot noise leaves on inp and inn, which let the pair grow to 40 um^2 for its 1/f noise. The bandwidth bit now changes the crossover by about 25 % instead of 50 %. The PGA draws 5.3 uA from vdd at tt, against 5.6 uA before, because the output branches fell from 1.3 uA to 0.44 uA.
+
+Zero error that grew with the frame
+-----------------------------------
+
+With the summing-node switches opening first and half-size dummies on the summing node, every transfer left about 0.33 fC on the summing node with the same sign up and down, and the offset bench read 723 to 796 uV at tt and up to 2.1 mV at ff_hot. A one-frame run with the sense pin shorted (benches/transfer.sp, M = 16, tt) gave -767 uV at the pin. Each summing-node switch opened while its unit's far plate was held at vzero, so about half of its channel charge stayed on the unit, and a dummy with both ends on the summing node returns what it takes within the cycle. The dummies' gates also sat at vdd whenever their switch was open, which put 51 pA of gate current into the summing node at ff_hot. The runs that led to the fix, all at M = 16 and at the pin:
+
+- dummies removed, tt: -731 uV, so the dummies were not the cause at tt;
+- zero switch first in up transfers only, tt: -379 uV;
+- zero switch first in up and down transfers, tt: -102 uV (offset bench -62 uV at M = 16 and +26 uV at M = 1), but -299 uV at ff_hot, where the summing-node switch's gate current (12.5 pA for 0.3/0.13 um) and the ramp of the 1 pF offset store took over;
+- summing-node switches halved to 0.15 um with a 2 pF store and 4 um^2 OTA input gates, ff_hot: +188 uV, because the zero switches' share now outweighed the summing-node switches' charge;
+- zero and summing-node switches both 0.15 um, 2 pF store, 4 um^2 input gates: offset bench 80 uV at tt, 46 uV at ss_cold and 142 uV at ff_hot (worst of M = 1 and 16, schematic, earlier PGA sizes).
+
+The last set was taken. What remains grows with M at ff_hot, where the gate current of the summing-node switch that is on during a transfer and the PGA's input gate current dominate.
