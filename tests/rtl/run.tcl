@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # run from the project root: tclsh tests/rtl/run.tcl
 
-set build build/rtl
+# d_cosim decks load build/rtl/*.vvp while other benches run, so the tests
+# compile their own copies here and never touch that folder
+set build build/rtl_tests
 set here tests/rtl
 file mkdir $build
 if {![info exists env(TMPDIR)]} {
@@ -65,7 +67,7 @@ proc first_line {text} {
     return [lindex $lines 0]
 }
 
-# d_cosim tops
+# d_cosim tops, own copies for the port check
 foreach top {milcor_ctrl milcor_seq} sources [list $ctrl_sources $seq_sources] {
     set image $build/$top.vvp
     file delete $image
