@@ -175,7 +175,10 @@ module tb_ctrl;
       unknown += unknown_bits(outputs);
     end
     $display("unknown_outputs = %0d", unknown);
-    report("reset", unknown == 0 ? "" : $sformatf("%0d unknown output bits", unknown));
+    if (unknown == 0)
+      report("reset", "");
+    else
+      report("reset", $sformatf("%0d unknown output bits", unknown));
   endtask
 
   task automatic case_normal();
@@ -228,7 +231,9 @@ module tb_ctrl;
     int    cycles;
     set_model(2.65, 20.0e3);
     power_up(3'd3, bw, edges);
-    fault = edges == 10 ? "" : $sformatf("first frame at edge %0d after en rose", edges);
+    fault = "";
+    if (edges != 10)
+      fault = $sformatf("first frame at edge %0d after en rose", edges);
     repeat (3) read_frame();
     repeat (2) @(negedge clk);
     bw = !bw;

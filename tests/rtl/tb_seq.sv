@@ -54,7 +54,10 @@ module tb_seq;
       unknown += unknown_bits(outputs);
     end
     $display("unknown_outputs = %0d", unknown);
-    report("seq_reset", unknown == 0 ? "" : $sformatf("%0d unknown output bits", unknown));
+    if (unknown == 0)
+      report("seq_reset", "");
+    else
+      report("seq_reset", $sformatf("%0d unknown output bits", unknown));
   endtask
 
   task automatic case_fixed_code();
@@ -66,7 +69,9 @@ module tb_seq;
     repeat (3) @(negedge clk);
     #1234 en = 1'b1;
     wait_frame(40, edges);
-    fault = edges == 10 ? "" : $sformatf("first frame at edge %0d after en rose, expected 10", edges);
+    fault = "";
+    if (edges != 10)
+      fault = $sformatf("first frame at edge %0d after en rose, expected 10", edges);
     if (fault == "")
       conversions(4, 8, fault);
     if (fault == "" && shape_errors != start_errors)
@@ -80,7 +85,9 @@ module tb_seq;
     repeat (5) @(negedge clk);
     #100 bw = !bw;
     wait_frame(6, cycles);
-    fault = cycles == 3 ? "" : $sformatf("new frame %0d cycles after the bw change, expected 3", cycles);
+    fault = "";
+    if (cycles != 3)
+      fault = $sformatf("new frame %0d cycles after the bw change, expected 3", cycles);
     if (fault == "")
       conversions(2, 8, fault);
     report("seq_bw_change", fault);
