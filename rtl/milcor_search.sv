@@ -20,9 +20,15 @@ module milcor_search (
   logic [5:0] kept;
   logic       half_next;
   logic       trim_ok_next;
+  logic       cmp_unknown;
 
   // a bit is kept while the reading is below vcal (cmp low)
   assign kept = cmp ? trim & ~trial : trim;
+
+  // an open comparator reads x or z in simulation, which the decisions below
+  // take as a pass. Such a strobe fails the search instead, and synthesis
+  // folds cmp_unknown to 0.
+  assign cmp_unknown = cmp !== 1'b0 && cmp !== 1'b1;
 
   always_comb begin
     phase_next   = phase;
@@ -38,6 +44,9 @@ module milcor_search (
       trial_next   = 6'b100000;
       trim_next    = 6'b100000;
       half_next    = 1'b0;
+      trim_ok_next = 1'b0;
+    end else if (strobe && cmp_unknown) begin
+      phase_next   = FAILED;
       trim_ok_next = 1'b0;
     end else if (strobe)
       case (phase)

@@ -46,6 +46,7 @@ set benches {
         bw_change_after_ready bw_change_in_search
         frame_shape_msel0 frame_shape_msel1 frame_shape_msel2 frame_shape_msel3
         frame_shape_msel4 frame_shape_msel7 msel_change_at_reset en_low_mid_frame
+        open_comparator bw_change_to_missing_reference
     }
     tb_seq {rtl/milcor_seq.sv tests/rtl/tb_seq.sv} {
         seq_reset seq_fixed_code seq_bw_change

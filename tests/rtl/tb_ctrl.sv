@@ -5,7 +5,9 @@ module tb_ctrl;
   logic       en = 1'b1;
   logic [2:0] msel = 3'd3;
   logic       bw = 1'b1;
-  logic       cmp = 1'b0;
+  logic       cmp_latch = 1'b0;
+  logic       cmp_open = 1'b0;
+  wire        cmp = cmp_open ? 1'bz : cmp_latch;
 
   wire       ready, half, exc_on, refsel, dis, pga_rst, int_rst, bw_q, strobe;
   wire [5:0] trim;
@@ -37,11 +39,11 @@ module tb_ctrl;
   // the latch shows noise outside the strobe cycle, so a sample taken at
   // any other edge is caught
   always @(posedge clk)
-    #100 cmp <= $random(seed);
+    #100 cmp_latch <= $random(seed);
 
   always @(negedge clk)
     if (strobe)
-      cmp <= reading_mv(trim, half, refsel ? r_ref : r_sense) > 500.0;
+      cmp_latch <= reading_mv(trim, half, refsel ? r_ref : r_sense) > 500.0;
 
   // largest code reading below vcal, by a scan of the model
   function automatic int expected_code();
@@ -302,6 +304,64 @@ module tb_ctrl;
     report("en_low_mid_frame", fault);
   endtask
 
+  // the first strobe sees an open comparator, so the search must fail there
+  // and the conversions that follow must run with ready low
+  task automatic case_open_comparator();
+    string fault;
+    int    edges;
+    int    start_errors;
+    set_model(2.65, 20.0e3);
+    start_errors = shape_errors;
+    cmp_open = 1'b1;
+    power_up(3'd3, 1'b1, edges);
+    fault = "";
+    if (edges != 10)
+      fault = $sformatf("first frame at edge %0d after en rose, expected 10", edges);
+    if (fault == "") begin
+      read_frame();
+      fault = frame_fault(1, 1'b1, 1'b0);
+      if (fault != "")
+        fault = $sformatf("calibration frame: %s", fault);
+    end
+    for (int k = 0; k < 3 && fault == ""; k++) begin
+      read_frame();
+      fault = frame_fault(order_of(3'd3), 1'b0, 1'b0);
+      if (fault != "")
+        fault = $sformatf("conversion frame %0d: %s", k, fault);
+    end
+    if (fault == "" && shape_errors != start_errors)
+      fault = shape_first;
+    cmp_open = 1'b0;
+    report("open_comparator", fault);
+  endtask
+
+  task automatic case_bw_change_to_missing();
+    string fault;
+    int    frames;
+    int    cycles;
+    set_model(2.65, 20.0e3);
+    start_to_ready(3'd3, fault);
+
+    while (fault == "" && ready !== 1'b1)
+      @(negedge clk);
+    #100 bw = !bw;
+    set_model(2.65, 1.0e12);
+    cycles = 0;
+    while (ready === 1'b1 && cycles < 10) begin
+      @(negedge clk);
+      cycles++;
+    end
+    if (fault == "" && (cycles != 3 || !frame_start()))
+      fault = $sformatf("ready fell %0d cycles after the bw change, expected 3 at a RESET cycle", cycles);
+    if (fault == "")
+      calibrate(fault, frames);
+    if (fault == "" && expected_code() != 0)
+      fault = $sformatf("model gives code %0d without the reference, expected 0", expected_code());
+    if (fault == "")
+      convert(3, 3'd3, fault);
+    report("bw_change_to_missing_reference", fault);
+  endtask
+
   initial begin
     case_reset();
     case_normal();
@@ -319,6 +379,8 @@ module tb_ctrl;
     case_frame_shape(3'd7);
     case_msel_change();
     case_en_low();
+    case_open_comparator();
+    case_bw_change_to_missing();
     $display("done");
     $finish;
   end
