@@ -166,8 +166,8 @@ place cbw cap_cmim 110 16 w $bw_c l $bw_c
 # amplifier devices
 
 place m5 sg13_lv_nmos 44 75 w $casc_w l $casc_l nf 1 guard 1
-place m3 sg13_lv_nmos 64 75 w $sink_w l $sink_l nf $sink_nf guard 1 conn_gates 1
-place m4 sg13_lv_nmos 90 75 w $sink_w l $sink_l nf $sink_nf guard 1 conn_gates 1
+place m3 sg13_lv_nmos 64 75 w $sink_w l $sink_l nf $sink_nf guard 1
+place m4 sg13_lv_nmos 90 75 w $sink_w l $sink_l nf $sink_nf guard 1
 place m6 sg13_lv_nmos 110 75 w $casc_w l $casc_l nf 1 guard 1
 place m7 sg13_lv_pmos 44 92 w $load_w l $load_l nf 1 guard 1
 place m8 sg13_lv_pmos 110 92 w $load_w l $load_l nf 1 guard 1
@@ -257,9 +257,21 @@ stack 110 33 4 6
 rect metal5 122 15 124.5 17
 stack 124 16 2 5
 
-# vss bus
-hwire metal2 6 132 -4 0.5
+# vss bus, with substrate taps beside the switches that no guard ring reaches
+hwire metal2 -2 132 -4 0.5
 vwire metal2 132 -4 72.6 0.5
+vwire metal2 -2 -4 70.5 0.5
+vwire metal2 62 -4 40 0.5
+
+proc ptap {x y} {
+    rect psd [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect psc [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal1 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    via 1 $x $y
+}
+ptap -2 70.5
+ptap 62 40
+ptap 132 20
 
 # input pair: sources and the dummies' ends on tail, drains f1 (M1) and f2 (M2)
 set pair_y [py pair D0]
@@ -336,11 +348,12 @@ foreach {name net xtrack xvss} {m3 f1 51.5 52.2 m4 f2 102.5 101.8} {
     hwire metal3 $xvss [lindex $xs [expr {$xvss < $d0 ? 0 : "end"}]] [expr {$y - 1}]
     stack $xvss [expr {$y - 1}] 1 3
     vwire metal1 $xvss 72.6 [expr {$y - 1}]
-    gate_via [expr {($d0 + $d2) / 2.0}] [py $name G]
-    vwire metal3 [expr {($d0 + $d2) / 2.0}] [py $name G] 79.5
+    for {set f 0} {$f < $sink_nf} {incr f} {
+        gate_via [px $name G$f] [py $name G$f]
+        vwire metal3 [px $name G$f] [py $name G$f] 79.5
+    }
 }
-hwire metal3 [expr {([px m3 D0] + [lindex [terminal m3 $sink_nf $sink_nf] 0]) / 2.0}] \
-    [expr {([px m4 D0] + [lindex [terminal m4 $sink_nf $sink_nf] 0]) / 2.0}] 79.5
+hwire metal3 [px m3 G0] [px m4 G[expr {$sink_nf - 1}]] 79.5
 via 2 70 79.5
 
 # vss ring bridges between the nmos rings
