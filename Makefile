@@ -8,7 +8,7 @@ CELLS = bias exc pga integrator comparator clkgen
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 RTL = rtl/milcor_seq.sv rtl/milcor_search.sv rtl/milcor_ctrl.sv
 
-.PHONY: all run netlists rtl test test-noise test-rtl signoff pending clean
+.PHONY: all run netlists rtl layout test test-noise test-rtl signoff pending clean
 
 all: run
 
@@ -35,7 +35,20 @@ build/rtl/milcor_seq.vvp: rtl/milcor_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s milcor_seq rtl/milcor_seq.sv
 
-test: netlists rtl test-noise test-rtl signoff pending
+# pga layout from its Magic script, and the picture of it in doc/
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/pga.mag
+
+build/layout/pga.mag: layout/pga.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pga.tcl </dev/null
+	@test -f build/layout/pga.gds || { echo "magic wrote no pga.gds"; exit 1; }
+
+doc/pga_layout.png: build/layout/pga.mag layout/pga_png.py
+	$(PYTHON_EXE) layout/pga_png.py build/layout/pga.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
+
+test: netlists rtl layout test-noise test-rtl signoff pending
 
 test-noise:
 	$(PYTHON) -m pytest -q tests/noise
@@ -43,8 +56,9 @@ test-noise:
 test-rtl:
 	tclsh tests/rtl/run.tcl
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	signoff run signoff/milcor.toml
+	signoff run signoff/pga.toml
 
 pending:
 	@echo "signoff/pending, the rows, cells and faults not yet met or built:"

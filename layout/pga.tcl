@@ -519,4 +519,5 @@ port_label vss 60 -4
 
 select top cell
 writeall force
+gds write pga.gds
 quit -noprompt
