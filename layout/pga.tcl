@@ -163,24 +163,30 @@ foreach cell [concat [list $cf_cell] $cin_cells $dummy_cells] {
 place ch cap_cmim 78 16 w $hold_c l $hold_c
 place cbw cap_cmim 110 16 w $bw_c l $bw_c
 
-# amplifier devices
+# amplifier column: sinks, cascodes, input pair, loads, tail rows; matched pairs side by side
 
-place m5 sg13_lv_nmos 44 75 w $casc_w l $casc_l nf 1 guard 1
-place m3 sg13_lv_nmos 64 75 w $sink_w l $sink_l nf $sink_nf guard 1
-place m4 sg13_lv_nmos 90 75 w $sink_w l $sink_l nf $sink_nf guard 1
-place m6 sg13_lv_nmos 110 75 w $casc_w l $casc_l nf 1 guard 1
-place m7 sg13_lv_pmos 44 92 w $load_w l $load_l nf 1 guard 1
-place m8 sg13_lv_pmos 110 92 w $load_w l $load_l nf 1 guard 1
+set sink_y 72
+set casc_y 86
+set pair_y0 100
+set load_y 111
+set tail_y 120
+
+place m3 sg13_lv_nmos 64 $sink_y w $sink_w l $sink_l nf $sink_nf guard 1
+place m4 sg13_lv_nmos 90 $sink_y w $sink_w l $sink_l nf $sink_nf guard 1
+place m5 sg13_lv_nmos 70 $casc_y w $casc_w l $casc_l nf 1 guard 1
+place m6 sg13_lv_nmos 84 $casc_y w $casc_w l $casc_l nf 1 guard 1
+place m7 sg13_lv_pmos 70 $load_y w $load_w l $load_l nf 1 guard 1
+place m8 sg13_lv_pmos 84 $load_y w $load_w l $load_l nf 1 guard 1
 
 # input pair, one row: dummy, M1 half, M2, M1 half, dummy, sources shared
 set half [expr {$in_nf / 2}]
 set pair_nf [expr {2 * $in_nf + 2}]
 set fingers [concat dummy [lrepeat $half a] [lrepeat $in_nf b] [lrepeat $half a] dummy]
-place pair sg13_lv_pmos 77 92 w $in_w l $in_l nf $pair_nf guard 1 conn_gates 0
+place pair sg13_lv_pmos 77 $pair_y0 w $in_w l $in_l nf $pair_nf guard 1 conn_gates 0
 
 set tail_row_nf [expr {$tail_nf / $tail_rows}]
 for {set r 0} {$r < $tail_rows} {incr r} {
-    place m0_$r sg13_lv_pmos 77 [expr {106 + $row_pitch * $r}] w $tail_w l $tail_l nf $tail_row_nf \
+    place m0_$r sg13_lv_pmos 77 [expr {$tail_y + $row_pitch * $r}] w $tail_w l $tail_l nf $tail_row_nf \
         guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
 }
 
@@ -259,7 +265,7 @@ stack 124 16 2 5
 
 # vss bus, with substrate taps beside the switches that no guard ring reaches
 hwire metal2 -2 132 -4 0.5
-vwire metal2 132 -4 72.6 0.5
+vwire metal2 132 -4 [expr {[lindex [ring m3] 1] + 0.5}] 0.5
 vwire metal2 -2 -4 70.5 0.5
 vwire metal2 62 -4 40 0.5
 
@@ -274,6 +280,10 @@ ptap 62 40
 ptap 132 20
 
 # input pair: sources and the dummies' ends on tail, drains f1 (M1) and f2 (M2)
+set x_f1 74
+set x_f2 80
+set x_o1 62
+set x_out 92
 set pair_y [py pair D0]
 array set track [list tail [expr {$pair_y + 1.5}] f1 $pair_y f2 [expr {$pair_y - 1.5}]]
 array set drain {a f1 b f2}
@@ -292,12 +302,11 @@ for {set k 0} {$k <= $pair_nf} {incr k} {
     strip_via $x $track($net)
     lappend span($net) $x
 }
-hwire metal3 [lindex $span(tail) 0] [lindex $span(tail) end] $track(tail)
-hwire metal3 51.5 [lindex $span(f1) end] $track(f1)
-hwire metal3 [lindex $span(f2) 0] 102.5 $track(f2)
-via 3 51.5 $track(f1)
-via 3 102.5 $track(f2)
-via 3 77 $track(tail)
+foreach net {tail f1 f2} x [list 77 $x_f1 $x_f2] {
+    set xs [concat $span($net) $x]
+    hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track($net)
+    via 3 $x $track($net)
+}
 
 set gate_top [py pair G0]
 set gate_bottom [expr {2 * $pair_y - $gate_top}]
@@ -327,86 +336,92 @@ rect metal1 [expr {[lindex [terminal pair $pair_nf $pair_nf] 0] - 0.05}] [expr {
 via 3 77 $gate_bottom
 vwire metal4 77 64 $gate_bottom
 set xa [lindex $a_gates 0]
-vwire metal3 $xa $gate_top 97
-hwire metal3 66 $xa 97
-via 3 66 97
-vwire metal4 66 33 97
+set y_inp [expr {$gate_top + 2.3}]
+vwire metal3 $xa $gate_top $y_inp
+hwire metal3 66 $xa $y_inp
+via 3 66 $y_inp
+vwire metal4 66 33 $y_inp
 hwire metal4 66 78 33
 
 # sinks M3 and M4: drains on f1 and f2, sources to the vss rings
-foreach {name net xtrack xvss} {m3 f1 51.5 52.2 m4 f2 102.5 101.8} {
+foreach {name xtrack xvss} [list m3 $x_f1 52.2 m4 $x_f2 101.8] {
     set y [py $name D0]
-    set d0 [lindex [terminal $name 0 $sink_nf] 0]
     set xs {}
     for {set k 0} {$k <= $sink_nf} {incr k} {
         set x [lindex [terminal $name $k $sink_nf] 0]
         if {$k % 2} {strip_via $x [expr {$y - 1}]; lappend xs $x} else {strip_via $x [expr {$y + 1}]}
     }
-    set d2 [lindex [terminal $name $sink_nf $sink_nf] 0]
-    hwire metal3 $xtrack [expr {$xtrack < $d0 ? $d2 : $d0}] [expr {$y + 1}]
+    hwire metal3 [lindex [terminal $name 0 $sink_nf] 0] [lindex [terminal $name $sink_nf $sink_nf] 0] [expr {$y + 1}] 0.4
     via 3 $xtrack [expr {$y + 1}]
-    hwire metal3 $xvss [lindex $xs [expr {$xvss < $d0 ? 0 : "end"}]] [expr {$y - 1}]
+    hwire metal3 $xvss [lindex $xs [expr {$xvss < $xtrack ? 0 : "end"}]] [expr {$y - 1}]
     stack $xvss [expr {$y - 1}] 1 3
-    vwire metal1 $xvss 72.6 [expr {$y - 1}]
+    rect metal1 [expr {$xvss - 0.15}] [expr {[lindex [ring $name] 1] + 0.3}] [expr {$xvss + 0.15}] [expr {$y - 1}]
     for {set f 0} {$f < $sink_nf} {incr f} {
         gate_via [px $name G$f] [py $name G$f]
-        vwire metal3 [px $name G$f] [py $name G$f] 79.5
+        vwire metal3 [px $name G$f] [py $name G$f] [expr {$y + 5}]
     }
 }
-hwire metal3 [px m3 G0] [px m4 G[expr {$sink_nf - 1}]] 79.5
-via 2 70 79.5
+set y_vbn [expr {[py m3 D0] + 5}]
+hwire metal3 [px m3 G0] [px m4 G[expr {$sink_nf - 1}]] $y_vbn
+via 2 66 $y_vbn
 
-# vss ring bridges between the nmos rings
-foreach {a b} {m5 m3 m3 m4 m4 m6} {
-    rect metal1 [expr {[lindex [ring $a] 2] - 0.1}] 72.4 [expr {[lindex [ring $b] 0] + 0.1}] 72.8
+# vss: sink rings bridged and taken to the bus, cascode rings down to the sink rings
+set y_bridge [expr {[lindex [ring m3] 1] + 0.5}]
+rect metal1 [expr {[lindex [ring m3] 2] - 0.1}] [expr {$y_bridge - 0.2}] [expr {[lindex [ring m4] 0] + 0.1}] [expr {$y_bridge + 0.2}]
+rect metal1 52.05 [expr {$y_bridge - 0.2}] [expr {[lindex [ring m3] 0] + 0.1}] [expr {$y_bridge + 0.2}]
+rect metal1 [expr {[lindex [ring m4] 2] - 0.1}] [expr {$y_bridge - 0.2}] 132.2 [expr {$y_bridge + 0.2}]
+via 1 132 $y_bridge
+rect metal1 [expr {[lindex [ring m5] 2] - 0.1}] [expr {$casc_y - 4.2}] [expr {[lindex [ring m6] 0] + 0.1}] [expr {$casc_y - 3.8}]
+foreach {name x} {m5 66 m6 88} {
+    rect metal1 [expr {$x - 0.15}] [expr {[lindex [ring m3] 3] - 0.05}] [expr {$x + 0.15}] [expr {[lindex [ring $name] 1] + 0.05}]
 }
-rect metal1 [expr {[lindex [ring m6] 2] - 0.1}] 72.4 132.2 72.8
-via 1 132 72.6
 
-# cascodes M5 and M6
+# cascodes M5 (o1 left, f1 right) and M6 (f2 left, out right)
 set y [py m5 D]
 strip_via [px m5 S] $y
-hwire metal3 [px m5 S] 51.5 $y
-via 3 51.5 $y
-strip_via [px m5 D] [expr {$y + 2}]
-hwire metal3 35 [px m5 D] [expr {$y + 2}]
-via 3 35 [expr {$y + 2}]
-vwire metal4 35 [expr {$y + 2}] [py m7 D]
-vwire metal4 51.5 $y $track(f1)
+hwire metal3 $x_f1 [px m5 S] $y
+via 3 $x_f1 $y
 strip_via [px m6 D] $y
-hwire metal3 102.5 [px m6 D] $y
-via 3 102.5 $y
-vwire metal4 102.5 $y $track(f2)
-strip_via [px m6 S] $y
-hwire metal3 [px m6 S] 120 $y
-via 3 120 $y
+hwire metal3 [px m6 D] $x_f2 $y
+via 3 $x_f2 $y
+vwire metal4 $x_f1 [expr {[py m3 D0] + 1}] $track(f1)
+vwire metal4 $x_f2 [expr {[py m4 D0] + 1}] $track(f2)
+strip_via [px m5 D] [expr {$y + 2}]
+hwire metal3 $x_o1 [px m5 D] [expr {$y + 2}]
+via 3 $x_o1 [expr {$y + 2}]
+strip_via [px m6 S] [expr {$y + 2}]
+hwire metal3 [px m6 S] $x_out [expr {$y + 2}]
+via 3 $x_out [expr {$y + 2}]
 foreach name {m5 m6} {
     gate_via [px $name G] [py $name G]
-    vwire metal3 [px $name G] [py $name G] 82.5
+    vwire metal3 [px $name G] [py $name G] [expr {[py $name G] + 1.8}]
 }
-hwire metal3 40 [px m6 G] 82.5
-via 2 40 82.5
+set y_vbnc [expr {[py m5 G] + 1.8}]
+hwire metal3 [px m5 G] [px m6 G] $y_vbnc
+via 2 [px m5 G] $y_vbnc
 
-# loads M7 (diode) and M8, sources and rings on vdd
+# loads M7 (o1 diode left, vdd right) and M8 (vdd left, out right)
 set y [py m7 D]
 strip_via [px m7 D] $y
-hwire metal3 35 [px m7 D] $y
-via 3 35 $y
+hwire metal3 $x_o1 [px m7 D] $y
+via 3 $x_o1 $y
+vwire metal4 $x_o1 [expr {[py m5 D] + 2}] $y
 rect metal2 [expr {[px m7 D] - 0.1}] [expr {$y + $load_w / 2.0 - 0.2}] [expr {[px m7 D] + 0.5}] [expr {[py m7 G] + 0.145}]
+set y_o1 [expr {[py m7 G] + 1.8}]
 foreach {name x} [list m7 [px m7 S] m8 [px m8 D]] {
     strip_via $x $y
     via 3 $x $y
     gate_via [px $name G] [py $name G]
-    vwire metal3 [px $name G] [py $name G] 100
+    vwire metal3 [px $name G] [py $name G] $y_o1
 }
 rect metal1 [expr {[px m7 S] - 0.05}] [expr {$y - 0.2}] [expr {[lindex [ring m7] 2] + 0.05}] [expr {$y + 0.2}]
 rect metal1 [expr {[lindex [ring m8] 0] - 0.05}] [expr {$y - 0.2}] [expr {[px m8 D] + 0.05}] [expr {$y + 0.2}]
-hwire metal3 [px m7 G] [px m8 G] 100
+hwire metal3 [px m7 G] [px m8 G] $y_o1
 strip_via [px m8 S] $y
-hwire metal3 [px m8 S] 120 $y
-via 3 120 $y
-vwire metal4 120 33 $y
-hwire metal4 110 120 33
+hwire metal3 [px m8 S] $x_out $y
+via 3 $x_out $y
+vwire metal4 $x_out 33 $y
+hwire metal4 110 $x_out 33
 
 # tail source rows: drains down to a metal1 bus, sources up to a metal2 bus over an n-well tap
 set first [terminal m0_0 0 $tail_row_nf]
@@ -471,8 +486,8 @@ lassign $sw(mr,d) x y
 vwire metal2 $x 64 $y
 via 2 $x 64
 lassign $sw(mr,s) x y
-hwire metal2 $x 120 $y
-stack 120 $y 2 4
+hwire metal2 $x $x_out $y
+stack $x_out $y 2 4
 lassign $sw(mr,g) x y
 hwire metal2 $x [expr {$x + 2}] $y
 
@@ -512,8 +527,8 @@ port_label out 90 [lindex $sw(mr,s) 1]
 port_label fb 36 61
 port_label vbp $x_vbp $y_first
 port_label vbpc -10 100
-port_label vbn 70 79.5
-port_label vbnc 40 82.5
+port_label vbn 66 $y_vbn
+port_label vbnc [px m5 G] $y_vbnc
 port_label vdd 77 $ysb
 port_label vss 60 -4
 
