@@ -84,11 +84,12 @@ vmr mr_src 0 0
 rmr mr_src mr 1k
 vrst rst_src 0 0
 rrst rst_src rst 1k
-* output held at mid-scale, 250 mV above vcm, through the sampled reference
-bmid mid 0 v=v(vcm)+0.25
-rmid mid xpga.inp 1g
-* dc loop closed through 1 gohm, which outweighs the gate leakage and lies far above the feedback capacitor's impedance near crossover
-rdc pout xpga.inn 1g
+* inp held at vcm as after reset, and the output at mid-scale, 250 mV above vcm, by a level shift in
+* the dc loop. Both paths are 1 gohm, so that the pair's gate current moves both inputs alike, and lie
+* far above the feedback capacitor's impedance near crossover.
+rinp vcm xpga.inp 1g
+bdc dcfb 0 v=v(pout)-0.25
+rdc dcfb xpga.inn 1g
 vbw bw_src 0 {(1-bw)*vdd}
 rbw bw_src bwlo 1k
 
@@ -96,10 +97,14 @@ rbw bw_src bwlo 1k
 rws sense sense_b 1
 cws sense_b 0 10p
 rsens sense_b 0 10k
-rref refr 0 20k
+rwr refr refr_b 1
+cwr refr_b 0 10p
+rref refr_b 0 20k
 
 .control
 op
+let out_mv = (v(pout)-v(vcm))*1000
+echo "out_above_vcm_mv = $&out_mv"
 ac dec 20 10 100meg
 let loop = -v(pout)/v(pfb)
 let mag = abs(loop)
