@@ -115,7 +115,7 @@ proc place {name device x y args} {
     select clear
 }
 
-# centre of a generator's terminal label, in the top cell
+# position of a generator's terminal label, in the top cell
 proc pin {name label} {
     global top offset def_of
     load $def_of($name)
@@ -124,11 +124,11 @@ proc pin {name label} {
     set b [box values]
     load $top
     if {$b eq "0 0 0 0" || $b eq "0.0 0.0 0.0 0.0"} {error "no label $label in $name"}
-    list [expr {round((([lindex $b 0] + [lindex $b 2]) / 2.0 + [lindex $offset($name) 0]) * 100) / 100.0}] \
-         [expr {round((([lindex $b 1] + [lindex $b 3]) / 2.0 + [lindex $offset($name) 1]) * 100) / 100.0}]
+    list [expr {round(([lindex $b 0] + [lindex $offset($name) 0]) * 200) / 200.0}] \
+         [expr {round(([lindex $b 1] + [lindex $offset($name) 1]) * 200) / 200.0}]
 }
 
-# source or drain k of a multi-finger device; the generator leaves the last one unlabelled
+# source or drain k of a multi-finger device; the generator's label on the last one is missing or misnumbered
 proc terminal {name k nf} {
     if {$k < $nf} {
         return [pin $name [expr {$k % 2 ? "S" : "D"}]$k]
@@ -158,7 +158,6 @@ proc ring_top {name} {lindex [ring $name] 3}
 
 # half width and half height of a generator's abutment box, from a trial placement
 proc half_size {device args} {
-    global top
     eval [list place trial $device 0 0] $args
     set a [ring trial]
     select cell trial
@@ -169,7 +168,6 @@ proc half_size {device args} {
 # source and drain tracks inside a w wide finger: clear of each other, of the strip ends and of the top gate pads
 proc track_high {w} {expr {min(1.0, $w / 2.0 - 0.33)}}
 proc track_low {w} {expr {-min(1.0, $w / 2.0 - 0.25)}}
-
 
 # capacitor array: Cf in the centre, Cin around it, a ring of dummies
 
@@ -251,7 +249,7 @@ set x_o1 [expr {min([ring_left m5], [ring_left m7]) - 1.5}]
 set x_out [expr {max([ring_right m6], [ring_right m8]) + 1.5}]
 set x_inp [expr {$x_o1 - 2}]
 
-# switches: drain left, source right, gate up
+# switches: the generator's D on the left, S on the right, gate up
 set switch_args [list l $switch_l nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
 place mx0 sg13_lv_nmos -6 [expr {$array_w - 9}] w $mux_w {*}$switch_args
 place mx1 sg13_lv_nmos -6 [expr {$array_w - 4}] w $mux_w {*}$switch_args
