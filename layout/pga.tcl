@@ -308,6 +308,7 @@ rect metal5 [expr {[cx 2] + $bottom_half - 0.1}] [expr {[cx 2] - 1}] [expr {$x_f
 via 4 $x_fb [cx 2]
 vwire metal4 $x_fb [cx 2] [expr {$array_w + 1}]
 stack $x_fb [expr {$array_w + 1}] 2 4
+hwire metal2 $x_fb [expr {$x_fb + 1}] [expr {$array_w + 1}]
 
 # dummies tied to vss at the lower left corner
 rect metal6 [expr {[cx 0] - 1.5}] -5.1 [expr {[cx 0] + 1.5}] [expr {[cx 0] - $top_half + 0.1}]
@@ -423,6 +424,7 @@ set y_vbn [expr {[ring_top m3] + 1.0}]
 hwire metal3 [px m3 G0] [px m4 G[expr {$sink_nf - 1}]] $y_vbn
 set x_vbn [expr {[px m3 G[expr {$sink_nf - 1}]] + 2}]
 via 2 $x_vbn $y_vbn
+hwire metal2 $x_vbn [expr {$x_vbn + 1}] $y_vbn
 
 # vss: sink rings bridged, cascode rings down to the sink rings
 set y_bridge [expr {[ring_bottom m3] + 0.5}]
@@ -454,6 +456,7 @@ foreach name {m5 m6} {
 set y_vbnc [expr {[py m5 G] + 1.8}]
 hwire metal3 [px m5 G] [px m6 G] $y_vbnc
 via 2 [px m5 G] $y_vbnc
+hwire metal2 [expr {[px m5 G] - 1}] [px m5 G] $y_vbnc
 
 # loads M7 (o1 diode left, vdd right) and M8 (vdd left, out right)
 set y [py m7 D]
@@ -583,11 +586,11 @@ port_label ref_smp [expr {[lindex $sw(mv,g) 0] + 1.5}] [lindex $sw(mv,g) 1]
 port_label bw_lo [expr {[lindex $sw(mb,g) 0] + 1.5}] [lindex $sw(mb,g) 1]
 port_label vcm [expr {[lindex $sw(mv,d) 0] - 1.5}] [lindex $sw(mv,d) 1]
 port_label out [expr {([lindex $sw(mr,s) 0] + $x_out) / 2.0}] [lindex $sw(mr,s) 1]
-port_label fb $x_fb [expr {$array_w + 1}]
+port_label fb [expr {$x_fb + 0.8}] [expr {$array_w + 1}]
 port_label vbp $x_vbp $y_first
 port_label vbpc -14 $y_vbpc
-port_label vbn $x_vbn $y_vbn
-port_label vbnc [px m5 G] $y_vbnc
+port_label vbn [expr {$x_vbn + 0.8}] $y_vbn
+port_label vbnc [expr {[px m5 G] - 0.8}] $y_vbnc
 port_label vdd $C $ysb
 port_label vss [expr {[cx 0] + 10}] -4
 
