@@ -8,13 +8,13 @@ CELLS = bias exc pga integrator comparator clkgen
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 RTL = rtl/milcor_seq.sv rtl/milcor_search.sv rtl/milcor_ctrl.sv
 
-.PHONY: all run netlists rtl layout test test-noise test-rtl signoff pending clean
+.PHONY: all run netlists rtl layout test test-noise test-rtl signoff pending transfer crossings clean
 
 all: run
 
-# whole circuit at tt: start-up trim on refr, then readings of 10 kohm, 20 kohm and an open pin
+# whole circuit at tt: start-up trim on refr, then readings of 10 kohm and 20 kohm
 run: netlists rtl
-	signoff sim signoff/milcor.toml system --corner tt
+	signoff sim signoff/milcor.toml system --corner tt --samples 0
 
 netlists: $(NETLISTS)
 
@@ -56,9 +56,32 @@ test-noise:
 test-rtl:
 	tclsh tests/rtl/run.tcl
 
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs, and any verdict other than pass or open fails the target
 signoff: netlists rtl layout
-	signoff run signoff/milcor.toml
-	signoff run signoff/pga.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# one frame with the sense pin shorted at m = 1 and 16, vout - vzero logged every cycle
+transfer: netlists rtl
+	@mkdir -p build/transfer
+	for corner in tt ff_hot ss_cold; do \
+		signoff sim signoff/milcor.toml transfer --corner $$corner --at msel=0,4 > build/transfer/$$corner.log 2>&1 || exit 1; \
+	done
+	@grep -h "^transfer\|^Not" build/transfer/*.log
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES = exc pga_loop pga_reset_loop vzero_loop int_loop noise
+
+crossings: netlists rtl
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/milcor.toml $$bench --corner ss_cold > build/crossings/$$bench.ss_cold.log 2>&1; \
+		signoff sim signoff/milcor.toml $$bench --corner ff_hot --at vdd=1.08 > build/crossings/$$bench.ff_hot_1v08.log 2>&1; \
+		signoff sim crossings/milcor.toml $$bench --corner ss_bcs > build/crossings/$$bench.ss_bcs.log 2>&1; \
+		signoff sim crossings/milcor.toml $$bench --corner ff_wcs > build/crossings/$$bench.ff_wcs.log 2>&1; \
+	done
+	@grep -h "^row" build/crossings/*.log
 
 pending:
 	@echo "signoff/pending, the rows, cells and faults not yet met or built:"

@@ -10,7 +10,8 @@ xdut vdd 0 sense refr iref vcal clk en msel2 msel1 msel0 bw vout vzero ready mil
 
 * supply and bench references
 vdd vdd 0 {vdd}
-iref iref 0 1u
+vibench iref ibench 0
+iref ibench 0 1u
 bcal vcal_src 0 v=v(vzero)+0.5
 rcal vcal_src vcal 1k
 
@@ -47,7 +48,7 @@ cready ready 0 10f
 .control
 * the run starts from zero volts, as at power-up, because the operating point of the
 * switched-capacitor nodes is undefined until the first reset
-save v(vout) v(vzero) v(ready) i(vdd) i(iref) v(xdut.trim_n5) v(xdut.trim_n4) v(xdut.trim_n3) v(xdut.trim_n2) v(xdut.trim_n1) v(xdut.trim_n0)
+save v(vout) v(vzero) v(ready) i(vdd) i(vibench) v(xdut.trim_n5) v(xdut.trim_n4) v(xdut.trim_n3) v(xdut.trim_n2) v(xdut.trim_n1) v(xdut.trim_n0)
 tran 200n 540u uic
 meas tran t1 when v(ready)=0.6 rise=1
 meas tran t2 when v(ready)=0.6 rise=2
@@ -55,7 +56,7 @@ let rd = v(vout)-v(vzero)
 meas tran r10 avg rd from={t1+10u} to={t1+30u}
 meas tran r20 avg rd from={t2+10u} to={t2+30u}
 meas tran idd avg i(vdd) from={t2-100u} to={t2+40u}
-meas tran ibench avg i(iref) from={t2-100u} to={t2+40u}
+meas tran ibench avg i(vibench) from={t2-100u} to={t2+40u}
 let midscale_error_pct = abs(r10-0.25)/0.5*100
 let gain_error_pct = abs(r20/0.5-1)*100
 * the bench reference current flows from vdd through the bias diode, so it is taken out
@@ -77,7 +78,10 @@ foreach bit 5 4 3 2 1 0
   let weight = weight/2
 end
 meas tran ready_level find v(ready) at={t1+20u}
-let ready_at_reading = ready_level > 0.6
+let ready_at_reading = 0
+if ready_level > 0.6
+  let ready_at_reading = 1
+end
 echo "trim_code = $&code"
 echo "ready_at_reading = $&ready_at_reading"
 .endc
