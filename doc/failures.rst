@@ -147,3 +147,8 @@ With the summing-node switches opening first and half-size dummies on the summin
 - zero and summing-node switches both 0.15 um, 2 pF store, 4 um^2 input gates: offset bench 80 uV at tt, 46 uV at ss_cold and 142 uV at ff_hot (worst of M = 1 and 16, schematic, earlier PGA sizes).
 
 The last set was taken. What remains grows with M at ff_hot, where the gate current of the summing-node switch that is on during a transfer and the PGA's input gate current dominate.
+
+Time reversal in the Icarus bridge with the default trtol
+---------------------------------------------------------
+
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as a d_cosim device is present. Restoring it with `set xtrtol=7` roughly halves the timepoints, but in a one-frame run at tt and in the system and linearity benches the Icarus shim then printed "time reversal" errors, because ngspice rejected timepoints that the controller had already been advanced to. Such an error voids a run, and the controller may have acted on a time that was taken back, so the default trtol of 1 is kept in every bench that runs the controller. The charge per transfer also differed by about 4 % between the two settings.
