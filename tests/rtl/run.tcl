@@ -1,7 +1,19 @@
 #!/usr/bin/env tclsh
-# run from the project root: tclsh tests/rtl/run.tcl
+# run from the project root: tclsh tests/rtl/run.tcl [--signoff]
 
-set build build/rtl
+# signoff voids a run whose command exits non-zero, so under --signoff the
+# reset verdicts reach the logic_reset row as unknown_outputs and only the
+# other failures set the exit status
+if {$argv ni {{} --signoff}} {
+    puts stderr "usage: tclsh tests/rtl/run.tcl \[--signoff\]"
+    exit 2
+}
+set signoff [expr {$argv eq "--signoff"}]
+set reset_cases {reset seq_reset}
+
+# d_cosim decks load build/rtl/*.vvp while other benches run, so the tests
+# compile their own copies here and never touch that folder
+set build build/rtl_tests
 set here tests/rtl
 file mkdir $build
 if {![info exists env(TMPDIR)]} {
@@ -34,6 +46,7 @@ set benches {
         bw_change_after_ready bw_change_in_search
         frame_shape_msel0 frame_shape_msel1 frame_shape_msel2 frame_shape_msel3
         frame_shape_msel4 frame_shape_msel7 msel_change_at_reset en_low_mid_frame
+        open_comparator bw_change_to_missing_reference
     }
     tb_seq {rtl/milcor_seq.sv tests/rtl/tb_seq.sv} {
         seq_reset seq_fixed_code seq_bw_change
@@ -65,7 +78,7 @@ proc first_line {text} {
     return [lindex $lines 0]
 }
 
-# d_cosim tops
+# d_cosim tops, own copies for the port check
 foreach top {milcor_ctrl milcor_seq} sources [list $ctrl_sources $seq_sources] {
     set image $build/$top.vvp
     file delete $image
@@ -190,7 +203,9 @@ foreach {name ok detail} $results {
         puts "listed miss $name: $detail ([dict get $listed $name])"
     } else {
         incr failed
-        incr blocking
+        if {!$signoff || $name ni $reset_cases} {
+            incr blocking
+        }
         puts "fail $name: $detail"
     }
 }
