@@ -491,7 +491,7 @@ set half [expr {$in_nf / 2}]
 set pair_nf [expr {2 * $in_nf + 2}]
 set fingers [concat dummy [lrepeat $half a] [lrepeat $in_nf b] [lrepeat $half a] dummy]
 place pair sg13_lv_pmos [expr {$C + 6.0}] $y_pair w $in_w l $in_l nf $pair_nf guard 1 conn_gates 0
-place mirror sg13_lv_nmos [expr {$C + 12.35}] $y_mirror w $mirror_w l $mirror_l nf 2 guard 1 conn_gates 1 viagate 0 topc 1 botc 0
+place mirror sg13_lv_nmos [expr {$C + 12.35}] $y_mirror w $mirror_w l $mirror_l nf 2 guard 1 conn_gates 1 viagate 0 topc 1 botc 1
 place m5 sg13_lv_nmos [expr {$C + 29.5}] 2.5 w $second_w l $second_l nf 1 guard 1
 
 # input pair: a (M1, gate inn) outside, b (M2, gate vzero) inside, dummies shorted to d1 at the ends
@@ -547,9 +547,11 @@ hwire metal3 [tx mirror 2 2] $x_x [expr {$ym - 0.6}] 0.3
 via 3 $x_x [expr {$ym - 0.6}]
 set xg [lindex [pin mirror G] 0]
 set yg [py mirror G]
-thin_via 1 $xg $yg 0.3 0.2
-thin_via 2 $xg $yg 0.3 0.2
-vwire metal3 $xg [expr {$ym + 0.6}] $yg 0.3
+set yv [expr {$yg - 0.1}]
+rect metal1 [expr {$xg - 0.2}] [expr {$yv - 0.15}] [expr {$xg + 0.2}] [expr {$yv + 0.15}]
+via 1 $xg $yv
+via 2 $xg $yv
+vwire metal3 $xg [expr {$ym + 0.6}] $yv
 hwire metal3 $x_d1 $xg [expr {$ym + 0.6}] 0.3
 vwire metal4 $x_d1 [expr {$ym + 0.6}] $track(d1)
 set x_mid [tx mirror 1 2]
@@ -563,7 +565,11 @@ via 3 $x_vout [expr {$y5 + 0.6}]
 gate_via [px m5 G] [py m5 G]
 hwire metal3 $x_x [px m5 G] [py m5 G] 0.3
 via 3 $x_x [py m5 G]
-rect metal2 [expr {[px m5 S] - 0.1}] [expr {$y_vss - 0.2}] [expr {[px m5 S] + 0.1}] [expr {$y5 - 1.0}]
+set x_m5_tie [expr {[ring_right m5] + 0.8}]
+strip_via [px m5 S] [expr {$y5 - 0.6}]
+hwire metal3 [px m5 S] $x_m5_tie [expr {$y5 - 0.6}] 0.3
+via 2 $x_m5_tie [expr {$y5 - 0.6}]
+vwire metal2 $x_m5_tie $y_vss [expr {$y5 - 0.6}] 0.3
 
 # nulling resistor: written alone, given its EXTBlock in the GDS and read back read-only
 set x_rz [expr {$C + 37.0}]
@@ -589,14 +595,15 @@ set def_of(rz) rz_body
 if {[pin rz R1] ne $r_plus} {error "read-only resistor has R1 at [pin rz R1], not $r_plus"}
 select clear
 
+# the generator already puts via1 and metal2 on the resistor heads
 lassign $r_minus x y
-stack $x $y 1 3
+via 2 $x $y
 hwire metal3 $x_x $x $y 0.3
 via 3 $x_x $y
 vwire metal4 $x_x [expr {$ym - 0.6}] $y
 vwire metal4 $x_x $track(x) $y
 lassign $r_plus x y
-stack $x $y 1 6
+stack $x $y 2 6
 
 # Miller capacitor: top plate cz to the resistor, bottom plate vout
 set x_cc [expr {$x_rz + 3.0 + $big_plate}]
@@ -627,7 +634,7 @@ vwire metal4 $x_vzero $rail_z $gate_bottom
 
 # vss line under the amplifier, tied to the rings of the mirror, second stage and resistor
 hwire metal2 $x_vss [expr {$x_rz + 0.2}] $y_vss
-foreach {x y} [list [expr {$C + 5.0}] [ring_bottom mirror] [px m5 G] [ring_bottom m5] [lindex $r_body 0] [lindex $r_body 1]] {
+foreach {x y} [list [ring_left mirror] [ring_bottom mirror] [ring_left m5] [ring_bottom m5] [lindex $r_body 0] [lindex $r_body 1]] {
     vwire metal1 $x $y_vss $y 0.3
     via 1 $x $y_vss
 }
