@@ -35,15 +35,23 @@ build/rtl/milcor_seq.vvp: rtl/milcor_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s milcor_seq rtl/milcor_seq.sv
 
-# pga layout from its Magic script, and the picture of it in doc/
+# pga and integrator layouts from their Magic scripts, and pictures of them in doc/
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/pga.mag
+layout: build/layout/pga.mag build/layout/integrator/integrator.mag
 
 build/layout/pga.mag: layout/pga.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pga.tcl </dev/null
 	@test -f build/layout/pga.gds || { echo "magic wrote no pga.gds"; exit 1; }
+
+# the integrator writes into its own folder, since each script clears its folder's .mag files
+build/layout/integrator/integrator.mag: layout/integrator.tcl layout/extblock.py
+	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl </dev/null
+	@test -f build/layout/integrator/integrator.gds || { echo "magic wrote no integrator.gds"; exit 1; }
+
+doc/integrator_layout.png: build/layout/integrator/integrator.mag layout/integrator_png.py
+	$(PYTHON_EXE) layout/integrator_png.py build/layout/integrator/integrator.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
 
 doc/pga_layout.png: build/layout/pga.mag layout/pga_png.py
 	$(PYTHON_EXE) layout/pga_png.py build/layout/pga.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
@@ -59,6 +67,7 @@ test-rtl:
 signoff: netlists rtl layout
 	signoff run signoff/milcor.toml
 	signoff run signoff/pga.toml
+	signoff run signoff/integrator.toml
 
 pending:
 	@echo "signoff/pending, the rows, cells and faults not yet met or built:"

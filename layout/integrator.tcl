@@ -34,7 +34,7 @@ if {$tail_nf % $row_nf || $load_nf % $row_nf} {error "source fingers do not fill
 set tail_rows [expr {$tail_nf / $row_nf}]
 set load_rows [expr {$load_nf / $row_nf}]
 
-set out_dir [file normalize build/layout]
+set out_dir [file normalize build/layout/integrator]
 file mkdir $out_dir
 foreach old [glob -nocomplain -directory $out_dir *.mag] {file delete $old}
 cd $out_dir
@@ -180,10 +180,10 @@ proc ntap_strip {x1 x2 y} {
     rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
 }
 
-# capacitor array: 8 x 6 units inside a ring of dummies
+# capacitor array, 8 x 6 units in a ring of dummies
 #
-# Every group except the single units is point-symmetric about the array centre. Bank B takes
-# the mirror image of bank A, and the one-unit groups sit as mirrored pairs next to the centre.
+# every group but the one-unit groups is point-symmetric about the array centre, bank B takes the
+# mirror image of bank A, and the one-unit groups sit as mirrored pairs next to the centre
 proc unit_of {i j} {
     set x [expr {$i - 3.5}]
     set y [expr {$j - 2.5}]
@@ -207,7 +207,7 @@ set plate [expr {$unit_c / 2.0 + 0.6}]
 set top_half [expr {($unit_c - 0.4) / 2.0}]
 set pitch_y 12.0
 
-# routing channel right of each column: the stacks, then one metal3 track a net
+# routing channels, one metal3 track a net of the column
 set stack_dx [expr {$plate + 0.8}]
 set track_dx [expr {$stack_dx + 1.5}]
 array set tracks {}
@@ -239,7 +239,7 @@ for {set i 0} {$i < $cols + 2} {incr i} {
 }
 set array_right [expr {[cx [expr {$cols + 1}]] + $plate}]
 
-# bus order below the array, and the switch column of each net
+# buses and switch columns
 set bus_nets {sum cfo al4 al3 al2 al1 al0 bl4 bl3 bl2 bl1 bl0 ar4 ar3 ar2 ar1 ar0 br4 br3 br2 br1 br0}
 set columns {al4 al3 al2 al1 al0 bl4 bl3 bl2 bl1 bl0 ar4 ar3 ar2 ar1 ar0 br4 br3 br2 br1 br0 sum cfo inv az}
 set y_bus0 [expr {-$plate - 2.0}]
@@ -254,7 +254,7 @@ proc column_x {net} {
     expr {$x_field + $column_pitch * [lsearch $columns $net]}
 }
 
-# plates of the active units out to their tracks: top plate through a TopMetal1 strap, bottom plate through a Metal5 tab
+# plates out to the tracks
 array set reach {}
 for {set i 0} {$i < $cols} {incr i} {
     for {set j 0} {$j < $rows} {incr j} {
@@ -300,7 +300,7 @@ foreach net $bus_nets {
     stack $xc [expr {$y_field + 0.5}] 3 5
 }
 
-# dummy ring: plates bridged around the ring, tied to vss at the lower left
+# dummy ring tied to vss
 set ring_cells {}
 for {set i 0} {$i <= $cols} {incr i} {lappend ring_cells [list $i 0]}
 for {set j 0} {$j <= $rows} {incr j} {lappend ring_cells [list [expr {$cols + 1}] $j]}
@@ -335,10 +335,10 @@ via 4 $x_vss 0
 via 3 $x_vss 0
 via 2 $x_vss 0
 
-# switch field: one column a net, rows of zero, summing-node, n and p pass switches
+# switch field
 #
-# The plate net leaves every switch on the left (D side) to the column's metal3 line, the other
-# side (S) drops to the row's rail, and the gate comes out above (below in the p row).
+# each switch meets its column line on the D side and its row's rail on the S side, with the gate
+# above, or below in the p row
 set y_z [expr {$y_field - 2.0}]
 set y_s [expr {$y_z - 4.4}]
 set y_n [expr {$y_s - 4.6}]
@@ -400,7 +400,7 @@ pass_switch m_az sg13_lv_nmos $az_w az $y_n
 foreach name {m_rst_sum m_rst_cfo} {to_rail $name $rail_z}
 foreach name {m_out_n m_out_p m_az} {to_rail $name $rail_n}
 
-# column lines, from the bus drop or the top switch down to the lowest switch
+# column lines
 set y_gates_p [lindex $sw(m_al4_p,g) 1]
 foreach net $columns {
     set ys {}
@@ -420,18 +420,18 @@ foreach net $columns {
 }
 via 2 [column_x sum] $rail_s
 
-# rails: vzero, sum, in (pass switches) and fb (output and auto-zero switches)
+# rails
 set x_first [lindex $sw(m_al4_z,s) 0]
 hwire metal2 $x_first [lindex $sw(m_rst_cfo,s) 0] $rail_z
 hwire metal2 $x_first [column_x sum] $rail_s
 hwire metal2 $x_first [lindex $sw(m_bl0_n,s) 0] $rail_n
 hwire metal2 [lindex $sw(m_out_n,s) 0] [lindex $sw(m_az,s) 0] $rail_n
 
-# joined gates: pass switches per bank, reset, output switch and inverter
+# joined gates
 proc join_gates {names} {
+    global sw
     set xs {}
     foreach name $names {
-        global sw
         lappend xs [lindex $sw($name,g) 0]
         set y [lindex $sw($name,g) 1]
     }
@@ -461,7 +461,7 @@ lassign $sw(m_inv_p,s) x y
 set y_ntap [expr {$y_gates_p - 1.3}]
 vwire metal1 $x $y $y_ntap
 
-# substrate taps under the zero and summing-node rails, an n-well tap under the p row
+# substrate taps
 set x_right [expr {[column_x az] + 4.5}]
 foreach y [list $rail_z $rail_s] {
     ptap_strip [expr {$x_field - 3.5}] $x_right $y
@@ -470,7 +470,7 @@ foreach y [list $rail_z $rail_s] {
 }
 vwire metal2 $x_vss 0 $rail_s
 
-# amplifier: auto-zero capacitor, input pair, mirror, second stage, nulling resistor, Miller capacitor
+# amplifier
 set big_plate [expr {$big_c / 2.0 + 0.6}]
 set big_top [expr {($big_c - 0.4) / 2.0}]
 set x_caz [expr {$array_right + 4.0 + $big_plate}]
@@ -494,9 +494,10 @@ place pair sg13_lv_pmos [expr {$C + 6.0}] $y_pair w $in_w l $in_l nf $pair_nf gu
 place mirror sg13_lv_nmos [expr {$C + 12.35}] $y_mirror w $mirror_w l $mirror_l nf 2 guard 1 conn_gates 1 viagate 0 topc 1 botc 1
 place m5 sg13_lv_nmos [expr {$C + 29.5}] 2.5 w $second_w l $second_l nf 1 guard 1
 
-# input pair: a (M1, gate inn) outside, b (M2, gate vzero) inside, dummies shorted to d1 at the ends
+# input pair
 #
-# Sources sit between an a and a b finger, so the drains of M1 take the ends and the dummies.
+# the sources sit between an a and a b finger, so the M1 drains take the ends and the dummies are
+# shorted to d1
 set yp [py pair D0]
 array set track [list tail [expr {$yp + 0.6}] d1 $yp x [expr {$yp - 0.6}]]
 set nets [list d1 d1 tail x tail d1 d1]
@@ -538,7 +539,7 @@ foreach {f k} [list 0 0 [expr {$pair_nf - 1}] $pair_nf] {
     rect metal2 [expr {min($xt, $xg) - 0.1}] [expr {$gate_top - 0.42}] [expr {max($xt, $xg) + 0.1}] [expr {$gate_top + 0.145}]
 }
 
-# mirror: d1 diode on the left finger, x on the right, vss shared in the middle
+# mirror
 set ym [py mirror D0]
 strip_via [tx mirror 0 2] [expr {$ym + 0.6}]
 via 3 $x_d1 [expr {$ym + 0.6}]
@@ -557,7 +558,7 @@ vwire metal4 $x_d1 [expr {$ym + 0.6}] $track(d1)
 set x_mid [tx mirror 1 2]
 rect metal2 [expr {$x_mid - 0.1}] [expr {$y_vss - 0.2}] [expr {$x_mid + 0.1}] [expr {$ym - 0.5}]
 
-# second stage: drain to vout, gate from x, source to vss
+# second stage
 set y5 [py m5 D]
 strip_via [px m5 D] [expr {$y5 + 0.6}]
 hwire metal3 [px m5 D] $x_vout [expr {$y5 + 0.6}] 0.3
@@ -571,7 +572,10 @@ hwire metal3 [px m5 S] $x_m5_tie [expr {$y5 - 0.6}] 0.3
 via 2 $x_m5_tie [expr {$y5 - 0.6}]
 vwire metal2 $x_m5_tie $y_vss [expr {$y5 - 0.6}] 0.3
 
-# nulling resistor: written alone, given its EXTBlock in the GDS and read back read-only
+# nulling resistor
+#
+# magic writes rppd without EXTBlock, so the resistor is written alone, given EXTBlock by
+# layout/extblock.py and read back read-only
 set x_rz [expr {$C + 37.0}]
 set y_rz 22.0
 place rz_gen rppd $x_rz $y_rz w $rz_w l $rz_l bar 0
@@ -583,8 +587,9 @@ delete
 load $def_of(rz_gen)
 gds write rz_raw.gds
 load $top
+cellname delete $def_of(rz_gen)
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python [file join [file dirname $out_dir] .. layout extblock.py] rz_raw.gds rz.gds rz_body
+exec $python [file join [file dirname $out_dir] .. .. layout extblock.py] rz_raw.gds rz.gds rz_body
 gds readonly true
 gds read rz.gds
 load $top
@@ -595,7 +600,7 @@ set def_of(rz) rz_body
 if {[pin rz R1] ne $r_plus} {error "read-only resistor has R1 at [pin rz R1], not $r_plus"}
 select clear
 
-# the generator already puts via1 and metal2 on the resistor heads
+# the generator already puts via1 on the resistor heads, and a second via1 there breaks V1.a
 lassign $r_minus x y
 via 2 $x $y
 hwire metal3 $x_x $x $y 0.3
@@ -605,7 +610,7 @@ vwire metal4 $x_x $track(x) $y
 lassign $r_plus x y
 stack $x $y 2 6
 
-# Miller capacitor: top plate cz to the resistor, bottom plate vout
+# Miller capacitor
 set x_cc [expr {$x_rz + 3.0 + $big_plate}]
 place cc cap_cmim $x_cc $y_rz w $big_c l $big_c wmax 75 lmax 75
 rect metal6 [expr {$x_rz - 0.82}] [expr {[lindex $r_plus 1] - 0.82}] [expr {$x_cc - $big_top + 0.5}] [expr {[lindex $r_plus 1] + 0.82}]
@@ -614,7 +619,7 @@ rect metal5 [expr {$x_tab - 0.5}] 1.0 [expr {$x_tab + 0.5}] [expr {$y_rz - $big_
 via 4 $x_tab 1.5
 hwire metal4 $x_vout $x_tab 1.5
 
-# auto-zero capacitor: top plate sum down to its bus, bottom plate inn to the pair
+# auto-zero capacitor
 set y_sum_stack [expr {$y_caz - $big_plate - 1.2}]
 rect metal6 [expr {$x_caz - 0.82}] [expr {$y_sum_stack - 0.82}] [expr {$x_caz + 0.82}] [expr {$y_caz - $big_top + 0.5}]
 via 5 $x_caz $y_sum_stack
@@ -627,20 +632,19 @@ vwire metal4 $x_inn [expr {$y_field + 1.5}] $gate_top
 hwire metal4 [column_x az] $x_inn [expr {$y_field + 1.5}]
 via 3 [column_x az] [expr {$y_field + 1.5}]
 
-# vzero from the zero rail to the pair
+# vzero to the pair
 hwire metal2 [lindex $sw(m_rst_cfo,s) 0] $x_vzero $rail_z
 stack $x_vzero $rail_z 2 4
 vwire metal4 $x_vzero $rail_z $gate_bottom
 
-# vss line under the amplifier, tied to the rings of the mirror, second stage and resistor
+# vss under the amplifier
 hwire metal2 $x_vss [expr {$x_rz + 0.2}] $y_vss
 foreach {x y} [list [ring_left mirror] [ring_bottom mirror] [ring_left m5] [ring_bottom m5] [lindex $r_body 0] [lindex $r_body 1]] {
     vwire metal1 $x $y_vss $y 0.3
     via 1 $x $y_vss
 }
 
-# current sources: M0 rows (tail) above the M6 rows (vout), drains down to a metal1 bus, sources
-# up to a metal2 bus over an n-well tap, gates to vbp on the left
+# current source rows, M0 above M6
 set row_args [list w $source_w l $source_l nf $row_nf guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
 lassign [half_size sg13_lv_pmos {*}$row_args] row_hw row_hh
 set x_rows [expr {$row_hw + 1.0}]
@@ -687,13 +691,13 @@ for {set r 0} {$r < $source_rows} {incr r} {
 set y_top_row [py src_0 G]
 vwire metal2 $x_vbp $y_top_row [py src_[expr {$source_rows - 1}] G]
 
-# p-row tap and the source buses on one vdd line; n-well over the p row and the sources
+# vdd line and n-well
 ntap_strip [expr {$x_field - 3.5}] [expr {$x_vdd + 0.5}] $y_ntap
 stack $x_vdd $y_ntap 1 3
 vwire metal3 $x_vdd $y_ntap $y_last_sb
 rect nwell [expr {min($x_field - 4.5, $x_first - 2.5)}] [expr {$rail_n - 0.6}] [expr {$x_vdd + 1.5}] [expr {$y_bottom - 0.4}]
 
-# tail and vout up to the amplifier
+# tail and vout to the amplifier
 set y_tail_run [expr {$y_rows + 2.0}]
 vwire metal4 $x_tail_drop [lindex $tail_ys [expr {$tail_rows - 1}]] $y_tail_run
 hwire metal4 $x_tail_drop $x_tail $y_tail_run
@@ -717,7 +721,6 @@ proc gate_port {name switch} {
     vwire metal2 $x $y [expr {$y + $dy}] 0.3
     port_label $name $x [expr {$y + $dy}]
 }
-set x_label [expr {($x_first + [column_x al4]) / 2.0}]
 port_label in [expr {[lindex $sw(m_al4_n,s) 0] + 1.0}] $rail_n
 port_label vzero [expr {[lindex $sw(m_rst_cfo,s) 0] + 1.5}] $rail_z
 hwire metal2 $x_vout [expr {$x_vout + 2.0}] $y_vout_run

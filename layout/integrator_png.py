@@ -1,0 +1,14 @@
+import sys
+
+import klayout.lay as lay
+
+gds, layers, png = sys.argv[1:4]
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1400, 820)

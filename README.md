@@ -14,7 +14,7 @@ milcor is a resistive-sensor front end for the battery-thermistor input of a PMI
 
 ## Results
 
-Every figure below is on the schematic with estimated wire loads. The PGA is drawn (layout/pga.tcl) and is signed off on its own by `signoff run signoff/pga.toml`, but the rows below still simulate its schematic. Unmarked figures come from one `signoff run signoff/milcor.toml` in a clean clone of the sources that this table describes; figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` on the same sources. Nothing here comes from the channel model, which is not built yet.
+Every figure below is on the schematic with estimated wire loads. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and each is signed off on its own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, but the rows below still simulate their schematics. On the extracted integrator, its loop phase margin is 68.0 deg at tt, 69.2 deg at ss_cold and 65.2 deg at ff_hot. Unmarked figures come from one `signoff run signoff/milcor.toml` in a clean clone of the sources that this table describes; figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` on the same sources. Nothing here comes from the channel model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -40,12 +40,12 @@ The model, logic-bench and flow rows (model_agreement, noise_best_m, logic_bench
 
 ## Tools
 
-The project needs these tools on the path: `signoff` (the sign-off command), xschem, Magic (the PGA layout), ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, Yosys with read_slang, tclsh and Python 3 with numpy, scipy and pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which `make test` prints.
+The project needs these tools on the path: `signoff` (the sign-off command), xschem, Magic (the PGA and integrator layouts), ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, Yosys with read_slang, tclsh and Python 3 with numpy, scipy and pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaf cells, compiles the controller, and runs the whole circuit at tt: calibration on refr, then readings of 10 kOhm and 20 kOhm, with the trim code and ready |
-| `make layout` | runs the PGA's Magic script into build/layout (pga.mag, its subcells and pga.gds); `make doc/pga_layout.png` redraws the picture of it |
+| `make layout` | runs the PGA's Magic script into build/layout (pga.mag, its subcells and pga.gds) and the integrator's into build/layout/integrator; `make doc/pga_layout.png` and `make doc/integrator_layout.png` redraw their pictures |
 | `make test` | builds everything from source, runs the noise integrator's tests, the controller's Icarus tests and `signoff run` on `signoff/milcor.toml` and `signoff/pga.toml`, and prints `signoff/pending` |
 | `.ci/run` | installs what the tests use and calls `make test` |
 
@@ -57,7 +57,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 | netlist/ | milcor_core.spice (the analog blocks with estimated wire loads), milcor.spice (core plus the controller through d_cosim) |
 | rtl/ | controller: milcor_seq.sv (sequencer), milcor_search.sv (start-up search), milcor_ctrl.sv (top) |
 | noise/ | noise integrator: fits the .noise spectrum and integrates the CMS transfer function |
-| layout/ | Magic Tcl script of the PGA layout, and the script that draws doc/pga_layout.png |
+| layout/ | Magic Tcl scripts of the PGA and integrator layouts, and the scripts that draw their pictures in doc/ |
 | benches/ | ngspice decks, one per bench |
 | signoff/ | milcor.toml, the locked limits, and the pending list |
 | tests/ | Icarus tests of the controller, tests of the noise integrator, test inputs |
