@@ -25,6 +25,7 @@ set rz_w 0.5
 set rz_l 33
 set unit_c 8.2
 set big_c 36.5
+set miller_c 36.5
 
 set row_pitch 3.6
 set column_pitch 5.0
@@ -611,11 +612,13 @@ lassign $r_plus x y
 stack $x $y 2 6
 
 # Miller capacitor
-set x_cc [expr {$x_rz + 3.0 + $big_plate}]
-place cc cap_cmim $x_cc $y_rz w $big_c l $big_c wmax 75 lmax 75
-rect metal6 [expr {$x_rz - 0.82}] [expr {[lindex $r_plus 1] - 0.82}] [expr {$x_cc - $big_top + 0.5}] [expr {[lindex $r_plus 1] + 0.82}]
-set x_tab [expr {$x_cc - $big_plate + 5.0}]
-rect metal5 [expr {$x_tab - 0.5}] 1.0 [expr {$x_tab + 0.5}] [expr {$y_rz - $big_plate + 0.1}]
+set miller_plate [expr {$miller_c / 2.0 + 0.6}]
+set miller_top [expr {($miller_c - 0.4) / 2.0}]
+set x_cc [expr {$x_rz + 3.0 + $miller_plate}]
+place cc cap_cmim $x_cc $y_rz w $miller_c l $miller_c wmax 75 lmax 75
+rect metal6 [expr {$x_rz - 0.82}] [expr {[lindex $r_plus 1] - 0.82}] [expr {$x_cc - $miller_top + 0.5}] [expr {[lindex $r_plus 1] + 0.82}]
+set x_tab [expr {$x_cc - $miller_plate + 5.0}]
+rect metal5 [expr {$x_tab - 0.5}] 1.0 [expr {$x_tab + 0.5}] [expr {$y_rz - $miller_plate + 0.1}]
 via 4 $x_tab 1.5
 hwire metal4 $x_vout $x_tab 1.5
 
