@@ -13,7 +13,7 @@ RTL = rtl/milcor_seq.sv rtl/milcor_search.sv rtl/milcor_ctrl.sv
 all: run
 
 # whole circuit at tt: start-up trim on refr, then readings of 10 kohm and 20 kohm
-run: netlists rtl
+run: netlists rtl layout
 	signoff sim signoff/milcor.toml system --corner tt --samples 0
 
 netlists: $(NETLISTS)
@@ -71,7 +71,7 @@ signoff: netlists rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # one frame with the sense pin shorted at m = 1 and 16, vout - vzero logged every cycle
-transfer: netlists rtl
+transfer: netlists rtl layout
 	@mkdir -p build/transfer
 	for corner in tt ff_hot ss_cold; do \
 		signoff sim signoff/milcor.toml transfer --corner $$corner --at msel=0,4 > build/transfer/$$corner.log 2>&1 || exit 1; \
@@ -81,7 +81,7 @@ transfer: netlists rtl
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES = exc pga_loop pga_reset_loop vzero_loop int_loop noise
 
-crossings: netlists rtl
+crossings: netlists rtl layout
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/milcor.toml $$bench --corner ss_cold > build/crossings/$$bench.ss_cold.log 2>&1; \
