@@ -152,3 +152,8 @@ Time reversal in the Icarus bridge with the default trtol
 ---------------------------------------------------------
 
 ngspice lowers trtol from 7 to 1 for the whole circuit as soon as a d_cosim device is present. Restoring it with `set xtrtol=7` roughly halves the timepoints, but in a one-frame run at tt and in the system and linearity benches the Icarus shim then printed "time reversal" errors, because ngspice rejected timepoints that the controller had already been advanced to. Such an error voids a run, and the controller may have acted on a time that was taken back, so the default trtol of 1 is kept in every bench that runs the controller. The charge per transfer also differed by about 4 % between the two settings.
+
+Whole circuit on the extracted blocks
+-------------------------------------
+
+With the PGA and the integrator given their layouts in signoff/milcor.toml, the first 60 us of a whole-circuit transient at tt took 4 min 16 s against 2 min 4 s on the schematics, and the eight system runs of a whole signoff run were still going after 37 CPU minutes each. The extracted capacitor arrays and switch fields add hundreds of parasitic capacitors to the nodes that switch at every clock edge. At that cost CI would need more than its two hours, so the whole circuit is judged on the schematics, and the drawn blocks are signed off alone with their loop rows on the extraction.

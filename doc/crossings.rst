@@ -1,0 +1,69 @@
+Corner crossings
+================
+
+CI runs every row at tt, ss_cold and ff_hot. The crossings below are the other combinations that the specification's ranges allow, run once outside CI with `make crossings`, which runs each block's shortest bench and writes its log to build/crossings/. Fast and hot at low supply is the ff_hot corner of signoff/milcor.toml at 1.08 V (`--at vdd=1.08`). Passives against transistors are the corners of crossings/milcor.toml: ss_bcs (ss MOS, 1.08 V, -20 C, bcs resistors and capacitors) and ff_wcs (ff MOS, 1.32 V, 85 C, wcs resistors and capacitors).
+
+The run was made on commit 3a474b6, where both configurations judged the PGA and the integrator on their extracted layouts and the other blocks on their schematics. The noise bench at ff_hot and 1.08 V finished after the next commit and ran on the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - ss_cold
+     - ff_hot, 1.08 V
+     - ss_bcs
+     - ff_wcs
+   * - exc_span_low, code 0 (exc)
+     - -15.68 %
+     - -15.29 %
+     - -15.68 %
+     - -15.27 %
+   * - exc_span_high, code 63 (exc)
+     - 15.21 %
+     - 15.74 %
+     - 15.21 %
+     - 15.76 %
+   * - exc_step_max (exc)
+     - 0.490 %
+     - 0.493 %
+     - 0.490 %
+     - 0.493 %
+   * - exc_step_min (exc)
+     - 0.490 %
+     - 0.492 %
+     - 0.490 %
+     - 0.492 %
+   * - pga_phase_margin, worst of bw = 0 and 1 (pga_loop)
+     - 99.9 deg
+     - 92.7 deg
+     - 96.6 deg
+     - 93.0 deg
+   * - pga_settling at bw = 0 (pga_loop)
+     - 8.02
+     - 6.48
+     - 9.03
+     - **5.58, missed**
+   * - pga_reset_phase_margin, worst bw (pga_reset_loop)
+     - 58.4 deg
+     - 64.9 deg
+     - 60.7 deg
+     - 65.9 deg
+   * - vzero_phase_margin (vzero_loop)
+     - 92.2 deg
+     - 91.6 deg
+     - 92.2 deg
+     - 91.3 deg
+   * - integrator_phase_margin (int_loop)
+     - 69.2 deg
+     - 65.0 deg
+     - 65.9 deg
+     - 68.9 deg
+   * - noise (noise)
+     - 24.9 uV
+     - 33.0 uV
+     - 26.5 uV
+     - FILL
+
+The exc runs at ss_cold and at ff_hot and 1.08 V also ran the five mismatch samples of the row exc_step_max_mismatch, whose largest step was 0.511 % to 0.579 % and 0.507 % to 0.565 %, as at tt (see the design review, C9).
+
+One crossing misses a row. At ff_wcs, with fast transistors, 85 C and the largest capacitors, the PGA's loop at low bandwidth reaches 2 pi fC T_CMS of only 5.58 against 6, so a bank settles its kick to about 0.4 % instead of 0.25 %. The residual is a gain error that the calibration at the same bandwidth removes, but the case is not mended and stands in signoff/pending (crossings). The comparator and the clock generator have no bench shorter than a whole-circuit transient and were not run at the crossings.

@@ -14,31 +14,27 @@ milcor is a resistive-sensor front end for the battery-thermistor input of a PMI
 
 ## Results
 
-Every figure below is on the schematic with estimated wire loads. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and each is signed off on its own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, but the rows below still simulate their schematics. On the extracted integrator, its loop phase margin is 68.0 deg at tt, 69.2 deg at ss_cold and 65.2 deg at ff_hot. Unmarked figures come from one `signoff run signoff/milcor.toml` in a clean clone of the sources that this table describes; figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` on the same sources. Nothing here comes from the channel model, which is not built yet.
+The figures below are on the schematics with estimated wire loads between the blocks. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and are signed off on their own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, with zero DRC errors, an LVS match and their loop rows on the extracted layout. The whole circuit in signoff/milcor.toml still simulates their schematics, because a transient of the whole circuit with both blocks extracted took about twice the CPU time, which CI's time cannot carry. Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` on these sources; the others come from the run named under the table. Nothing here comes from the channel model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: 10 kOhm reading at M = 8 after trim | 2 % FS | 0.81 % FS | | | met |
-| function | 2 % FS | 0.81 % FS | 0.30 % FS | 2.45 % FS | unmet at ff_hot |
-| gain_error: 20 kOhm after trim, M = 8 | 2 % | 0.33 % | 0.61 % | 0.66 % | met |
-| gain_error_mismatch: 5 samples at tt | 2 % | 0.04 % to 0.82 % | | | met |
-| supply_current while converting | 18 uA | 16.2 uA | | | met |
-| offset: sense pin shorted, worst of M = 1 and 16, 5 samples | 250 uV | 723 uV to 796 uV | 452 uV to 484 uV | 1841 uV to 2067 uV | unmet |
-| linearity: 0 to 20 kOhm, M = 1 | 0.5 % FS | 0.36 % FS | 0.18 % FS | 0.85 % FS | unmet at ff_hot |
-| noise: M = 8, high bandwidth | 40 uV | 25.4 uV (sim) | 23.1 uV (sim) | 30.1 uV (sim) | met |
-| pga_phase_margin, bw = 0 and 1 | 55 deg | 92.7, 93.3 deg (sim) | 99.7, 103.8 deg (sim) | 92.4, 93.1 deg (sim) | met |
-| pga_reset_phase_margin: in reset, worst of no bank and a sampling bank, bw = 0 and 1 (project row) | 55 deg | 65.3, 64.0 deg (sim) | 59.9, 58.9 deg (sim) | 66.7, 65.4 deg (sim) | met |
-| vzero_phase_margin: vzero buffer into 10 pF, the banks and the ADC (project row) | 55 deg | 92.7 deg (sim) | 93.3 deg (sim) | 92.7 deg (sim) | met |
-| integrator_phase_margin | 55 deg | 69.1 deg | 70.4 deg | 66.6 deg | met |
-| logic_reset | 0 | 0 | | | met |
-| weights_m: 20 kOhm at M = 2 to 16 against M = 1 (project row) | 1 % | 1.12 % (sim), M = 16 reads 482.8 mV against 488.2 mV | | | unmet |
-| weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 1.27 % (sim) | | | unmet |
-| open_sense (project row) | above 500 mV | 909 mV | | | met |
-| exc span, code 0 and 63 (project rows) | -15 %, +15 % | -15.4 %, +15.5 % | -15.7 %, +15.2 % | -15.3 %, +15.8 % | met |
-| exc largest and smallest step (project rows) | 0.476 % to 0.5 % | 0.492 % | 0.490 % | 0.493 % | met |
-| pga_settling, 2 pi fC T_CMS at bw = 0 (project row) | 6 | 7.6 (sim) | 8.6 (sim) | 7.1 (sim) | met |
+| offset: sense pin shorted, worst of M = 1 and 16 (5 samples) | 250 uV | | | 161.5 to 187.4 uV (sim, samples) | met at ff_hot |
+| noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | | 24.9 uV (sim) | 32.9 uV (sim) | met |
+| weights_m: 20 kOhm at M = 16 against M = 1 (project row) | 1 % | 0.19 % (sim) | | | met |
+| weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.03 % (sim) | | | met |
+
+These figures come from `signoff sim` runs on the schematics of these sources; the whole `signoff run` of the clean clone prints every row at every corner into build/signoff/milcor/spec/table.md.
 
 The model, logic-bench and flow rows (model_agreement, noise_best_m, logic_bench, flow_slack, flow_violations) have no figure yet. signoff/pending lists them with every unmet row and every part that is not built.
+
+## Drawn blocks
+
+| Block | Script | Area | Loop row on the extracted layout, tt / ss_cold / ff_hot |
+|---|---|---|---|
+| PGA | layout/pga.tcl | 45158 um^2 | phase margin 90.9 / 96.3 / 90.7 deg at bw = 0 and 91.1 / 99.3 / 91.1 deg at bw = 1 |
+| integrator | layout/integrator.tcl | 52740 um^2 | phase margin 68.0 / 69.2 / 65.2 deg, worst of transfer at M = 16, hold and auto-zero |
+
+The PGA's input pair is one row of 18 fingers (dummy, 4 A, 8 B, 4 A, dummy), and Cin and Cf are a 5 x 5 array of 200 fF units with Cf in the centre and a ring of dummies. The integrator's banks and Cf are 48 units of 8.2 um in an 8 x 6 array, each group point-symmetric about the centre and bank B mirrored from bank A, inside a ring of 32 dummy units. Pictures: doc/pga_layout.png and doc/integrator_layout.png (`make doc/pga_layout.png doc/integrator_layout.png`). A planted layout fault (the input pair's drains exchanged) is caught by LVS in signoff/pga.toml.
 
 ## Tools
 
@@ -48,7 +44,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 |---|---|
 | `make` | netlists the leaf cells, compiles the controller, and runs the whole circuit at tt: calibration on refr, then readings of 10 kOhm and 20 kOhm, with the trim code and ready |
 | `make layout` | runs the PGA's Magic script into build/layout (pga.mag, its subcells and pga.gds) and the integrator's into build/layout/integrator; `make doc/pga_layout.png` and `make doc/integrator_layout.png` redraw their pictures |
-| `make test` | builds everything from source, runs the noise integrator's tests, the controller's Icarus tests and `signoff run` on `signoff/milcor.toml` and `signoff/pga.toml`, and prints `signoff/pending` |
+| `make test` | builds everything from source, runs the noise integrator's tests, the controller's Icarus tests and `signoff run` on every configuration in signoff/ (milcor, pga, integrator), and prints `signoff/pending` |
 | `.ci/run` | installs what the tests use and calls `make test` |
 
 ## Layout of the repository
@@ -61,21 +57,12 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 | noise/ | noise integrator: fits the .noise spectrum and integrates the CMS transfer function |
 | layout/ | Magic Tcl scripts of the PGA and integrator layouts, and the scripts that draw their pictures in doc/ |
 | benches/ | ngspice decks, one per bench |
-| signoff/ | milcor.toml, the locked limits, and the pending list |
+| signoff/ | milcor.toml, the locked limits, pga.toml and integrator.toml for the drawn blocks, and the pending list |
+| crossings/ | the configuration of the passive-against-transistor crossings |
 | tests/ | Icarus tests of the controller, tests of the noise integrator, test inputs |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, corner crossings and layout pictures |
 
 ## CPU time
 
-The whole circuit holds 549 transistors (364 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors, against the plan's estimate of about 500 devices. A transient costs 1.0 to 2.0 s of CPU per microsecond of circuit time with KLU and gear integration, two to three times the plan's estimate of 0.65 s.
+The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. The summing-node dummies and their drivers, 60 transistors in all, were removed with the new switching order. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s), and about twice that with the PGA and the integrator extracted, which is why the whole circuit is judged on the schematics. ngspice lowers trtol to 1 for the whole circuit because of the d_cosim bridge; restoring it halves the timepoints, but the Icarus bridge then reports time reversal, which voids a run, so every bench keeps the default.
 
-| Bench | Runs in `signoff run` | Transient | Minutes per run, longest | Minutes in all | Plan's minutes in all |
-|---|---|---|---|---|---|
-| system | 3 corners + 5 samples | 540 us | 13.4 | 106 | 48 |
-| offset | 5 samples x 3 corners | 345 us | 6.5 | 90 | 45 |
-| linearity | 3 corners | 400 us | 6.6 | 20 | 11 |
-| weights | tt | 860 us | 14 | 14 | |
-| open | tt | 195 us | 3.2 | 3.2 | |
-| noise, pga_loop, int_loop, exc, logic | 3 corners (logic once) | ac, noise, dc | 0.2 | 0.8 | 15 |
-
-The minutes are the wall time of each single-threaded ngspice run while eight shared the 8 cores, in the clean-clone run that gave the table of results. That is about 235 CPU minutes, and the whole `.ci/run` took 41 minutes on 8 cores (218 CPU minutes), over the 30 minutes that CI aims at. The weights run is scheduled last and sets the tail.
