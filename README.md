@@ -19,6 +19,7 @@ The figures below are on the schematics with estimated wire loads between the bl
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | offset: sense pin shorted, worst of M = 1 and 16 (5 samples) | 250 uV | | | 161.5 to 187.4 uV (sim, samples) | met at ff_hot |
+| linearity: 0, 5, 10, 15 and 20 kOhm at M = 8 | 0.5 % FS | 0.118 % FS (sim) | 0.069 % FS (sim) | 0.462 % FS (sim) | met |
 | noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | | 24.9 uV (sim) | 32.9 uV (sim) | met |
 | weights_m: 20 kOhm at M = 16 against M = 1 (project row) | 1 % | 0.19 % (sim) | | | met |
 | weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.03 % (sim) | | | met |
