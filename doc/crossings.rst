@@ -62,7 +62,7 @@ The run was made on commit 3a474b6, where both configurations judged the PGA and
      - 24.9 uV
      - 33.0 uV
      - 26.5 uV
-     - FILL
+     - 29.4 uV
 
 The exc runs at ss_cold and at ff_hot and 1.08 V also ran the five mismatch samples of the row exc_step_max_mismatch, whose largest step was 0.511 % to 0.579 % and 0.507 % to 0.565 %, as at tt (see the design review, C9).
 

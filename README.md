@@ -14,17 +14,23 @@ milcor is a resistive-sensor front end for the battery-thermistor input of a PMI
 
 ## Results
 
-The figures below are on the schematics with estimated wire loads between the blocks. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and are signed off on their own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, with zero DRC errors, an LVS match and their loop rows on the extracted layout. The whole circuit in signoff/milcor.toml still simulates their schematics, because a transient of the whole circuit with both blocks extracted took about twice the CPU time, which CI's time cannot carry. Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` on these sources; the others come from the run named under the table. Nothing here comes from the channel model, which is not built yet.
+The figures below are on the schematics with estimated wire loads between the blocks. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and are signed off on their own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, with zero DRC errors, an LVS match and their loop rows on the extracted layout. The whole circuit in signoff/milcor.toml still simulates their schematics, because a transient of the whole circuit with both blocks extracted took about twice the CPU time, which CI's time cannot carry. Nothing here comes from the channel model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| offset: sense pin shorted, worst of M = 1 and 16 (5 samples) | 250 uV | | | 161.5 to 187.4 uV (sim, samples) | met at ff_hot |
+| function_typical: 10 kOhm reading at M = 8 after trim | 2 % FS | 0.131 % FS | | | met |
+| function | 2 % FS | 0.131 % FS | 0.213 % FS | 0.481 % FS | met |
+| gain_error: 20 kOhm after trim, M = 8 | 2 % | 0.234 % | 0.602 % | 0.044 % | met |
+| gain_error_mismatch: 5 samples at tt | 2 % | 0.416 % to 0.866 % | | | met |
+| supply_current while converting, bench current excluded | 18 uA | 14.9 uA | | | met |
+| offset: sense pin shorted, worst of M = 1 and 16 | 250 uV | 80 uV (sim, earlier PGA sizes) | 46 uV (sim, earlier PGA sizes) | 161.5 to 187.4 uV over 5 samples (sim) | met in these runs |
 | linearity: 0, 5, 10, 15 and 20 kOhm at M = 8 | 0.5 % FS | 0.118 % FS (sim) | 0.069 % FS (sim) | 0.462 % FS (sim) | met |
-| noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | | 24.9 uV (sim) | 32.9 uV (sim) | met |
+| noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | | | 32.9 uV (sim) | met at ff_hot |
 | weights_m: 20 kOhm at M = 16 against M = 1 (project row) | 1 % | 0.19 % (sim) | | | met |
 | weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.03 % (sim) | | | met |
+| exc_step_max_mismatch: largest trim step over 5 samples (project row) | 0.5 % | 0.508 % to 0.591 % (sim) | | | unmet, listed |
 
-These figures come from `signoff sim` runs on the schematics of these sources; the whole `signoff run` of the clean clone prints every row at every corner into build/signoff/milcor/spec/table.md.
+Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system bench). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst.
 
 The model, logic-bench and flow rows (model_agreement, noise_best_m, logic_bench, flow_slack, flow_violations) have no figure yet. signoff/pending lists them with every unmet row and every part that is not built.
 
