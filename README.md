@@ -73,3 +73,14 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 
 The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. The summing-node dummies and their drivers, 60 transistors in all, were removed with the new switching order. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s), and about twice that with the PGA and the integrator extracted, which is why the whole circuit is judged on the schematics. ngspice lowers trtol to 1 for the whole circuit because of the d_cosim bridge; restoring it halves the timepoints, but the Icarus bridge then reports time reversal, which voids a run, so every bench keeps the default.
 
+| Bench | Runs in `signoff run` | Transient | Minutes per run | Minutes in all |
+|---|---|---|---|---|
+| system | 3 corners + 5 samples | 540 us | 21 | 168 |
+| offset | 3 corners x 5 samples | 345 us | about 15 | about 225 |
+| linearity | 3 corners | 745 us | about 30 | about 90 |
+| weights | tt, 5 runs | 195 to 335 us | 4 to 8 | about 30 |
+| open | tt | 195 us | about 7 | 7 |
+| noise, loops, exc, logic | 3 corners (logic once) | ac, noise, dc | under 1 | about 10 |
+
+The minutes are wall time of single-threaded ngspice runs while eight shared the 8 cores, from the clean-clone run of commit a4fdd35 (system and offset) and from `signoff sim` runs on the same sources (the others). That is over 500 CPU minutes, so the whole `.ci/run` takes well over an hour on 8 cores, against the 30 minutes that CI aims at.
+
