@@ -23,7 +23,7 @@ The figures below are on the schematics with estimated wire loads between the bl
 | gain_error: 20 kOhm after trim, M = 8 | 2 % | 0.234 % | 0.602 % | 0.044 % | met |
 | gain_error_mismatch: 5 samples at tt | 2 % | 0.416 % to 0.866 % | | | met |
 | supply_current while converting, bench current excluded | 18 uA | 14.9 uA | | | met |
-| offset: sense pin shorted, worst of M = 1 and 16, 5 samples | 250 uV | 87.2 to 109.6 uV | 45.5 to 53.7 uV (3 of 5 samples) | 161.5 to 187.4 uV (sim) | met in these runs |
+| offset: sense pin shorted, worst of M = 1 and 16, 5 samples | 250 uV | 87.2 to 109.6 uV | 45.5 to 62.0 uV | 161.5 to 187.4 uV | met |
 | linearity: 0, 5, 10, 15 and 20 kOhm at M = 8 | 0.5 % FS | 0.118 % FS (sim) | 0.069 % FS (sim) | 0.462 % FS (sim) | met |
 | noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | | | 32.9 uV (sim) | met at ff_hot |
 | weights_m: 20 kOhm at M = 16 against M = 1 (project row) | 1 % | 0.19 % (sim) | | | met |
