@@ -24,13 +24,14 @@ The figures below are on the schematics with estimated wire loads between the bl
 | gain_error_mismatch: 5 samples at tt | 2 % | 0.416 % to 0.866 % | | | met |
 | supply_current while converting, bench current excluded | 18 uA | 14.9 uA | | | met |
 | offset: sense pin shorted, worst of M = 1 and 16, 5 samples | 250 uV | 87.2 to 109.6 uV | 45.5 to 62.0 uV | 161.5 to 187.4 uV | met |
-| linearity: 0, 5, 10, 15 and 20 kOhm at M = 8 | 0.5 % FS | 0.118 % FS (sim) | 0.069 % FS (sim) | 0.462 % FS (sim) | met |
+| linearity: 0, 5, 10, 15 and 20 kOhm at M = 8 | 0.5 % FS | 0.118 % FS | 0.069 % FS (sim) | 0.462 % FS (sim) | met |
 | noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | | | 32.9 uV (sim) | met at ff_hot |
-| weights_m: 20 kOhm at M = 16 against M = 1 (project row) | 1 % | 0.19 % (sim) | | | met |
+| weights_m: 20 kOhm at M = 2, 4, 8 and 16 against M = 1 (project row) | 1 % | 0.008 % to 0.154 % | | | met |
 | weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.03 % (sim) | | | met |
+| open_sense: sense pin open (project row) | above 500 mV | 909.8 mV | | | met |
 | exc_step_max_mismatch: largest trim step over 5 samples (project row) | 0.5 % | 0.508 % to 0.591 % (sim) | | | unmet, listed |
 
-Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system and offset benches, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst.
+Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst.
 
 The model, logic-bench and flow rows (model_agreement, noise_best_m, logic_bench, flow_slack, flow_violations) have no figure yet. signoff/pending lists them with every unmet row and every part that is not built.
 
