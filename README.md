@@ -27,7 +27,7 @@ The figures below are on the schematics with estimated wire loads between the bl
 | linearity: 0, 5, 10, 15 and 20 kOhm at M = 8 | 0.5 % FS | 0.118 % FS | 0.069 % FS (sim) | 0.462 % FS (sim) | met |
 | noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | | | 32.9 uV (sim) | met at ff_hot |
 | weights_m: 20 kOhm at M = 2, 4, 8 and 16 against M = 1 (project row) | 1 % | 0.008 % to 0.154 % | | | met |
-| weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.03 % (sim) | | | met |
+| weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.029 % | | | met |
 | open_sense: sense pin open (project row) | above 500 mV | 909.8 mV | | | met |
 | exc_step_max_mismatch: largest trim step over 5 samples (project row) | 0.5 % | 0.508 % to 0.591 % (sim) | | | unmet, listed |
 
