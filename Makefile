@@ -50,11 +50,11 @@ build/layout/integrator/integrator.mag: layout/integrator.tcl layout/extblock.py
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl </dev/null
 	@test -f build/layout/integrator/integrator.gds || { echo "magic wrote no integrator.gds"; exit 1; }
 
-doc/integrator_layout.png: build/layout/integrator/integrator.mag layout/integrator_png.py
-	$(PYTHON_EXE) layout/integrator_png.py build/layout/integrator/integrator.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
+doc/integrator_layout.png: build/layout/integrator/integrator.mag layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py build/layout/integrator/integrator.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ 1400 820
 
-doc/pga_layout.png: build/layout/pga.mag layout/pga_png.py
-	$(PYTHON_EXE) layout/pga_png.py build/layout/pga.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
+doc/pga_layout.png: build/layout/pga.mag layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py build/layout/pga.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ 1000 900
 
 test: netlists rtl layout test-noise test-rtl signoff pending
 

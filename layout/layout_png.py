@@ -2,7 +2,7 @@ import sys
 
 import klayout.lay as lay
 
-gds, layers, png = sys.argv[1:4]
+gds, layers, png, width, height = sys.argv[1:6]
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -11,4 +11,4 @@ view.load_layout(gds, True)
 view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1000, 900)
+view.save_image(png, int(width), int(height))
