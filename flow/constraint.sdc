@@ -1,0 +1,26 @@
+current_design milcor_ctrl
+
+# bench clock, 200 khz
+set clk_period 5000
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+set inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+set_load 0.01 [all_outputs]
+
+# en, msel and bw reach synchronisers and cmp settles within the first part of
+# the cycle, so inputs get 40 % of the period and may change right at the edge
+set_input_delay -max [expr {0.4 * $clk_period}] -clock clk $inputs
+set_input_delay -min 0 -clock clk $inputs
+
+# the clock generator's blanking takes the rest of the cycle after 20 %
+set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [all_outputs]
+set_output_delay -min 0 -clock clk [all_outputs]
