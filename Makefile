@@ -8,7 +8,7 @@ CELLS = bias exc pga integrator comparator clkgen
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 RTL = rtl/milcor_seq.sv rtl/milcor_search.sv rtl/milcor_ctrl.sv
 
-.PHONY: all run netlists rtl layout test test-noise test-rtl signoff pending transfer crossings clean
+.PHONY: all run netlists rtl layout test test-noise test-rtl test-flow flow signoff pending transfer crossings clean
 
 all: run
 
@@ -56,13 +56,20 @@ doc/integrator_layout.png: build/layout/integrator/integrator.mag layout/layout_
 doc/pga_layout.png: build/layout/pga.mag layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py build/layout/pga.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ 1000 900
 
-test: netlists rtl layout test-noise test-rtl signoff pending
+test: netlists rtl layout test-noise test-rtl test-flow signoff pending
 
 test-noise:
 	$(PYTHON) -m pytest -q tests/noise
 
 test-rtl:
 	tclsh tests/rtl/run.tcl
+
+test-flow:
+	tclsh tests/flow/run.tcl
+
+# controller through ORFS into build/flow, then its slack, violations and power
+flow:
+	tclsh flow/run.tcl
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
