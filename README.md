@@ -33,7 +33,17 @@ The figures below are on the schematics with estimated wire loads between the bl
 
 Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst.
 
-The model, logic-bench and flow rows (model_agreement, noise_best_m, logic_bench, flow_slack, flow_violations) have no figure yet. signoff/pending lists them with every unmet row and every part that is not built.
+The model and logic-bench rows (model_agreement, noise_best_m, logic_bench) have no figure yet. signoff/pending lists them with every unmet row and every part that is not built.
+
+The controller is taken from its RTL through the stock OpenROAD flow (ORFS) on the PDK's standard cells by `make flow`, which runs flow/run.tcl with flow/config.mk and flow/constraint.sdc into build/flow. Yosys reads the SystemVerilog through slang, and the flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners together, with the 200 kHz clock and a 5 % derate, early and late. The routed block is a die of 188.5 um square with 491 cells besides fill. The figures below were printed by `signoff sim signoff/milcor.toml flow`, which ran the whole flow in 215 s of wall time and 271 s of CPU time on two threads.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| flow_slack: worst setup and hold slack at the slow and fast corners | 0 ns | 0.117 ns (hold at fast, with 2997.3 ns of setup slack at slow) | met |
+| flow_violations: routing DRC errors, antenna violations and unrouted nets | 0 | 0 | met |
+| flow_electrical: slew, capacitance and fanout violations (project row) | 0 | 0 | met |
+
+The flow's power report, at its default switching activity, gives the controller 1.98 uW at the slow corner and 2.61 uW at the fast corner (flow.power_uw is the larger), which is 1.8 uA and 2.0 uA from the supply. The supply_current figure above does not contain it, because the controller runs in d_cosim.
 
 ## Drawn blocks
 
@@ -46,13 +56,14 @@ The PGA's input pair is one row of 18 fingers (dummy, 4 A, 8 B, 4 A, dummy), and
 
 ## Tools
 
-The project needs these tools on the path: `signoff` (the sign-off command), xschem, Magic (the PGA and integrator layouts), ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, Yosys with read_slang, tclsh and Python 3 with numpy, scipy and pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which `make test` prints.
+The project needs these tools on the path: `signoff` (the sign-off command), xschem, Magic (the PGA and integrator layouts), ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, Yosys with read_slang, OpenROAD, tclsh with tcllib and Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and ORFS with its ihp-sg13g2 platform under `FLOW_HOME`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaf cells, compiles the controller, and runs the whole circuit at tt: calibration on refr, then readings of 10 kOhm and 20 kOhm, with the trim code and ready |
 | `make layout` | runs the PGA's Magic script into build/layout (pga.mag, its subcells and pga.gds) and the integrator's into build/layout/integrator; `make doc/pga_layout.png` and `make doc/integrator_layout.png` redraw their pictures |
-| `make test` | builds everything from source, runs the noise integrator's tests, the controller's Icarus tests and `signoff run` on every configuration in signoff/ (milcor, pga, integrator), and prints `signoff/pending` |
+| `make flow` | takes the controller through ORFS into build/flow and prints its worst slack, violations and power |
+| `make test` | builds everything from source, runs the noise integrator's tests, the controller's Icarus tests, the tests of the flow's figure reader and `signoff run` on every configuration in signoff/ (milcor, pga, integrator), and prints `signoff/pending` |
 | `.ci/run` | installs what the tests use and calls `make test` |
 
 ## Layout of the repository
@@ -62,6 +73,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 | cells/ | leaf cells in xschem: bias, exc, pga, integrator, comparator, clkgen |
 | netlist/ | milcor_core.spice (the analog blocks with estimated wire loads), milcor.spice (core plus the controller through d_cosim) |
 | rtl/ | controller: milcor_seq.sv (sequencer), milcor_search.sv (start-up search), milcor_ctrl.sv (top) |
+| flow/ | ORFS configuration, constraints and hooks of the controller, and the script that reads its figures |
 | noise/ | noise integrator: fits the .noise spectrum and integrates the CMS transfer function |
 | layout/ | Magic Tcl scripts of the PGA and integrator layouts, and the scripts that draw their pictures in doc/ |
 | benches/ | ngspice decks, one per bench |
@@ -82,6 +94,7 @@ The whole circuit holds 489 transistors (324 of them in the clock generator, sta
 | weights | tt, 5 runs | 195 to 335 us | 4 to 8 | about 30 |
 | open | tt | 195 us | about 7 | 7 |
 | noise, loops, exc, logic | 3 corners (logic once) | ac, noise, dc | under 1 | about 10 |
+| flow | once | ORFS, two threads | about 4 | about 4 |
 
 The minutes are wall time of single-threaded ngspice runs while eight shared the 8 cores, from the clean-clone run of commit a4fdd35 (system and offset) and from `signoff sim` runs on the same sources (the others). That is over 500 CPU minutes, so the whole `.ci/run` takes well over an hour on 8 cores, against the 30 minutes that CI aims at.
 
