@@ -32,6 +32,7 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
 
 # per-corner slack and unrouted nets, read by flow/figures.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report.tcl
