@@ -16,11 +16,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_load 0.01 [all_outputs]
 
-# en, msel and bw reach synchronisers and cmp settles within the first part of
-# the cycle, so inputs get 40 % of the period and may change right at the edge
+# port budgets. Inputs may also change right at the edge, so that hold is
+# repaired against a zero outside delay.
 set_input_delay -max [expr {0.4 * $clk_period}] -clock clk $inputs
 set_input_delay -min 0 -clock clk $inputs
-
-# the clock generator's blanking takes the rest of the cycle after 20 %
 set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
