@@ -35,7 +35,7 @@ Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in
 
 The model and logic-bench rows (model_agreement, noise_best_m, logic_bench) have no figure yet. signoff/pending lists them with every unmet row and every part that is not built.
 
-The controller is taken from its RTL through the stock OpenROAD flow (ORFS) on the PDK's standard cells by `make flow`, which runs flow/run.tcl with flow/config.mk and flow/constraint.sdc into build/flow. Yosys reads the SystemVerilog through slang, and the flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners together, with the 200 kHz clock and a 5 % derate, early and late. The routed block is a die of 188.5 um square with 491 cells besides fill. The figures below were printed by `signoff sim signoff/milcor.toml flow`, which ran the whole flow in 266 s of wall time and 292 s of CPU time on two threads. The kit's minimal KLayout deck, run once on the routed GDS through the flow's `make drc`, flagged only its 15 density and coverage rules, which are judged on the whole chip with its metal fill.
+The controller is taken from its RTL through the stock OpenROAD flow (ORFS) on the PDK's standard cells by `make flow`, which runs flow/run.tcl with flow/config.mk and flow/constraint.sdc into build/flow. Yosys reads the SystemVerilog through slang, and the flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners together, with the 200 kHz clock and a 5 % derate, early and late. The routed block is a die of 188.5 um square with 491 cells besides fill. The figures below were printed by `signoff sim signoff/milcor.toml flow`, which ran the whole flow in 224 s of wall time and 279 s of CPU time on two threads. The kit's minimal KLayout deck, run once on the routed GDS through the flow's `make drc`, flagged only its 15 density and coverage rules, which are judged on the whole chip with its metal fill.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
