@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # run from the project root: tclsh tests/rtl/run.tcl [--signoff]
 
-# signoff voids a run whose command exits non-zero, so under --signoff the
-# reset verdicts reach the logic_reset row as unknown_outputs and only the
-# other failures set the exit status
+# signoff voids a run whose command exits non-zero, so under --signoff every
+# verdict reaches a row as a figure instead: the reset cases as
+# unknown_outputs (logic_reset) and every other case as failures (logic_bench)
 if {$argv ni {{} --signoff}} {
     puts stderr "usage: tclsh tests/rtl/run.tcl \[--signoff\]"
     exit 2
@@ -51,7 +51,20 @@ set benches {
     tb_seq {rtl/milcor_seq.sv tests/rtl/tb_seq.sv} {
         seq_reset seq_fixed_code seq_bw_change
     }
+    tb_logic {model/milcor_noise.sv model/milcor_channel.sv rtl/milcor_seq.sv rtl/milcor_search.sv
+              rtl/milcor_ctrl.sv tests/logic/tb_logic.sv} {
+        search_spread_minus15 search_spread_minus10 search_spread_minus5 search_spread_zero
+        search_spread_plus5 search_spread_plus10 search_spread_plus15 rail_low rail_high
+        refr_open bw_change_recalibrates en_toggled_mid_frame
+        msel_0 msel_1 msel_2 msel_3 msel_4 msel_5 msel_6 msel_7
+        reading_0k reading_5k reading_10k reading_15k reading_20k bank_rules
+    }
 }
+
+# the logic bench runs the controller around the channel model, noise-free,
+# and builds into its own folder
+set bench_folder [dict create tb_logic build/logic]
+set bench_plusargs [dict create tb_logic {+params=tests/cases/model/tt.params +noise=0}]
 
 set results {}
 set unknown_total 0
@@ -128,7 +141,16 @@ foreach top {milcor_ctrl milcor_seq} sources [list $ctrl_sources $seq_sources] {
 
 # testbenches
 foreach {bench sources cases} $benches {
-    set image $build/$bench.vvp
+    set folder $build
+    if {[dict exists $bench_folder $bench]} {
+        set folder [dict get $bench_folder $bench]
+        file mkdir $folder
+    }
+    set plusargs {}
+    if {[dict exists $bench_plusargs $bench]} {
+        set plusargs [dict get $bench_plusargs $bench]
+    }
+    set image $folder/$bench.vvp
     file delete $image
     lassign [run iverilog -g2012 -I $here -o $image -s $bench {*}$sources] status output
     if {$status || ![file exists $image]} {
@@ -138,7 +160,7 @@ foreach {bench sources cases} $benches {
         continue
     }
 
-    lassign [run vvp -n $image] status output
+    lassign [run vvp -n $image {*}$plusargs] status output
     set seen {}
     set done 0
     set unknown_seen 0
@@ -156,6 +178,8 @@ foreach {bench sources cases} $benches {
             set unknown_seen 1
         } elseif {$line eq "done"} {
             set done 1
+        } elseif {[regexp {^failures = \d+$} $line]} {
+            # recounted below from the verdicts
         } elseif {[string trim $line] ne "" && ![string match "*\$finish called*" $line]} {
             puts "$bench: $line"
         }
@@ -190,6 +214,7 @@ if {[file exists $here/known_misses.txt]} {
 set passed 0
 set failed 0
 set blocking 0
+set counted 0
 foreach {name ok detail} $results {
     if {$ok} {
         incr passed
@@ -200,16 +225,19 @@ foreach {name ok detail} $results {
         }
     } elseif {[dict exists $listed $name]} {
         incr failed
+        incr counted
         puts "listed miss $name: $detail ([dict get $listed $name])"
     } else {
         incr failed
-        if {!$signoff || $name ni $reset_cases} {
-            incr blocking
+        if {$name ni $reset_cases} {
+            incr counted
         }
+        incr blocking
         puts "fail $name: $detail"
     }
 }
 
 puts "unknown_outputs = $unknown_total"
+puts "failures = $counted"
 puts "$passed passed, $failed failed"
-exit [expr {$blocking > 0}]
+exit [expr {!$signoff && $blocking > 0}]
