@@ -8,7 +8,8 @@ CELLS = bias exc pga integrator comparator clkgen
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 RTL = rtl/milcor_seq.sv rtl/milcor_search.sv rtl/milcor_ctrl.sv
 
-.PHONY: all run netlists rtl layout test test-noise test-rtl signoff pending transfer crossings clean
+.PHONY: all run netlists rtl layout test test-noise test-rtl test-model signoff pending transfer crossings \
+	model-noise model-transfer model-calibration clean
 
 all: run
 
@@ -56,13 +57,26 @@ doc/integrator_layout.png: build/layout/integrator/integrator.mag layout/layout_
 doc/pga_layout.png: build/layout/pga.mag layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py build/layout/pga.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ 1000 900
 
-test: netlists rtl layout test-noise test-rtl signoff pending
+test: netlists rtl layout test-noise test-rtl test-model signoff pending
 
 test-noise:
 	$(PYTHON) -m pytest -q tests/noise
 
 test-rtl:
 	tclsh tests/rtl/run.tcl
+
+test-model:
+	$(PYTHON) -m pytest -q tests/model
+
+# long records of the channel model with tests/cases/model/tt.params, recorded in doc/model.rst
+model-noise:
+	tclsh model/tables.tcl noise
+
+model-transfer:
+	tclsh model/tables.tcl transfer
+
+model-calibration:
+	tclsh model/tables.tcl calibration
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -32,9 +32,10 @@ module tb_logic;
   // 200 kHz
   always #2500 clk = ~clk;
 
-  // The calibration leaves the gain within half a trim step (0.25 %) of
-  // nominal and the PGA's settling residue adds under 0.05 %, so a reading
-  // must lie within 0.3 % of the ideal line plus 50 uV.
+  // The calibration leaves the gain within half a trim step of nominal,
+  // which is 0.29 % of the current at code 0, and the PGA's settling residue
+  // adds 0.02 %, so a reading must lie within 0.3 % of the ideal line plus
+  // 50 uV.
   localparam real TOLERANCE = 0.003;
   localparam real TOLERANCE_MV = 0.05;
   localparam int  START_LIMIT = 300;
