@@ -1,0 +1,248 @@
+Channel model
+=============
+
+model/milcor_channel.sv is a real-number SystemVerilog model of the analog channel between the controller's outputs and the comparator. It takes the controller's outputs as rtl/milcor_ctrl.sv drives them, the sensor and reference resistances, and a scale on the excitation table, and it drives ``cmp`` and the real outputs ``vout`` and ``vzero``. It runs in Icarus 13 (``iverilog -g2012``) and is not meant for synthesis.
+
+Every rising clock edge closes one cycle with the controls that held during it. The integrator first takes the transfers of the samples held from the cycle before, then the pins, the PGA and the new bank samples are advanced. The comparator decides at the falling edge of a strobe cycle, after the last transfer of the frame.
+
+Equations
+---------
+
+The excitation is ``I = exc_scale * (exc_k + half * exc_half)`` at trim code k. It flows into the sense pin when ``exc_on`` is high and ``refsel`` low, into the reference pin when both are high, and into the dump otherwise. Each pin is its resistor in parallel with 10 pF of board wiring, and while ``dis`` is high the 3 kOhm discharge switch is in parallel too. The pin settles toward ``I * R`` with that time constant and is held below 1.0 V, where the mirror runs out of headroom (an open pin).
+
+The PGA output settles at its closed-loop corner fC (``pga_fc_bw0`` or ``pga_fc_bw1`` as ``bw_q`` selects) toward
+
+    vcm - pga_gain * (v_pin + n(t) - v_pin,reset - n(t_reset)),
+
+held between 0.05 V and 0.95 V, where v_pin,reset is the pin voltage at the end of the reset cycle and n(t) is the input-referred noise described below. At the start of every sampling cycle the bank's 16 units, discharged to vzero, share charge with the output, so that the output jumps by ``-(pout - vzero) * C_bank / (C_bank + C_load)``. C_load is 1.18 pF, plus 0.70 pF at ``bw = 0`` (the two cap_cmim loads of cells/pga.sch). The sample keeps ``exp(-2 pi fC T_CMS)`` of that jump.
+
+A transfer of n units (groups of 8, 4, 2, 1 and 1, from ``ls`` or ``rs``) steps the integrator by
+
+    vout -= n * k * (sample - vzero + q - s) + int_zero     (down, ``ls``)
+    vout += n * k * (sample - vzero + q + s) + int_zero     (up, ``rs``)
+
+where k is ``int_unit_a`` or ``int_unit_b`` for the bank, q is the kT/C of the transferred units and s is the error left on the offset store. ``int_rst`` sets vout to vzero plus the kT/C of ``cap_feedback`` and draws s from the kT/C of ``cap_store``. vout is held between 0.02 V and 1.05 V. The comparator output is high when ``vout - vzero > 0.5 V + cmp_offset``, so a trim bit stays set while the reading is below vcal.
+
+Noise
+-----
+
+The PGA's input-referred noise has the one-sided density ``noise_kth + noise_k1f / f^noise_e`` and passes the PGA's first-order roll-off. The 1/f^E part is a sum of 19 relaxation sections, two a decade from 0.01 Hz to 10 MHz, each with the weight ``noise_k1f * f_i^-E * (2 / pi) * sin(pi E / 2) * ln(sqrt(10))``, which keeps the sum within 0.1 dB of the target from 1 Hz to 100 kHz for E from 0.8 to 1.3. Each section and the white part are advanced by the exact discrete-time solution of the section and the roll-off together, so any step and any fC alias as the sampled circuit would. A section more than a hundred times below fC passes the roll-off unchanged. The construction needs 0 < E < 2.
+
+The kT/C terms are Gaussian draws: the units of every transfer (kT / (n C_unit) on the sampled difference), ``cap_feedback`` and ``cap_store`` at every integrator reset. The draws come from two streams, PGA noise and kT/C, seeded from ``+seed=N`` (default 1) so that every run is repeatable. ``+noise=0`` turns every noise source off.
+
+Parameter file
+--------------
+
+The model reads its figures at time 0 from the file given by ``+params=FILE``, one ``name value`` per line in SI units, with ``#`` starting a comment. An unknown, repeated or missing name, a value that is not a number, a line with more than two fields and a value out of range are fatal. tests/cases/model/tt.params holds typical values from the exc, noise and pga_loop benches at tt, each line with the run it came from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Meaning
+   * - exc_0 to exc_63
+     - A
+     - excitation at each trim code, half step off
+   * - exc_half
+     - A
+     - the half-step branch alone
+   * - pga_gain
+     - V/V
+     - magnitude of the PGA's closed-loop gain at low frequency
+   * - pga_fc_bw0, pga_fc_bw1
+     - Hz
+     - closed-loop -3 dB frequency at ``bw = 0`` and 1
+   * - noise_kth
+     - V^2/Hz
+     - white density at the pin
+   * - noise_k1f, noise_e
+     - V^2/Hz, 1
+     - 1/f^E density at 1 Hz and its exponent
+   * - cap_unit, cap_feedback, cap_store
+     - F
+     - one sampling unit, the integrator's Cf and its offset store
+   * - int_unit_a, int_unit_b
+     - V/V
+     - integrator step per transferred unit and volt of sample, for each bank
+   * - int_zero
+     - V
+     - output error of every transfer, same sign up and down
+   * - cmp_offset
+     - V
+     - comparator input offset
+   * - vcm, vzero
+     - V
+     - PGA reference and integrator reference
+   * - temp
+     - C
+     - temperature, for kT/C
+
+Runner
+------
+
+model/tb_reading.sv holds the controller and the channel with a 200 kHz clock. It raises ``en``, lets the start-up calibration run on a 20 kOhm reference, and reads ``vout - vzero`` at the first cycle of the first frame with ``ready`` high. model/run.tcl compiles it into build/model and runs it:
+
+    tclsh model/run.tcl --params FILE --rsense OHM --m M --bw B [--frames N] [--seed S] [--rrefr OHM] [--exc-scale X] [--noise 0|1]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - reading_mv
+     - ``vout - vzero`` of the first frame with ready high, in mV
+   * - trim_code
+     - trim code after the calibration
+   * - ready
+     - 1 once ready has risen, within 200 cycles of ``en``
+   * - noise_uv
+     - with ``--frames N``, the rms of N frame readings referred to the pin by 62.5 mV / 500 mV, in uV
+
+The runner exits non-zero when the model does not compile, the parameter file is rejected, ready does not rise or a figure is missing. Note that noise_uv refers the reading through the nominal 8, while the model's own gain is ``pga_gain * 16 * k``, 7.916 with tt.params, so its PGA noise reads 1 % low against an estimate at the PGA input.
+
+Tests
+-----
+
+``make test-model`` runs tests/model with pytest. The noise generator is sampled at 5 kHz for 13 s with fC at 1 kHz, and its Welch spectrum from 1 Hz to 1 kHz must lie within 1 dB of the aliased target in level and within 0.07 of the target's E, for E of 0.8, 1.0 and 1.3 and for a white density alone. A known check shows that a factor of 2 in level and an error of 0.2 in E fall outside these bounds. The noise-free reading of 0, 10 and 20 kOhm at M = 8 must lie within 0.3 % of 25 mV/kOhm plus 50 uV, and six broken parameter files and a missing one must fail.
+
+The logic bench, tests/logic/tb_logic.sv, runs the controller's RTL around the noise-free model with tt.params and is run by ``tclsh tests/rtl/run.tcl`` (``make test-rtl``) and, as the command of the logic bench, by ``signoff sim signoff/milcor.toml logic``, which prints ``failures = N`` beside ``unknown_outputs = N``. Its cases are listed below. The search cases scale the excitation table so that the channel needs a trim of the given spread from mid-code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+   * - search_spread_minus15 to search_spread_plus15
+     - spreads of -15 % to +15 % in steps of 5 %: ready rises only after six strobes with no ready in a calibration frame, the code lies within one step of ideal, half is set, and 20 kOhm reads within tolerance
+   * - rail_low, rail_high
+     - spreads of -17 % and +17 %: the search ends at code 0 or 63, the rail check adds a seventh strobe, and ready stays low
+   * - refr_open
+     - reference at 1 TOhm: the search ends at code 0 and ready stays low
+   * - bw_change_recalibrates
+     - bw falls in the middle of a frame after ready: ready falls within four cycles, six new calibration frames run with ready low, and 15 kOhm reads within tolerance at ``bw = 0``
+   * - en_toggled_mid_frame
+     - en falls in a frame for two cycles: ready falls at once, the calibration runs again and 5 kOhm reads within tolerance
+   * - msel_0 to msel_7
+     - 15 kOhm reads within tolerance, and the next frame has the shape of the frame table with 2M + 12 cycles, M = 16 for msel 5 to 7
+   * - reading_0k to reading_20k
+     - 0, 5, 10, 15 and 20 kOhm at M = 8 read within tolerance
+   * - bank_rules
+     - the bank switches obey the rules of tests/rtl/frames.svh in every cycle of the run
+
+The tolerance is 0.3 % of the ideal reading plus 50 uV, because the calibration leaves the gain within half a trim step of nominal (0.29 % of the current at code 0) and the PGA's settling residue adds 0.02 %. The planted fault tests/faults/search_keeps_on_high.patch inverts the search's decision. On a copy with it applied, ``tclsh tests/rtl/run.tcl --signoff`` printed ``failures = 41``, with every case of the logic bench but bank_rules failing.
+
+Records
+-------
+
+The records below were made with tests/cases/model/tt.params.
+
+``make model-noise`` runs 1000 frames at 20 kOhm, seed 1, for every M and bandwidth and compares each figure with the noise integrator, ``python3 -m noise``, given the model's own spectrum through its roll-off (build/model/spectrum_bw0.txt and spectrum_bw1.txt, 1 Hz to 10 MHz), ``--fc`` of the bandwidth, ``--gain 8`` and the model's kT/C as three capacitors sampled once: ``C_unit / (32 k^2)`` for the bank, Cf, and ``C_store / (32 k)^2`` for the offset store. A difference over 10 % is printed as a miss. The model's figures carry a statistical uncertainty of about 2.2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M
+     - bw
+     - model, uV
+     - estimate, uV
+     - difference
+   * - 1
+     - 0
+     - 51.73
+     - 51.29
+     - 0.9 %
+   * - 2
+     - 0
+     - 38.84
+     - 39.04
+     - -0.5 %
+   * - 4
+     - 0
+     - 29.84
+     - 30.89
+     - -3.4 %
+   * - 8
+     - 0
+     - 26.45
+     - 25.62
+     - 3.2 %
+   * - 16
+     - 0
+     - 22.23
+     - 22.29
+     - -0.3 %
+   * - 1
+     - 1
+     - 56.75
+     - 56.22
+     - 0.9 %
+   * - 2
+     - 1
+     - 42.20
+     - 42.27
+     - -0.2 %
+   * - 4
+     - 1
+     - 31.80
+     - 32.94
+     - -3.4 %
+   * - 8
+     - 1
+     - 27.70
+     - 26.86
+     - 3.1 %
+   * - 16
+     - 1
+     - 22.93
+     - 23.01
+     - -0.4 %
+
+No point missed. The lowest figure is 22.2 uV at M = 16 and ``bw = 0``. With the exponent of the tt fit (0.68) the noise still falls from M = 8 to 16, so these parameters show no optimum below M = 16.
+
+``make model-transfer`` reads 0 to 20 kOhm in 1 kOhm steps at M = 8 and ``bw = 1``, noise-free, each after its own calibration (code 33). The best-fit line has a slope of 24.98758 mV/kOhm and an offset under 0.1 uV, and no point deviates from it by 0.0001 % FS or more. The model holds no nonlinearity within range, so this record shows only that nothing clips up to 20 kOhm. The linearity of the circuit comes from the linearity bench on transistors.
+
+``make model-calibration`` scales the excitation table for trim spreads of -15 % to +15 % in steps of 1 % and reads 20 kOhm, noise-free, at M = 8. Ready rose at every spread, and the reading against 500 mV is tabulated for every fifth step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spread
+     - Code
+     - Reading, mV
+     - Error
+   * - -15 %
+     - 1
+     - 501.4252
+     - 0.285 %
+   * - -10 %
+     - 11
+     - 500.8626
+     - 0.173 %
+   * - -5 %
+     - 21
+     - 500.3591
+     - 0.072 %
+   * - 0 %
+     - 31
+     - 499.9061
+     - -0.019 %
+   * - 5 %
+     - 41
+     - 499.4961
+     - -0.101 %
+   * - 10 %
+     - 51
+     - 499.1235
+     - -0.175 %
+   * - 15 %
+     - 62
+     - 500.9192
+     - 0.184 %
+
+The error over all 31 spreads lies between -0.203 % (12 %) and +0.285 % (-15 %), within the half step that the search leaves.
+
+Limits of the model
+-------------------
+
+The model holds no nonlinearity of the PGA or the integrator within their ranges, no noise of the excitation or the references, no comparator noise or hysteresis, no leakage during HOLD and no charge injection beyond ``int_zero``. The reading of an open pin lies above full scale, but its level depends on the clipping levels, which are typical values and not taken from a bench.
