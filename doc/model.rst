@@ -28,7 +28,7 @@ Noise
 
 The PGA's input-referred noise has the one-sided density ``noise_kth + noise_k1f / f^noise_e`` and passes the PGA's first-order roll-off. The 1/f^E part is a sum of 19 relaxation sections, two a decade from 0.01 Hz to 10 MHz, each with the weight ``noise_k1f * f_i^-E * (2 / pi) * sin(pi E / 2) * ln(sqrt(10))``, which keeps the sum within 0.1 dB of the target from 1 Hz to 100 kHz for E from 0.8 to 1.3. Each section and the white part are advanced by the exact discrete-time solution of the section and the roll-off together, so any step and any fC alias as the sampled circuit would. A section more than a hundred times below fC passes the roll-off unchanged. The construction needs 0 < E < 2.
 
-The kT/C terms are Gaussian draws: the units of every transfer (kT / (n C_unit) on the sampled difference), ``cap_feedback`` and ``cap_store`` at every integrator reset. The draws come from two streams, PGA noise and kT/C, seeded from ``+seed=N`` (default 1) so that every run is repeatable. ``+noise=0`` turns every noise source off.
+The kT/C terms are Gaussian draws: the units of every transfer twice, once as the sample ends and once as the transfer ends (each kT / (n C_unit) on the sampled difference), and ``cap_feedback`` and ``cap_store`` at every integrator reset. Over a frame this gives 4 kT / C_bank, kT / Cf and 4 kT / C_store at vout with a unit step of 1/16, the count that the noise bench uses. The draws come from two streams, PGA noise and kT/C, seeded from ``+seed=N`` (default 1) so that every run is repeatable. ``+noise=0`` turns every noise source off.
 
 Parameter file
 --------------
@@ -137,7 +137,7 @@ Records
 
 The records below were made with tests/cases/model/tt.params.
 
-``make model-noise`` runs 1000 frames at 20 kOhm, seed 1, for every M and bandwidth and compares each figure with the noise integrator, ``python3 -m noise``, given the model's own spectrum through its roll-off (build/model/spectrum_bw0.txt and spectrum_bw1.txt, 1 Hz to 10 MHz), ``--fc`` of the bandwidth, ``--gain 8`` and the model's kT/C as three capacitors sampled once: ``C_unit / (32 k^2)`` for the bank, Cf, and ``C_store / (32 k)^2`` for the offset store. A difference over 10 % is printed as a miss. The model's figures carry a statistical uncertainty of about 2.2 %.
+``make model-noise`` runs 1000 frames at 20 kOhm, seed 1, for every M and bandwidth and compares each figure with the noise integrator, ``python3 -m noise``, given the model's own spectrum through its roll-off (build/model/spectrum_bw0.txt and spectrum_bw1.txt, 1 Hz to 10 MHz), ``--fc`` of the bandwidth, ``--gain 8`` and the model's kT/C as three capacitors sampled once: ``C_unit / (64 k^2)`` for the bank, Cf, and ``C_store / (32 k)^2`` for the offset store. A difference over 10 % is printed as a miss. The model's figures carry a statistical uncertainty of about 2.2 %.
 
 .. list-table::
    :header-rows: 1
@@ -149,56 +149,56 @@ The records below were made with tests/cases/model/tt.params.
      - difference
    * - 1
      - 0
-     - 51.73
-     - 51.29
-     - 0.9 %
+     - 53.08
+     - 52.05
+     - 2.0 %
    * - 2
      - 0
-     - 38.84
-     - 39.04
-     - -0.5 %
+     - 40.70
+     - 40.03
+     - 1.7 %
    * - 4
      - 0
-     - 29.84
-     - 30.89
-     - -3.4 %
+     - 30.59
+     - 32.14
+     - -4.8 %
    * - 8
      - 0
-     - 26.45
-     - 25.62
-     - 3.2 %
+     - 27.95
+     - 27.11
+     - 3.1 %
    * - 16
      - 0
-     - 22.23
-     - 22.29
-     - -0.3 %
+     - 24.29
+     - 23.99
+     - 1.3 %
    * - 1
      - 1
-     - 56.75
-     - 56.22
-     - 0.9 %
+     - 58.01
+     - 56.92
+     - 1.9 %
    * - 2
      - 1
-     - 42.20
-     - 42.27
-     - -0.2 %
+     - 43.99
+     - 43.19
+     - 1.9 %
    * - 4
      - 1
-     - 31.80
-     - 32.94
-     - -3.4 %
+     - 32.40
+     - 34.11
+     - -5.0 %
    * - 8
      - 1
-     - 27.70
-     - 26.86
+     - 29.16
+     - 28.28
      - 3.1 %
    * - 16
      - 1
-     - 22.93
-     - 23.01
-     - -0.4 %
+     - 24.91
+     - 24.65
+     - 1.1 %
 
-No point missed. The lowest figure is 22.2 uV at M = 16 and ``bw = 0``. With the exponent of the tt fit (0.68) the noise still falls from M = 8 to 16, so these parameters show no optimum below M = 16.
+No point missed. Both bandwidths share the seed, so their draws are alike and their differences move together. The M = 4 point at ``bw = 1`` read 34.64 uV and 35.76 uV with seeds 2 and 3 (``tclsh model/run.tcl --params tests/cases/model/tt.params --rsense 20000 --m 4 --bw 1 --frames 1000 --seed 2``), 1.6 % and 4.8 % above the estimate, so the -5.0 % of seed 1 is a statistical spread. The lowest figure is 24.3 uV at M = 16 and ``bw = 0``. With the exponent of the tt fit (0.68) the noise still falls from M = 8 to 16, so these parameters show no optimum below M = 16.
 
 ``make model-transfer`` reads 0 to 20 kOhm in 1 kOhm steps at M = 8 and ``bw = 1``, noise-free, each after its own calibration (code 33). The best-fit line has a slope of 24.98758 mV/kOhm and an offset under 0.1 uV, and no point deviates from it by 0.0001 % FS or more. The model holds no nonlinearity within range, so this record shows only that nothing clips up to 20 kOhm. The linearity of the circuit comes from the linearity bench on transistors.
 

@@ -1,18 +1,13 @@
 `timescale 1ns/1ps
 
-// Real-number model of the milcor channel, from the controller's outputs to
-// the comparator. Each rising clock edge closes one cycle, using the controls
-// that held during it: the transfers of the samples taken in the cycle
-// before, then the pins, the PGA and the new samples. The comparator decides
-// at the falling edge of a strobe cycle.
 module milcor_channel #(
-  parameter real VCAL         = 0.5,
-  parameter real C_PIN        = 10.0e-12,
-  parameter real R_DISCHARGE  = 3.0e3,
-  parameter real V_COMPLIANCE = 1.0,
-  parameter real PGA_LOAD     = 1.18e-12,
-  parameter real PGA_BW_LOAD  = 0.70e-12,
-  parameter real PGA_LOW      = 0.05,
+  parameter real VCAL         = 0.5,       // bench vcal above vzero
+  parameter real C_PIN        = 10.0e-12,  // board wiring of sense and refr
+  parameter real R_DISCHARGE  = 3.0e3,     // 0.5 / 0.13 um nmos, gate at 1.2 V
+  parameter real V_COMPLIANCE = 1.0,       // mirror headroom, reached by an open pin
+  parameter real PGA_LOAD     = 1.18e-12,  // cap_cmim 28 x 28 um
+  parameter real PGA_BW_LOAD  = 0.70e-12,  // cap_cmim 21.6 x 21.6 um, switched in at bw = 0
+  parameter real PGA_LOW      = 0.05,      // output swing, typical
   parameter real PGA_HIGH     = 0.95,
   parameter real OUT_LOW      = 0.02,
   parameter real OUT_HIGH     = 1.05
@@ -280,22 +275,26 @@ module milcor_channel #(
     v = clip(v, 0.0, V_COMPLIANCE);
   endtask
 
-  // a transfer moves the units' charge against a summing node that sits
-  // store_error off vzero, so both directions add the store's error
+  // A transfer moves the units' charge against a summing node that sits
+  // store_error off vzero, so both directions add the store's error. The
+  // units carry kT/C from the end of the sample and again from the end of
+  // the transfer.
   task automatic transfer(input logic [4:0] down, input logic [4:0] up, input real sample,
                           input real unit_gain);
     int  count;
-    real draw;
+    real sampled, transferred;
     if (down != 0) begin
       count = units(down);
-      ktc(count * cap_unit, draw);
-      vout_state -= count * unit_gain * (sample - vzero_level + draw - store_error);
+      ktc(count * cap_unit, sampled);
+      ktc(count * cap_unit, transferred);
+      vout_state -= count * unit_gain * (sample - vzero_level + sampled + transferred - store_error);
       vout_state += int_zero;
     end
     if (up != 0) begin
       count = units(up);
-      ktc(count * cap_unit, draw);
-      vout_state += count * unit_gain * (sample - vzero_level + draw + store_error);
+      ktc(count * cap_unit, sampled);
+      ktc(count * cap_unit, transferred);
+      vout_state += count * unit_gain * (sample - vzero_level + sampled + transferred + store_error);
       vout_state += int_zero;
     end
   endtask
@@ -356,6 +355,10 @@ module milcor_channel #(
     vout_state = vzero_level;
   endtask
 
+  // Each rising edge closes the cycle with the controls that held during it,
+  // which the controller's nonblocking updates leave in place until this
+  // block has run. The transfers use the samples of the cycle before, so the
+  // integrator goes first and the PGA's new samples last.
   always @(posedge clk) begin
     real now;
     now = $realtime * 1.0e-9;

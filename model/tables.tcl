@@ -69,10 +69,10 @@ switch -- $table {
     noise {
         # The estimate takes the model's own spectrum, K_TH + K_1F / f^E through
         # the first-order roll-off, and the kT/C that the model draws, as
-        # capacitors sampled once: the bank at every transfer (variance
-        # 32 k^2 kT / C_unit at vout for any M), Cf at reset, and the offset
+        # capacitors sampled once: the bank twice in every transfer (variance
+        # 64 k^2 kT / C_unit at vout for any M), Cf at reset, and the offset
         # store, which adds k n of its error in every transfer (32 k in all).
-        set bank [expr {[dict get $values cap_unit] / (32.0 * $unit * $unit)}]
+        set bank [expr {[dict get $values cap_unit] / (64.0 * $unit * $unit)}]
         set store [expr {[dict get $values cap_store] / pow(32.0 * $unit, 2)}]
         file mkdir build/model
         set misses 0
