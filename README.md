@@ -52,7 +52,8 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 |---|---|
 | `make` | netlists the leaf cells, compiles the controller, and runs the whole circuit at tt: calibration on refr, then readings of 10 kOhm and 20 kOhm, with the trim code and ready |
 | `make layout` | runs the PGA's Magic script into build/layout (pga.mag, its subcells and pga.gds) and the integrator's into build/layout/integrator; `make doc/pga_layout.png` and `make doc/integrator_layout.png` redraw their pictures |
-| `make test` | builds everything from source, runs the noise integrator's tests, the controller's Icarus tests and `signoff run` on every configuration in signoff/ (milcor, pga, integrator), and prints `signoff/pending` |
+| `make test` | builds everything from source, runs the noise integrator's tests, the controller's Icarus tests with the logic bench around the channel model, the model's tests and `signoff run` on every configuration in signoff/ (milcor, pga, integrator), and prints `signoff/pending` |
+| `make model-noise`, `make model-transfer`, `make model-calibration` | long records of the channel model with tests/cases/model/tt.params: noise against M and bandwidth checked against the noise integrator, readings from 0 to 20 kOhm, and the calibration over a trim spread of -15 % to +15 % (doc/model.rst) |
 | `.ci/run` | installs what the tests use and calls `make test` |
 
 ## Layout of the repository
@@ -62,12 +63,13 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 | cells/ | leaf cells in xschem: bias, exc, pga, integrator, comparator, clkgen |
 | netlist/ | milcor_core.spice (the analog blocks with estimated wire loads), milcor.spice (core plus the controller through d_cosim) |
 | rtl/ | controller: milcor_seq.sv (sequencer), milcor_search.sv (start-up search), milcor_ctrl.sv (top) |
+| model/ | real-number channel model with seeded 1/f^E noise, its Icarus harness and runner (model/run.tcl) |
 | noise/ | noise integrator: fits the .noise spectrum and integrates the CMS transfer function |
 | layout/ | Magic Tcl scripts of the PGA and integrator layouts, and the scripts that draw their pictures in doc/ |
 | benches/ | ngspice decks, one per bench |
 | signoff/ | milcor.toml, the locked limits, pga.toml and integrator.toml for the drawn blocks, and the pending list |
 | crossings/ | the configuration of the passive-against-transistor crossings |
-| tests/ | Icarus tests of the controller, tests of the noise integrator, test inputs |
+| tests/ | Icarus tests of the controller, the logic bench around the channel model, tests of the noise integrator and of the model, test inputs |
 | doc/ | design review table, design failures, corner crossings and layout pictures |
 
 ## CPU time
