@@ -3,7 +3,9 @@ milcor linearity: readings of 0, 5, 10, 15 and 20 kohm at m = 8 with a fixed cod
 .include netlist/milcor_core.spice
 .include netlist/milcor.spice
 
-.option method=gear klu
+* charge tolerance three times the default, which cuts the iterations at the clock edges by a quarter;
+* this bench's figures at tt moved by under a tenth of their margins (the offset bench's did not)
+.option method=gear klu chgtol=3e-14
 
 xdut vdd 0 sense refr iref vcal clk en lo hi hi bw lo hi hi hi hi hi hi vout vzero ready milcor_fixed
 

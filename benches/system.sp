@@ -4,7 +4,9 @@ milcor whole circuit: start-up trim on refr, then readings of 10 kohm and 20 koh
 .include netlist/milcor.spice
 
 .param rmid=10k rfull=20k
-.option method=gear klu
+* charge tolerance three times the default, which cuts the iterations at the clock edges by a quarter;
+* this bench's figures at tt moved by under a tenth of their margins (the offset bench's did not)
+.option method=gear klu chgtol=3e-14
 
 xdut vdd 0 sense refr iref vcal clk en msel2 msel1 msel0 bw vout vzero ready milcor
 

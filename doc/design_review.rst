@@ -125,7 +125,7 @@ The plan was reviewed before design work began. Each line gives the failing case
    * - C12
      - CI took 41 minutes against the 30 that it aims at, and the clock generator held 364 of the 549 transistors.
      - CI time
-     - The 20 dummies and their 20 drivers are gone (60 transistors). The weights rows run as five short runs side by side, each an M = 1 frame and one frame at the M or bandwidth under test, in place of one 860 us run. Restoring trtol with xtrtol was tried and dropped, because the Icarus bridge then reports time reversal (see the failure notes). The linearity bench now runs at M = 8 (C11), which doubles its transient. CI time is not yet down to 30 minutes.
+     - The 20 dummies and their 20 drivers are gone (60 transistors). The weights rows run as five short runs side by side, each an M = 1 frame and one frame at the M or bandwidth under test, in place of one 860 us run. Restoring trtol with xtrtol was tried and dropped, because the Icarus bridge then reports time reversal (see the failure notes). The linearity bench now runs at M = 8 (C11), which doubles its transient. A profile put most timepoints at the clock edges and 90 % of the CPU time in device evaluation. A toggle-driven delay line cut the timepoints by a third but stopped two system runs with a timestep too small, and was dropped. The system and linearity benches take a charge tolerance of 3e-14 C, under which their figures at tt moved by under a tenth of their margins, while the offset bench keeps the default, because its figures moved by up to 30 uV. The CPU time per microsecond is not halved, and CI time is not down to 30 minutes.
      - README CPU table, CI's own time
    * - D1
      - A passive replica node at the OTA's other input over-corrects the transfer charge by about two.

@@ -156,4 +156,45 @@ ngspice lowers trtol from 7 to 1 for the whole circuit as soon as a d_cosim devi
 Whole circuit on the extracted blocks
 -------------------------------------
 
-With the PGA and the integrator given their layouts in signoff/milcor.toml, the first 60 us of a whole-circuit transient at tt took 4 min 16 s against 2 min 4 s on the schematics, and the eight system runs of a whole signoff run were still going after 37 CPU minutes each. The extracted capacitor arrays and switch fields add hundreds of parasitic capacitors to the nodes that switch at every clock edge. At that cost CI would need more than its two hours, so the whole circuit is judged on the schematics, and the drawn blocks are signed off alone with their loop rows on the extraction.
+With the PGA and the integrator given their layouts in signoff/milcor.toml, the first 60 us of a whole-circuit transient at tt took 4 min 16 s against 2 min 4 s on the schematics, and the eight system runs of a whole signoff run were still going after 37 CPU minutes each. The extracted netlists hold one device for every drawn finger: the PGA has 308 PMOS against 5 in its schematic, because its tail is 288 fingers of 0.3 um, and the integrator 236 MOS against 92, with 660 parasitic capacitors. Each of those devices is evaluated at every iteration, and the evaluation takes about 90 % of a transient's CPU time. At that cost CI would need more than its two hours, so the whole circuit is judged on the schematics, and the drawn blocks are signed off alone with their loop rows on the extraction.
+
+Where a whole-circuit transient spends its time
+-----------------------------------------------
+
+A 30 us start-up of the whole circuit at tt (system deck, `rusage all`) took 12352 iterations over 3352 timepoints, 978 of them rejected, and 90 % of its CPU time went into loading the devices. Of the 2374 accepted timepoints, 1113 fell within 100 ns after a rising clock edge and 988 after a falling edge, where no switch moves but the blanking delay line, five delay gates and two slow inverter stages, returns to rest. Three ways to cut this were run.
+
+* The delay line driven by a toggle flip-flop (sg13g2_dfrbp_1, D from its own Q_N), so that it moves once per cycle, with each blank the XOR of two of its taps and the slow stages given 0.9 um PMOS to time both directions alike. The blanks stayed 7.2 to 7.7 ns long in the same order, the accepted timepoints fell to 1621 and the CPU time by a fifth. Both whole system runs at tt then stopped with "timestep too small" (at 502.5 us on the PGA's input node, and at 155 us with no node named, the second with the charge tolerance below), so the change was dropped.
+* A larger charge tolerance (chgtol), which sets the error allowed on small charges and so the step at every clock edge. At 1e-12 C the start-up took a fifth of the CPU time, but the system bench at tt read a gain error of 0.93 % against 0.234 %. At 1e-13 C the system run stopped with "timestep too small" at 85 us. At 3e-14 C the iterations fell by a quarter, and the system bench at tt read 0.125 % FS and 0.212 % against 0.131 % FS and 0.234 % at the default and 0.127 % FS and 0.214 % at 3e-15 C, with the same trim code, and linearity read 0.117 % FS against 0.118 % FS. The offset bench did not agree: its first two samples at tt read 70 and 121 uV, against 87 and 92 uV at the default and 100 and 95 uV at 3e-15 C, and at ff_hot 148 and 139 uV against 162 and 187 uV. So the system and linearity benches take 3e-14 C, and the offset bench keeps the default, whose figures lie within 13 uV of the tighter run.
+* Restoring trtol with xtrtol, described above.
+
+The CPU time of a whole-circuit microsecond is therefore not halved. Most of what is left is device evaluation at the clock edges, two thirds of it in the clock generator's standard cells.
+
+Clock-tree fanout of 16 in the controller's flow
+------------------------------------------------
+
+The first flow, with CTS_BUF_DISTANCE at 100 um, left the clock root driving all 16 leaf buffers against the Liberty limit of 8, because the 150 um core needed no buffer between the levels of the tree at that distance. A distance of 40 um gives a fanout count of 0 (60 um also served).
+
+Clock tree on large buffers
+---------------------------
+
+With the platform's default buffer list the tree was built from 20 sg13g2_buf_16, about a third of the block's power (3.34 uW at the fast corner). CTS_BUF_LIST is now sg13g2_buf_4, which gives 2.61 uW with no fanout violation and a worst hold slack of 0.117 ns instead of 0.135 ns.
+
+Filler placed after routing
+---------------------------
+
+ORFS places its filler after detailed routing by default, so the route's DRC count never covered it. The filler is now placed before detailed routing (flow/fill.tcl), which placed 4212 filler cells with a DRC count of 0.
+
+Trim range off centre in the channel model
+------------------------------------------
+
+The channel's gain at tt is 7.916, so the reference resistor needs 3.158 uA rather than 3.125 uA, and scaling the excitation table by 1/(1 + s) put a spread of +15 % out of reach. The model's logic bench and calibration sweep now define the spread from the current that the channel itself needs at mid-code.
+
+Too few kT/C draws in the channel model
+---------------------------------------
+
+The first noise table drew the bank's kT/C once per transfer, where the noise bench counts it at the end of the sample and of the transfer. The model now draws it at both, and its noise table agrees with the noise integrator within 5 % at every M and bandwidth.
+
+A failing logic case voided the logic bench
+-------------------------------------------
+
+Under signoff, the controller's test runner exited with an error on any failing case other than the reset cases, which voids the run, so a planted search fault would have been a crash and not a catch. Every verdict now reaches the failures figure and the runner exits 0 under signoff, while `make test-rtl` still stops on a failure. Three case names of the new bench, which repeated names of the controller's own tests, were renamed at the same time.
