@@ -198,21 +198,28 @@ module tb_ctrl;
     report("normal_reference", fault);
   endtask
 
-  task automatic case_bw_after_ready();
-    string fault;
-    int    frames;
-    int    cycles;
+  // calibrate to ready, flip bw with the reference then at ref_ohm, and count
+  // the cycles until ready falls
+  task automatic flip_bw_after_ready(input real ref_ohm, output string fault, output int cycles);
     set_model(2.65, 20.0e3);
     start_to_ready(3'd3, fault);
 
     while (fault == "" && ready !== 1'b1)
       @(negedge clk);
     #100 bw = !bw;
+    set_model(2.65, ref_ohm);
     cycles = 0;
     while (ready === 1'b1 && cycles < 10) begin
       @(negedge clk);
       cycles++;
     end
+  endtask
+
+  task automatic case_bw_after_ready();
+    string fault;
+    int    frames;
+    int    cycles;
+    flip_bw_after_ready(20.0e3, fault, cycles);
     if (fault == "" && cycles != 3)
       fault = $sformatf("ready fell %0d cycles after the bw change, expected 3", cycles);
     if (fault == "" && !frame_start())
@@ -339,18 +346,7 @@ module tb_ctrl;
     string fault;
     int    frames;
     int    cycles;
-    set_model(2.65, 20.0e3);
-    start_to_ready(3'd3, fault);
-
-    while (fault == "" && ready !== 1'b1)
-      @(negedge clk);
-    #100 bw = !bw;
-    set_model(2.65, 1.0e12);
-    cycles = 0;
-    while (ready === 1'b1 && cycles < 10) begin
-      @(negedge clk);
-      cycles++;
-    end
+    flip_bw_after_ready(1.0e12, fault, cycles);
     if (fault == "" && (cycles != 3 || !frame_start()))
       fault = $sformatf("ready fell %0d cycles after the bw change, expected 3 at a RESET cycle", cycles);
     if (fault == "")
