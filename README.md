@@ -14,7 +14,7 @@ milcor is a resistive-sensor front end for the battery-thermistor input of a PMI
 
 ## Results
 
-The figures below are on the schematics with estimated wire loads between the blocks. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and are signed off on their own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, with zero DRC errors, an LVS match and their loop rows on the extracted layout. The whole circuit in signoff/milcor.toml still simulates their schematics, because a transient of the whole circuit with both blocks extracted took about twice the CPU time, which CI's time cannot carry. Nothing here comes from the channel model, which is not built yet.
+The figures below are on the schematics with estimated wire loads between the blocks. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and are signed off on their own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, with zero DRC errors, an LVS match and their loop rows on the extracted layout. The whole circuit in signoff/milcor.toml still simulates their schematics, because a transient of the whole circuit with both blocks extracted took about twice the CPU time, which CI's time cannot carry. The noise row is also run on both blocks extracted, in `signoff run signoff/core.toml`, which gave 27.3, 24.9 and 31.8 uV at tt, ss_cold and ff_hot (32.9 uV at ff_hot on the schematics); signoff counts that row as met on the schematic because the bias and excitation cells around the two blocks are not drawn. The channel model's own figures are in doc/model.rst.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The figures below are on the schematics with estimated wire loads between the bl
 
 Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst.
 
-The model and logic-bench rows (model_agreement, noise_best_m, logic_bench) have no figure yet. signoff/pending lists them with every unmet row and every part that is not built.
+The logic bench around the channel model (tests/logic/tb_logic.sv, run by the logic bench) gives logic.failures = 0 in 26 cases, from `signoff sim signoff/milcor.toml logic`. signoff/pending lists every unmet row and every part that is not built.
 
 The controller is taken from its RTL through the stock OpenROAD flow (ORFS) on the PDK's standard cells by `make flow`, which runs flow/run.tcl with flow/config.mk and flow/constraint.sdc into build/flow. Yosys reads the SystemVerilog through slang, and the flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners together, with the 200 kHz clock and a 5 % derate, early and late. The routed block is a die of 188.5 um square with 491 cells besides fill. The figures below were printed by `signoff sim signoff/milcor.toml flow`, which ran the whole flow in 224 s of wall time and 279 s of CPU time on two threads. The kit's minimal KLayout deck, run once on the routed GDS through the flow's `make drc`, flagged only its 15 density and coverage rules, which are judged on the whole chip with its metal fill.
 
@@ -86,7 +86,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 
 ## CPU time
 
-The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. The summing-node dummies and their drivers, 60 transistors in all, were removed with the new switching order. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s), and about twice that with the PGA and the integrator extracted, which is why the whole circuit is judged on the schematics. ngspice lowers trtol to 1 for the whole circuit because of the d_cosim bridge; restoring it halves the timepoints, but the Icarus bridge then reports time reversal, which voids a run, so every bench keeps the default.
+The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s). In a 30 us start-up at tt, 90 % of the CPU time went into evaluating the devices, and nearly all timepoints lay within 100 ns of a clock edge. The system and linearity benches run with a charge tolerance of 3e-14 C, which cut that start-up's iterations from 12352 to 9171 and moved their figures at tt by under a tenth of their margins. The offset bench keeps the default, because its figures moved by up to 30 uV. With the PGA and the integrator extracted, a transient takes about twice the CPU time, because the extraction holds one device for every drawn finger, so the whole circuit is judged on the schematics. The profile and the ways tried to cut the time (a toggle-driven delay line, larger charge tolerances, restoring trtol) are in doc/failures.rst.
 
 | Bench | Runs in `signoff run` | Transient | Minutes per run | Minutes in all |
 |---|---|---|---|---|
@@ -98,5 +98,4 @@ The whole circuit holds 489 transistors (324 of them in the clock generator, sta
 | noise, loops, exc, logic | 3 corners (logic once) | ac, noise, dc | under 1 | about 10 |
 | flow | once | ORFS, two threads | about 4 | about 4 |
 
-The minutes are wall time of single-threaded ngspice runs while eight shared the 8 cores, from the clean-clone run of commit a4fdd35 (system and offset) and from `signoff sim` runs on the same sources (the others). That is over 500 CPU minutes, so the whole `.ci/run` takes well over an hour on 8 cores, against the 30 minutes that CI aims at.
-
+The minutes are wall time of single-threaded ngspice runs while eight shared the 8 cores, from the clean-clone run of commit a4fdd35 (system and offset) and from `signoff sim` runs on the same sources (the others), before the system and linearity benches took the larger charge tolerance. The landed CI run of that commit took 76 minutes (4581 s) on 8 cores, against the 30 minutes that CI aims at.
