@@ -9,7 +9,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 RTL = rtl/milcor_seq.sv rtl/milcor_search.sv rtl/milcor_ctrl.sv
 
 .PHONY: all run netlists rtl layout test test-noise test-rtl test-flow test-model flow signoff pending transfer crossings \
-	model-noise model-transfer model-calibration clean
+	model-noise model-transfer model-calibration plots clean
 
 all: run
 
@@ -111,6 +111,34 @@ crossings: netlists rtl layout
 		signoff sim crossings/milcor.toml $$bench --corner ff_wcs > build/crossings/$$bench.ff_wcs.log 2>&1; \
 	done
 	@grep -h "^row" build/crossings/*.log
+
+# datasheet plots, each from a named run; the linearity log comes from a signoff run of milcor
+PLOTS = doc/transfer.png doc/noise.png doc/pga_loop.png
+LINEARITY_LOG ?= build/signoff/milcor/spec/linearity/tt/run.log
+LINEARITY_RUN ?= signoff run of signoff/milcor.toml in this tree ($(LINEARITY_LOG))
+PGA_LOOP = build/signoff/pga.sim.pga_loop/spec/pga_loop
+
+plots: $(PLOTS)
+
+build/plots/model_transfer.txt: model/milcor_channel.sv model/tb_reading.sv model/tables.tcl tests/cases/model/tt.params $(RTL)
+	@mkdir -p build/plots
+	tclsh model/tables.tcl transfer > $@.part && mv $@.part $@
+
+build/plots/model_noise.txt: model/milcor_channel.sv model/milcor_noise.sv model/tb_reading.sv model/tables.tcl tests/cases/model/tt.params $(RTL)
+	@mkdir -p build/plots
+	tclsh model/tables.tcl noise > $@.part && mv $@.part $@
+
+doc/transfer.png: build/plots/model_transfer.txt doc/plots/transfer.py
+	$(PYTHON) doc/plots/transfer.py --model $< --model-run "make model-transfer, tests/cases/model/tt.params, noise-free" \
+		--bench $(LINEARITY_LOG) --bench-run "$(LINEARITY_RUN)" $@
+
+doc/noise.png: build/plots/model_noise.txt doc/plots/noise.py
+	$(PYTHON) doc/plots/noise.py --model $< --model-run "make model-noise, tests/cases/model/tt.params, seed 1" $@
+
+doc/pga_loop.png: doc/plots/pga_loop.py benches/pga_cell_loop.sp netlists layout
+	signoff sim signoff/pga.toml pga_loop --corner tt
+	$(PYTHON) doc/plots/pga_loop.py --bw0 $(PGA_LOOP)/tt_bw_0/pga_loop_gain.txt --bw1 $(PGA_LOOP)/tt_bw_1/pga_loop_gain.txt \
+		--run "signoff sim signoff/pga.toml pga_loop --corner tt, extracted PGA" $@
 
 pending:
 	@echo "signoff/pending, the rows, cells and faults not yet met or built:"

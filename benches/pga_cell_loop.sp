@@ -109,6 +109,7 @@ ac dec 20 10 100meg
 let loop = -v(pout)/v(pfb)
 let mag = abs(loop)
 let phase = cph(loop)*180/pi
+wrdata pga_loop_gain.txt mag phase
 meas ac fu when mag=1 fall=1
 meas ac ph_fu find phase at=fu
 meas ac mid_gain find mag at=20k
