@@ -1,0 +1,551 @@
+milcor datasheet
+================
+
+milcor is a resistive-sensor front end for the battery-thermistor input of a PMIC on IHP SG13G2. A trimmed current of 3.125 uA excites a thermistor of 0 to 20 kOhm, a capacitive PGA of gain 8 amplifies the pin voltage, and one up/down switched-capacitor integrator forms a correlated multiple sampling (CMS) reading of M samples with the excitation on minus M with it off, each weighted 1/M. The reading is held as ``vout - vzero`` for the housekeeping ADC, 500 mV at 20 kOhm. At every enable and every change of ``bw`` the controller trims the excitation against the reference resistor before it asserts ``ready``.
+
+::
+
+   iref -->[bias]--> mirror gates, vcm (PGA reference), vzero (integrator reference, buffered)
+   vdd  -->[exc: cascode mirror, 6-bit trim + half step]--steer--> sense | refr | dump
+                                                         (pin discharge switch to vss)
+   sense/refr -->[mux]--Cin--[PGA x8]--+--[banks A/B, 2 x 16 units]--[integrator]--+--> vout, vzero
+                        bw --> cap_cmim load                                       +--[comparator]<-- vcal
+   clk, en, msel[2:0], bw -->[controller: sequencer + search]-->[clkgen]--> switches
+   ready <------------------------------------------------------------------- comparator
+
+Every device is sg13_lv (MOS, cap_cmim and poly resistors) or one of the PDK's sg13g2 standard cells. The controller is synthesisable SystemVerilog (rtl/milcor_seq.sv, rtl/milcor_search.sv, rtl/milcor_ctrl.sv).
+
+Pins
+----
+
+Supply and temperature range: 1.08 to 1.32 V, -20 to 85 C. The conditions column gives the source and load under which every figure below was simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+     - Conditions
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - ideal supply at the pins
+   * - sense
+     - analog
+     - thermistor to vss, 0 to 20 kOhm
+     - 10 pF and 1 Ohm of board wiring
+   * - refr
+     - analog
+     - reference resistor to vss, 20.0 kOhm
+     - 10 pF and 1 Ohm of board wiring
+   * - iref
+     - analog
+     - reference current, 1.000 uA drawn out of the pin (a PMOS diode sits between vdd and iref)
+     - bench current source, excluded from the supply current
+   * - vcal
+     - analog
+     - calibration level, 500.0 mV above vzero
+     - bench source through 1 kOhm
+   * - clk
+     - digital input
+     - 200 kHz clock, one cycle is T_CMS = 5 us
+     - 1 kOhm source, 1 ns edges
+   * - en
+     - digital input
+     - high enables, low powers the analog down and resets the controller
+     - 1 kOhm source, 1 ns edges
+   * - msel[2:0]
+     - digital input
+     - log2 M, 0 to 4 select M = 1 to 16, 5 to 7 act as 16
+     - 1 kOhm source, 1 ns edges
+   * - bw
+     - digital input
+     - 1 selects high bandwidth, 0 switches in the cap_cmim load
+     - 1 kOhm source, 1 ns edges
+   * - vout, vzero
+     - analog output
+     - held reading, ``vout - vzero = 500 mV x R / 20 kOhm``
+     - 2 pF through 1 kOhm on each (housekeeping ADC input)
+   * - ready
+     - digital output
+     - high while vout holds a calibrated reading
+     - 10 fF
+
+Operation
+---------
+
+Conversion frame
+~~~~~~~~~~~~~~~~
+
+The controller advances one state per rising edge of ``clk``, and the clock generator splits each cycle into non-overlapping phases for the switches. The sampling array has two banks of 16 units. One bank samples the PGA output for a whole cycle while the other transfers its previous sample to the integrator, so the PGA always drives exactly one bank. Every sample uses all 16 units of a bank. The M setting decides how many of them transfer (16/M), and the rest are dumped to vzero. Samples taken in RESET and the settling cycles are dumped whole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Count
+     - Excitation
+     - Action
+   * - RESET
+     - 1
+     - on
+     - PGA reset, integrator reset with its OTA auto-zeroed, M and bw latched
+   * - SETTLE_ON
+     - 1
+     - on
+     - PGA reset released, pin and PGA settle
+   * - ON
+     - M
+     - on
+     - samples, each transferred in the next cycle so that vout steps down
+   * - SETTLE_OFF
+     - 1
+     - dump
+     - last on transfer, discharge switch pulls the pin to vss
+   * - OFF
+     - M
+     - off
+     - samples, each transferred in the next cycle so that vout steps up
+   * - LAST
+     - 1
+     - off
+     - last off transfer
+   * - HOLD
+     - 8
+     - off
+     - integrator holds, ``ready`` high
+
+A frame lasts 2M + 12 cycles, which is 70 us at M = 1 and 140 us at M = 8. The PGA is reset with the excitation on and inverts, so the on window is transferred down and the off window up, and ``vout - vzero`` rises with R. ``ready`` is asserted at the clock edge that enters HOLD and released at the edge that leaves it, so it is high for 40 us of every frame once the trim has passed. The reading should be taken while ``ready`` is high. The system bench reads it 10 to 30 us after the rising edge.
+
+Start-up calibration
+~~~~~~~~~~~~~~~~~~~~
+
+``en`` resets the controller asynchronously and is synchronised by two flip-flops on its rising edge. The analog then has 8 cycles to settle while the first trial code (100000) is already applied to the excitation, which runs into the dump. Six calibration frames follow on ``refr``, each at M = 1 with a single HOLD cycle (7 cycles). The comparator is strobed in that HOLD cycle and decides trim bit 5 down to bit 0, and a bit is kept while ``vout - vzero`` is below vcal. The search therefore leaves the largest code that reads below 500 mV. The half-step branch, steered to the dump during the search, is then switched to the pin, which centres the residual error on half a step.
+
+A result of 0 or 63 gets a seventh M = 1 frame at that code. If the comparator is still on the wrong side (above vcal at code 0, below it at code 63) the trim has failed, the controller keeps converting on ``sense`` and ``ready`` stays low until ``en`` or ``bw`` starts a new calibration. An unknown comparator output at a strobe also fails the trim in simulation.
+
+After a good trim the normal frames on ``sense`` begin and ``ready`` rises at the first HOLD. Counted from the rising edge of ``en``, that is the 2M + 56th rising clock edge, 360 us at M = 8. In run A the system bench at tt, with ``en`` rising at 3 us, saw ``ready`` rise at 360.0 us and again 140 us later.
+
+Mode changes
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Effect
+   * - msel changes
+     - the new code is taken once it has been the same in two consecutive cycles after synchronisation, and takes effect at the next RESET, so the running frame finishes at the old M
+   * - bw changes
+     - after synchronisation the running frame is abandoned, ``ready`` falls, and the calibration runs again at the new bandwidth from trial code 100000
+   * - en low
+     - the controller resets at once, ``ready`` falls, the analog powers down, and the next rise of ``en`` starts a new calibration
+
+A bw change restarts the trim because the settling residue of the banks, and with it the gain, depends on the bandwidth.
+
+Open pins
+~~~~~~~~~
+
+An open ``sense`` pin charges towards vdd while the excitation is on. The discharge switch drops it in SETTLE_OFF, the PGA clips and the reading lies above full scale (open_sense row) instead of reading as a short. An open ``refr`` pin makes every trial read above vcal, so the search ends at code 0, the rail check fails and ``ready`` stays low (logic bench case refr_open on the channel model).
+
+Electrical characteristics
+--------------------------
+
+The view column says what was simulated. Schematic means the leaf cells as netlisted from xschem with estimated wire loads between the blocks, extracted means the drawn PGA and integrator from their Magic layouts with the other blocks on schematics, and model means the real-number channel model. A blank cell is a corner that the row does not cover or that no run here reached. The runs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+   * - A
+     - ``signoff run signoff/milcor.toml`` of the CI script in a clean clone of commit a4fdd35, the figures that it had printed when the README's results table was written
+   * - B
+     - ``signoff sim signoff/milcor.toml BENCH --corner C`` on the sources of commit a4fdd35, as marked "sim" in the README's results table
+   * - C
+     - ``signoff sim signoff/milcor.toml BENCH --corner C`` (``--samples 0`` for exc) on the sources of commit 1208028, for the exc, pga_loop, pga_reset_loop, vzero_loop, int_loop, noise and logic benches
+   * - D
+     - ``signoff run signoff/pga.toml``, ``signoff run signoff/integrator.toml`` and ``signoff run signoff/core.toml`` on the sources of commit 1208028, with zero DRC errors and an LVS match on both blocks
+   * - E
+     - ``signoff sim signoff/milcor.toml flow``, from the README's flow paragraph
+   * - F
+     - ``make model-noise`` with tests/cases/model/tt.params, recorded in doc/model.rst and run again on commit 1208028 with the same figures
+
+Rows of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+     - Run
+   * - function_typical, 10 kOhm at M = 8 after trim
+     - 2 % FS
+     - 0.131 % FS
+     -
+     -
+     - schematic
+     - A
+   * - function, the same at every corner
+     - 2 % FS
+     - 0.131 % FS
+     - 0.213 % FS
+     - 0.481 % FS
+     - schematic
+     - A
+   * - gain_error, 20 kOhm after trim, M = 8
+     - 2 %
+     - 0.234 %
+     - 0.602 %
+     - 0.044 %
+     - schematic
+     - A
+   * - gain_error_mismatch, 5 samples
+     - 2 %
+     - 0.416 to 0.866 %
+     -
+     -
+     - schematic
+     - A
+   * - gain_error_stretch (stretch)
+     - 1 %
+     - 0.234 %
+     - 0.602 %
+     - 0.044 %
+     - schematic
+     - A
+   * - supply_current while converting, bench current excluded
+     - 18 uA
+     - 14.9 uA
+     -
+     -
+     - schematic
+     - A
+   * - offset, sense shorted, worst of M = 1 and 16, 5 samples
+     - 250 uV
+     - 87.2 to 109.6 uV
+     - 45.5 to 62.0 uV
+     - 161.5 to 187.4 uV
+     - schematic
+     - A
+   * - linearity, 0 to 20 kOhm in 5 kOhm steps, M = 8
+     - 0.5 % FS
+     - 0.118 % FS
+     - 0.069 % FS (B)
+     - 0.462 % FS (B)
+     - schematic
+     - A, B
+   * - noise, M = 8, high bandwidth, 20 kOhm
+     - 40 uV
+     - 27.30 uV
+     - 24.86 uV
+     - 31.79 uV
+     - extracted
+     - D
+   * - noise, the same on schematics
+     - 40 uV
+     - 27.87 uV
+     - 25.22 uV
+     - 32.91 uV
+     - schematic
+     - C
+   * - noise_best_m (stretch), best M and bandwidth
+     - 30 uV
+     - 24.29 uV at M = 16, bw = 0
+     -
+     -
+     - model
+     - F
+   * - pga_phase_margin, bw = 0 / 1
+     - 55 deg
+     - 90.9 / 91.1 deg
+     - 96.3 / 99.3 deg
+     - 90.7 / 91.1 deg
+     - extracted
+     - D
+   * - pga_phase_margin, whole-circuit bench, bw = 0 / 1
+     - 55 deg
+     - 92.7 / 93.2 deg
+     - 99.7 / 103.7 deg
+     - 92.4 / 93.0 deg
+     - schematic
+     - C
+   * - integrator_phase_margin, worst of transfer at M = 16, hold and auto-zero
+     - 55 deg
+     - 68.0 deg
+     - 69.2 deg
+     - 65.2 deg
+     - extracted
+     - D
+   * - integrator_phase_margin, whole-circuit bench
+     - 55 deg
+     - 70.0 deg
+     - 71.1 deg
+     - 67.4 deg
+     - schematic
+     - C
+   * - model_agreement, calibrated mid-scale reading
+     - 1 % FS
+     - not run
+     -
+     -
+     - model against transistors
+     -
+   * - logic_bench, failures
+     - 0
+     - 0
+     -
+     -
+     - RTL and model
+     - C
+   * - logic_reset, unknown outputs
+     - 0
+     - 0
+     -
+     -
+     - RTL
+     - C
+   * - flow_slack, slow and fast library corners
+     - 0 ns
+     - 0.117 ns
+     -
+     -
+     - routed controller
+     - E
+   * - flow_violations
+     - 0
+     - 0
+     -
+     -
+     - routed controller
+     - E
+
+The specification asks for linearity on the extracted core. Every figure of the whole circuit (function, gain error, supply current, offset and linearity) comes from the schematics, because a whole-circuit transient with both drawn blocks extracted takes about twice the CPU time that CI can carry. signoff/pending lists this. The noise row is taken on the extracted PGA and integrator with the bias and excitation cells on schematics, which are not drawn. model_agreement has no figure, because no run compares the channel model with the transistors yet.
+
+Rows of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+     - Run
+   * - open_sense, reading with sense open
+     - above 500 mV
+     - 909.8 mV
+     -
+     -
+     - schematic
+     - A
+   * - exc_span_low, code 0 against 3.125 uA
+     - -15 % or lower
+     - -15.44 %
+     - -15.68 %
+     - -15.27 %
+     - schematic
+     - C
+   * - exc_span_high, code 63 against 3.125 uA
+     - 15 % or higher
+     - 15.53 %
+     - 15.21 %
+     - 15.76 %
+     - schematic
+     - C
+   * - exc_step_max, largest trim step
+     - 0.5 %
+     - 0.492 %
+     - 0.490 %
+     - 0.493 %
+     - schematic
+     - C
+   * - exc_step_min, smallest trim step
+     - 0.476 %
+     - 0.492 %
+     - 0.490 %
+     - 0.492 %
+     - schematic
+     - C
+   * - exc_step_max_mismatch, 5 samples
+     - 0.5 %
+     - 0.508 to 0.591 %, unmet
+     -
+     -
+     - schematic
+     - B
+   * - pga_settling, 2 pi fC T_CMS at bw = 0 / 1
+     - 6
+     - 7.62 / 9.64
+     - 8.60 / 11.32
+     - 7.08 / 8.94
+     - schematic
+     - C
+   * - pga_reset_phase_margin, worst of no bank and a bank, worse bw
+     - 55 deg
+     - 64.0 deg
+     - 58.9 deg
+     - 65.4 deg
+     - schematic
+     - C
+   * - vzero_phase_margin
+     - 55 deg
+     - 90.8 deg
+     - 91.4 deg
+     - 90.8 deg
+     - schematic
+     - C
+   * - weights_m, M = 2 to 16 against M = 1
+     - 1 %
+     - 0.008 to 0.154 %
+     -
+     -
+     - schematic
+     - A
+   * - weights_bw, M = 8 at bw = 0 against M = 1
+     - 1 %
+     - 0.029 %
+     -
+     -
+     - schematic
+     - A
+   * - flow_electrical, slew, capacitance and fanout
+     - 0
+     - 0
+     -
+     -
+     - routed controller
+     - E
+
+The largest trim step over mismatch is unmet and listed in signoff/pending. Holding every step of a 6-bit binary trim under 0.5 % needs the 31 to 32 carry matched to about 0.1 %, and the gain error after trim, which the trim serves, stays within its limit in every run above. The extracted PGA alone (run D) gives 2 pi fC T_CMS of 7.17 / 8.86 at tt, 7.79 / 9.83 at ss_cold and 6.70 / 8.29 at ff_hot for bw = 0 / 1. The vzero buffer holds vzero at 274, 301 and 247 mV at tt, ss_cold and ff_hot (vzero_loop, run C).
+
+Noise
+-----
+
+The channel model gives the input-referred noise of a 20 kOhm reading as the rms of 1000 frame readings at each M and bandwidth, and the noise integrator (``python3 -m noise``) estimates the same figure from the model's own spectrum through the CMS transfer function with the model's kT/C. Both use tests/cases/model/tt.params, whose PGA noise comes from the noise bench at tt (run F). Each model figure carries a statistical uncertainty of about 2.2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M
+     - bw = 0, model
+     - bw = 0, estimate
+     - bw = 1, model
+     - bw = 1, estimate
+   * - 1
+     - 53.08 uV
+     - 52.05 uV
+     - 58.01 uV
+     - 56.92 uV
+   * - 2
+     - 40.70 uV
+     - 40.03 uV
+     - 43.99 uV
+     - 43.19 uV
+   * - 4
+     - 30.59 uV
+     - 32.14 uV
+     - 32.40 uV
+     - 34.11 uV
+   * - 8
+     - 27.95 uV
+     - 27.11 uV
+     - 29.16 uV
+     - 28.28 uV
+   * - 16
+     - 24.29 uV
+     - 23.99 uV
+     - 24.91 uV
+     - 24.65 uV
+
+The noise falls with M up to 16 at both bandwidths, so these parameters show no optimum below M = 16. Low bandwidth is 2 to 9 % quieter than high bandwidth, since the PGA's lower corner passes less of its white noise. doc/noise.png plots the table.
+
+The transistor-level figure is the noise bench. It runs .noise on the PGA output with the excitation on the pin and on the dump, weights the dump spectrum by ``|G_CMS(f)|^2`` and the excitation's share by the average of the M on-samples, and adds the kT/C of the bank, the integrator's Cf and the offset store at the corner. It is an estimate, since ngspice has no periodic noise analysis. At M = 8 and high bandwidth it gives 27.30 / 24.86 / 31.79 uV at tt / ss_cold / ff_hot on the extracted PGA and integrator (run D), and 27.87 / 25.22 / 32.91 uV on schematics (run C). At tt the schematic figure is the root-sum-square of 19.8 uV from the CMS-weighted spectrum, 7.3 uV from the excitation and 18.2 uV of kT/C. The model's 29.16 uV at the same setting lies 4.6 % above the schematic bench at tt. Note that the model holds no noise of the excitation or the references.
+
+Flicker exponent
+~~~~~~~~~~~~~~~~
+
+The noise integrator fits ``K_TH + K_1/f / f^E`` through a first-order roll-off to the whole input-referred spectrum, from 1 Hz to 100 MHz, in log space. The noise bench prints the fit at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - E, schematic (C)
+     - E, extracted (D)
+     - rms misfit, extracted
+     - 1/f corner, schematic
+   * - tt
+     - 0.679
+     - 0.680
+     - 2.03 dB
+     - 32.8 kHz
+   * - ss_cold
+     - 0.763
+     - 0.762
+     - 1.63 dB
+     - 9.9 kHz
+   * - ff_hot
+     - 0.641
+     - 0.633
+     - 2.42 dB
+     - 98.3 kHz
+
+The fit gives E below 1 at every corner, so it shows no sign that E exceeds 1 on this process. The fitted value is not a property of the devices, though. The kit's PSP models set the flicker exponent to exactly 1.0, and the spectrum is the sum of many devices and resistors rather than one flicker source. The local slope of the extracted spectrum at tt is 0.93 between 1 and 10 Hz and 0.96 between 1 and 10 kHz, but only 0.26 between 100 Hz and 1 kHz, a shelf that one 1/f^E term cannot follow. The rms misfit of 1.6 to 2.4 dB shows that one term does not describe this spectrum, and the fitted E mostly reflects how the fit spreads that shelf. The question whether E exceeds 1 on silicon cannot be answered by a simulation whose models fix it at 1.0, and needs a measured spectrum. The model and the estimate above use the fitted E of 0.679 at tt (tests/cases/model/tt.params).
+
+Supply current
+--------------
+
+The supply current while converting at tt, with the 1 uA bench reference current subtracted, is 14.9 uA on schematics (run A, system bench, averaged over 140 us around the second reading), against the specification's 18 uA. The whole trim array always flows, to the pin or to the dump.
+
+That figure leaves out the controller, which runs in d_cosim and draws no simulated current. The flow's power report for the routed controller, at the flow's default switching activity, gives 1.98 uW at the slow library corner (1.08 V, 125 C) and 2.61 uW at the fast corner (1.32 V, -40 C), which is 1.8 and 2.0 uA from the supply (run E). These are the power tool's estimates at an assumed activity and not a simulation of the controller's own switching. Added to the analog figure at tt, the larger of them gives 16.9 uA.
+
+Layout
+------
+
+The PGA and the integrator with their capacitors are drawn by Magic Tcl scripts (layout/pga.tcl, layout/integrator.tcl) and signed off on their own with zero DRC errors and an LVS match (run D). The bias, excitation, comparator and clock generator cells are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Picture
+   * - PGA
+     - 45158 um^2
+     - doc/pga_layout.png
+   * - integrator
+     - 52740 um^2
+     - doc/integrator_layout.png
+
+.. image:: pga_layout.png
+   :width: 500
+
+.. image:: integrator_layout.png
+   :width: 700
+
+The PGA's input pair is one row of 18 fingers in the order dummy, 4 A, 8 B, 4 A, dummy, a common-centroid pair that shares its sources. Cin and Cf are a 5 x 5 array of 11.6 um cap_cmim units with Cf in the centre, the 8 Cin units around it and a ring of 16 dummies tied to vss. The integrator's two banks and its Cf are 48 units of 8.2 um in an 8 x 6 array inside a ring of 32 dummy units. Every unit group but the one-unit groups is point-symmetric about the array centre, bank B takes the mirror image of bank A, and the one-unit groups sit as mirrored pairs next to the centre. The integrator's input pair interleaves its two devices' fingers with the sources between them. The pictures are made by ``make doc/pga_layout.png doc/integrator_layout.png``.
+
+Plots
+-----
+
+``make plots`` redraws the three plots below, each from a named run that its caption gives. It needs matplotlib.
+
+.. image:: transfer.png
+
+doc/transfer.png shows the reading against the sensor resistance at M = 8 and high bandwidth, with each curve's deviation from its own best-fit line. The model's 21 readings (``make model-transfer``, each after its own calibration to code 33) lie on a line of 24.988 mV/kOhm within 0.0001 % FS, because the model holds no nonlinearity within range. The five transistor points are the linearity bench at tt in run A, at a fixed trim code on schematics, whose largest deviation is 0.118 % FS and whose line reaches 493.8 mV at 20 kOhm. ``make doc/transfer.png`` reads the linearity log of the last ``signoff run`` of signoff/milcor.toml, or the log given as ``LINEARITY_LOG`` with its name in ``LINEARITY_RUN``.
+
+.. image:: noise.png
+
+doc/noise.png plots the noise table above from ``make model-noise``.
+
+.. image:: pga_loop.png
+
+doc/pga_loop.png shows the PGA's loop gain into a sampling bank at tt on the extracted PGA, from ``signoff sim signoff/pga.toml pga_loop --corner tt``, whose bench writes the loop gain at both bandwidths. The loop crosses unity gain at 228 kHz at bw = 0 and at 282 kHz at bw = 1, with the margins of the pga_phase_margin row. Below about 10 kHz the curve is shaped by the bench's 1 GOhm bias paths, which hold the PGA at its operating point and are not part of the circuit.

@@ -2,6 +2,8 @@
 
 milcor is a resistive-sensor front end for the battery-thermistor input of a PMIC on IHP SG13G2. It reads a 0 to 20 kOhm thermistor with a trimmed 3.125 uA excitation, a capacitive PGA of gain 8, and correlated multiple sampling (CMS) in one up/down switched-capacitor integrator: M samples with the excitation on minus M with it off, each weighted 1/M by the number of sampling units that transfer. The reading is held as vout - vzero, 500 mV at 20 kOhm, for the housekeeping ADC. At every enable and every change of the bandwidth bit, a SystemVerilog controller trims the excitation by a binary search at M = 1 until the reference resistor reads 500 mV at the comparator, and only then raises ready.
 
+The datasheet, with pins, timing, the electrical characteristics at every corner and the noise table, is doc/datasheet.rst.
+
 ```
  iref ->[bias]-> mirror gates, vcm (pga reference, sampled in reset), vzero (integrator reference, buffered)
  vdd ->[exc: cascode mirror, 6-bit trim + half step]--steer--> sense | refr | dump
