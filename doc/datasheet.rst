@@ -18,7 +18,7 @@ Every device is sg13_lv (MOS, cap_cmim and poly resistors) or one of the PDK's s
 Pins
 ----
 
-Supply and temperature range: 1.08 to 1.32 V, -20 to 85 C. The conditions column gives the source and load under which every figure below was simulated.
+The supply range is 1.08 to 1.32 V and the temperature range -20 to 85 C. The conditions column gives the source and load under which every figure below was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ Operation
 Conversion frame
 ~~~~~~~~~~~~~~~~
 
-The controller advances one state per rising edge of ``clk``, and the clock generator splits each cycle into non-overlapping phases for the switches. The sampling array has two banks of 16 units. One bank samples the PGA output for a whole cycle while the other transfers its previous sample to the integrator, so the PGA always drives exactly one bank. Every sample uses all 16 units of a bank. The M setting decides how many of them transfer (16/M), and the rest are dumped to vzero. Samples taken in RESET and the settling cycles are dumped whole.
+The controller advances one state per rising edge of ``clk``, and the clock generator splits each cycle into non-overlapping phases for the switches. The sampling array has two banks of 16 units. One bank samples the PGA output for a whole cycle while the other transfers its previous sample to the integrator, so the PGA always drives one bank and has nearly a whole cycle to settle the charge kick of a fresh bank. Every sample uses all 16 units of a bank. The M setting decides how many of them transfer (16/M), and the rest are dumped to vzero. Samples taken in RESET and the settling cycles are dumped whole.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ Start-up calibration
 
 A result of 0 or 63 gets a seventh M = 1 frame at that code. If the comparator is still on the wrong side (above vcal at code 0, below it at code 63) the trim has failed, the controller keeps converting on ``sense`` and ``ready`` stays low until ``en`` or ``bw`` starts a new calibration. An unknown comparator output at a strobe also fails the trim in simulation.
 
-After a good trim the normal frames on ``sense`` begin and ``ready`` rises at the first HOLD. Counted from the rising edge of ``en``, that is the 2M + 56th rising clock edge, 360 us at M = 8. In run A the system bench at tt, with ``en`` rising at 3 us, saw ``ready`` rise at 360.0 us and again 140 us later.
+After a good trim the normal frames on ``sense`` begin and ``ready`` rises at the first HOLD. Counted from the rising edge of ``en``, that is rising clock edge number 2M + 56, 360 us at M = 8, and a rail check adds 7 cycles. In run A the system bench at tt, with ``en`` rising at 3 us, saw ``ready`` rise at 360.0 us and again 140 us later.
 
 Mode changes
 ~~~~~~~~~~~~
