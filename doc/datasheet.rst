@@ -185,140 +185,140 @@ Rows of the specification:
      - View
      - Run
    * - function_typical, 10 kOhm at M = 8 after trim
-     - 2 % FS
+     - at most 2 % FS
      - 0.131 % FS
      -
      -
      - schematic
      - A
    * - function, the same at every corner
-     - 2 % FS
+     - at most 2 % FS
      - 0.131 % FS
      - 0.213 % FS
      - 0.481 % FS
      - schematic
      - A
    * - gain_error, 20 kOhm after trim, M = 8
-     - 2 %
+     - at most 2 %
      - 0.234 %
      - 0.602 %
      - 0.044 %
      - schematic
      - A
    * - gain_error_mismatch, 5 samples
-     - 2 %
+     - at most 2 %
      - 0.416 to 0.866 %
      -
      -
      - schematic
      - A
    * - gain_error_stretch (stretch)
-     - 1 %
+     - at most 1 %
      - 0.234 %
      - 0.602 %
      - 0.044 %
      - schematic
      - A
    * - supply_current while converting, bench current excluded
-     - 18 uA
+     - at most 18 uA
      - 14.9 uA
      -
      -
      - schematic
      - A
    * - offset, sense shorted, worst of M = 1 and 16, 5 samples
-     - 250 uV
+     - at most 250 uV
      - 87.2 to 109.6 uV
      - 45.5 to 62.0 uV
      - 161.5 to 187.4 uV
      - schematic
      - A
    * - linearity, 0 to 20 kOhm in 5 kOhm steps, M = 8
-     - 0.5 % FS
+     - at most 0.5 % FS
      - 0.118 % FS
      - 0.069 % FS (B)
      - 0.462 % FS (B)
      - schematic
      - A, B
    * - noise, M = 8, high bandwidth, 20 kOhm
-     - 40 uV
+     - at most 40 uV
      - 27.30 uV
      - 24.86 uV
      - 31.79 uV
      - extracted
      - D
    * - noise, the same on schematics
-     - 40 uV
+     - at most 40 uV
      - 27.87 uV
      - 25.22 uV
      - 32.91 uV
      - schematic
      - C
    * - noise_best_m (stretch), best M and bandwidth
-     - 30 uV
+     - at most 30 uV
      - 24.29 uV at M = 16, bw = 0
      -
      -
      - model
      - F
    * - pga_phase_margin, bw = 0 / 1
-     - 55 deg
+     - at least 55 deg
      - 90.9 / 91.1 deg
      - 96.3 / 99.3 deg
      - 90.7 / 91.1 deg
      - extracted
      - D
    * - pga_phase_margin, whole-circuit bench, bw = 0 / 1
-     - 55 deg
+     - at least 55 deg
      - 92.7 / 93.2 deg
      - 99.7 / 103.7 deg
      - 92.4 / 93.0 deg
      - schematic
      - C
    * - integrator_phase_margin, worst of transfer at M = 16, hold and auto-zero
-     - 55 deg
+     - at least 55 deg
      - 68.0 deg
      - 69.2 deg
      - 65.2 deg
      - extracted
      - D
    * - integrator_phase_margin, whole-circuit bench
-     - 55 deg
+     - at least 55 deg
      - 70.0 deg
      - 71.1 deg
      - 67.4 deg
      - schematic
      - C
    * - model_agreement, calibrated mid-scale reading
-     - 1 % FS
+     - at most 1 % FS
      - not run
      -
      -
      - model against transistors
      -
    * - logic_bench, failures
-     - 0
+     - at most 0
      - 0
      -
      -
      - RTL and model
      - C
    * - logic_reset, unknown outputs
-     - 0
+     - at most 0
      - 0
      -
      -
      - RTL
      - C
    * - flow_slack, slow and fast library corners
-     - 0 ns
+     - at least 0 ns
      - 0.117 ns
      -
      -
      - routed controller
      - E
    * - flow_violations
-     - 0
+     - at most 0
      - 0
      -
      -
@@ -347,77 +347,77 @@ Rows of the project:
      - schematic
      - A
    * - exc_span_low, code 0 against 3.125 uA
-     - -15 % or lower
+     - at most -15 %
      - -15.44 %
      - -15.68 %
      - -15.27 %
      - schematic
      - C
    * - exc_span_high, code 63 against 3.125 uA
-     - 15 % or higher
+     - at least 15 %
      - 15.53 %
      - 15.21 %
      - 15.76 %
      - schematic
      - C
    * - exc_step_max, largest trim step
-     - 0.5 %
+     - at most 0.5 %
      - 0.492 %
      - 0.490 %
      - 0.493 %
      - schematic
      - C
    * - exc_step_min, smallest trim step
-     - 0.476 %
+     - at least 0.476 %
      - 0.492 %
      - 0.490 %
      - 0.492 %
      - schematic
      - C
    * - exc_step_max_mismatch, 5 samples
-     - 0.5 %
+     - at most 0.5 %
      - 0.508 to 0.591 %, unmet
      -
      -
      - schematic
      - B
    * - pga_settling, 2 pi fC T_CMS at bw = 0 / 1
-     - 6
+     - at least 6
      - 7.62 / 9.64
      - 8.60 / 11.32
      - 7.08 / 8.94
      - schematic
      - C
    * - pga_reset_phase_margin, worst of no bank and a bank, worse bw
-     - 55 deg
+     - at least 55 deg
      - 64.0 deg
      - 58.9 deg
      - 65.4 deg
      - schematic
      - C
    * - vzero_phase_margin
-     - 55 deg
+     - at least 55 deg
      - 90.8 deg
      - 91.4 deg
      - 90.8 deg
      - schematic
      - C
    * - weights_m, M = 2 to 16 against M = 1
-     - 1 %
+     - at most 1 %
      - 0.008 to 0.154 %
      -
      -
      - schematic
      - A
    * - weights_bw, M = 8 at bw = 0 against M = 1
-     - 1 %
+     - at most 1 %
      - 0.029 %
      -
      -
      - schematic
      - A
    * - flow_electrical, slew, capacitance and fanout
-     - 0
+     - at most 0
      - 0
      -
      -
