@@ -429,7 +429,7 @@ The largest trim step over mismatch is unmet and listed in signoff/pending. Hold
 Noise
 -----
 
-The channel model gives the input-referred noise of a 20 kOhm reading as the rms of 1000 frame readings at each M and bandwidth, and the noise integrator (``python3 -m noise``) estimates the same figure from the model's own spectrum through the CMS transfer function with the model's kT/C. Both use tests/cases/model/tt.params, whose PGA noise comes from the noise bench at tt (run F). Each model figure carries a statistical uncertainty of about 2.2 %.
+The channel model gives the input-referred noise of a 20 kOhm reading as the rms of 1000 frame readings at each M and bandwidth, and the noise integrator (``python3 -m noise``) estimates the same figure from the model's own spectrum through the CMS transfer function with the model's kT/C. Both use tests/cases/model/tt.params, whose PGA noise terms are the fit that the noise bench prints at tt (run C printed the same K_TH, K_1/f and E). Each model figure carries a statistical uncertainty of about 2.2 %.
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +498,7 @@ The noise integrator fits ``K_TH + K_1/f / f^E`` through a first-order roll-off 
      - 2.42 dB
      - 98.3 kHz
 
-The fit gives E below 1 at every corner, so it shows no sign that E exceeds 1 on this process. The fitted value is not a property of the devices, though. The kit's PSP models set the flicker exponent to exactly 1.0, and the spectrum is the sum of many devices and resistors rather than one flicker source. The local slope of the extracted spectrum at tt is 0.93 between 1 and 10 Hz and 0.96 between 1 and 10 kHz, but only 0.26 between 100 Hz and 1 kHz, a shelf that one 1/f^E term cannot follow. The rms misfit of 1.6 to 2.4 dB shows that one term does not describe this spectrum, and the fitted E mostly reflects how the fit spreads that shelf. The question whether E exceeds 1 on silicon cannot be answered by a simulation whose models fix it at 1.0, and needs a measured spectrum. The model and the estimate above use the fitted E of 0.679 at tt (tests/cases/model/tt.params).
+The fit gives E below 1 at every corner, so it shows no sign that E exceeds 1 on this process. The fitted value is not a property of the devices, though. The kit's PSP models set the flicker exponent (EFO) to 1.0, and the spectrum is the sum of many devices and resistors rather than one flicker source. The local slope of the power density of the extracted spectrum at tt is 0.93 between 1 and 10 Hz and 0.96 between 1 and 10 kHz, but only 0.26 between 100 Hz and 1 kHz, a shelf that one 1/f^E term cannot follow. The rms misfit of 1.6 to 2.4 dB shows that one term does not describe this spectrum, and the fitted E mostly reflects how the fit spreads that shelf. The question whether E exceeds 1 on silicon cannot be answered by a simulation whose models fix it at 1.0, and needs a measured spectrum. The model and the estimate above use the fitted E of 0.679 at tt (tests/cases/model/tt.params).
 
 Supply current
 --------------
@@ -548,4 +548,4 @@ doc/noise.png plots the noise table above from ``make model-noise``.
 
 .. image:: pga_loop.png
 
-doc/pga_loop.png shows the PGA's loop gain into a sampling bank at tt on the extracted PGA, from ``signoff sim signoff/pga.toml pga_loop --corner tt``, whose bench writes the loop gain at both bandwidths. The loop crosses unity gain at 228 kHz at bw = 0 and at 282 kHz at bw = 1, with the margins of the pga_phase_margin row. Below about 10 kHz the curve is shaped by the bench's 1 GOhm bias paths, which hold the PGA at its operating point and are not part of the circuit.
+doc/pga_loop.png shows the PGA's loop gain into a sampling bank at tt on the extracted PGA, from ``signoff sim signoff/pga.toml pga_loop --corner tt``, whose bench writes the loop gain at both bandwidths. The loop crosses unity gain at 228 kHz at bw = 0 and at 282 kHz at bw = 1, with the margins of the pga_phase_margin row. The curve below about 10 kHz belongs to the bench's 1 GOhm bias paths, which hold the PGA at its operating point in place of the reset switch.
