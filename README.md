@@ -27,7 +27,7 @@ The figures below are on the schematics with estimated wire loads between the bl
 | supply_current while converting, bench current excluded | 18 uA | 14.9 uA | | | met |
 | offset: sense pin shorted, worst of M = 1 and 16, 5 samples | 250 uV | 87.2 to 109.6 uV | 45.5 to 62.0 uV | 161.5 to 187.4 uV | met |
 | linearity: 0, 5, 10, 15 and 20 kOhm at M = 8 | 0.5 % FS | 0.118 % FS | 0.069 % FS (sim) | 0.462 % FS (sim) | met |
-| noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | | | 32.9 uV (sim) | met at ff_hot |
+| noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | 27.9 uV (sim) | 25.2 uV (sim) | 32.9 uV (sim) | met |
 | weights_m: 20 kOhm at M = 2, 4, 8 and 16 against M = 1 (project row) | 1 % | 0.008 % to 0.154 % | | | met |
 | weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.029 % | | | met |
 | open_sense: sense pin open (project row) | above 500 mV | 909.8 mV | | | met |
@@ -58,7 +58,7 @@ The PGA's input pair is one row of 18 fingers (dummy, 4 A, 8 B, 4 A, dummy), and
 
 ## Tools
 
-The project needs these tools on the path: `signoff` (the sign-off command), xschem, Magic (the PGA and integrator layouts), ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, Yosys with read_slang, OpenROAD, tclsh with tcllib and Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and ORFS with its ihp-sg13g2 platform under `FLOW_HOME`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which `make test` prints.
+The project needs these tools on the path: `signoff` (the sign-off command), xschem, Magic (the PGA and integrator layouts), ngspice 45 with its Icarus bridge (`ivlng`), Icarus Verilog, Yosys with read_slang, OpenROAD, tclsh with tcllib and Python 3 with numpy, scipy and pytest (and matplotlib for `make plots`, which CI does not run), the IHP SG13G2 kit under `PDK_ROOT`, and ORFS with its ihp-sg13g2 platform under `FLOW_HOME`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
 |---|---|
