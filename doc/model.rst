@@ -246,3 +246,224 @@ Limits of the model
 -------------------
 
 The model holds no nonlinearity of the PGA or the integrator within their ranges, no noise of the excitation or the references, no comparator noise or hysteresis, no leakage during HOLD and no charge injection beyond ``int_zero``. The reading of an open pin lies above full scale, but its level depends on the clipping levels, which are typical values and not taken from a bench.
+
+Model bench
+-----------
+
+The channel model takes its parameters from block runs that the bench ``model``
+(benches/model.tcl) makes at the corner being signed off. The bench writes them into
+model.params in its run folder, runs the model on them, and runs the whole circuit on
+transistors at the same corner, so that the model is compared with the circuit that its
+parameters came from. ``signoff sim signoff/milcor.toml model --corner tt`` runs it at one
+corner. The bench ``model_reading`` is the same script with ``--reading-only``. It leaves
+out the whole circuit and the noise table and prints the model's calibrated mid-scale
+reading for the project row model_midscale, which the planted comparator fault
+(tests/faults/cmp_input_narrow.patch) must fail.
+
+Block runs
+~~~~~~~~~~
+
+Every block run is a plain ngspice deck that includes the corner's header and the
+schematic netlists of the bench's cells. Controls are driven through 1 kOhm and the
+blocks are loaded as in the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Circuit and analysis
+     - How it is taken
+   * - exc_0 to exc_63
+     - bias and exc, operating point at each code, sense pin held at 31.25 mV
+     - current into the pin
+   * - exc_half
+     - the same at code 32
+     - current with the half step less the current without it
+   * - pga_gain, pga_fc_bw1, pga_fc_bw0
+     - bias, exc on the dump, PGA with sampling bank A and the bandwidth load, sensor
+       of 20 kOhm with its wiring, .ac at bw = 1 and bw = 0
+     - \|v(pout)/v(sense)\| at 1 kHz and the frequency at which it has fallen by 3 dB
+   * - noise_kth, noise_k1f, noise_e
+     - the same circuit, .noise at bw = 1 referred to the sensor by the gain at 1 kHz
+     - the noise integrator's fit (below)
+   * - cap_unit, cap_feedback, cap_store
+     - bias and integrator, .ac at 100 kHz, with the summing node and the other plates
+       held by sources
+     - current into bank A (divided by its 16 units), into Cf and into the offset store,
+       divided by 2 pi f
+   * - int_unit_a, int_unit_b, int_zero
+     - bias, integrator and clock generator of the core, with the sequencer in d_cosim,
+       through one M = 8 frame; a source through 1 kOhm stands in for the PGA at vcm in
+       the on window and 250 mV above it in the off window
+     - the mean step of every transfer of each bank and direction, solved for the unit
+       gain k and the charge per transfer z from a down step of -2 k (vcm - vzero) + z
+       and an up step of 2 k (vcm - vzero + 250 mV) + z
+   * - cmp_offset
+     - bias and comparator, inputs through 1 kOhm near vzero + 500 mV, bisection over
+       +-150 mV, one strobe to set the latch and one to decide
+     - mean of the trip points found after a low and after a high decision
+   * - vcm, vzero
+     - operating point of the PGA run
+     -
+   * - temp
+     - the corner's temperature
+     -
+
+In the PGA runs the output is held 250 mV above vcm by a dc loop through 1 GOhm and
+1e12 H, which is open from 0.1 Hz up. The inverting input then has no dc path in the
+.noise run, so the gate current's shot noise integrates on its capacitance and adds a
+1/f^2 term below about 1 kHz. The PGA's reset clears that charge in every frame, so it is
+fitted apart (``python3 -m noise --walk``) and kept out of the model. The fit holds the
+roll-off at pga_fc_bw1 and fits K_TH + K_1F/f^E from a lower edge up to fC/4, because
+above that the loop's further poles bend the spectrum away from the model. The lower
+edge is the lowest of 1, 2 and 5 per decade at which the fit's rms error stays within
+1.5 times that of the narrowest band, two decades wide, plus 0.005 dB. The uncertainty
+of E is the larger of its standard error from the fit's covariance and its change when
+the fit starts at the next edge up.
+
+Comparison
+~~~~~~~~~~
+
+The whole circuit (netlist/milcor.spice with the controller in d_cosim) is calibrated on
+the 20 kOhm reference and reads a 10 kOhm sensor at M = 8 and high bandwidth, with the
+bench of benches/system.sp and its .option line. The transient stops at 460 us, and the
+reading is the mean of vout - vzero from 10 us to 30 us after ready rises. The model
+reads the same case without its noise, since the transistors are silent in a transient.
+agreement_pct_fs is \|model - transistors\| / 500 mV x 100.
+
+The noise table runs the model at 20 kOhm for M = 1, 2, 4, 8 and 16 at both bandwidth
+settings, 400 frames each at seed 1, and best_noise_uv is the lowest figure. The best
+setting is run again at seed 2. best_noise_sigma_uv is the larger of the rms's relative
+standard error for independent frames, 1/sqrt(2 x 399) or 3.5 %, and half the difference
+between the two seeds. e_exceeds_one is 1 when the fitted E is above 1.
+
+Results
+~~~~~~~
+
+The figures below were printed by ``signoff sim signoff/milcor.toml model --corner C`` on
+the schematics, run in a clone that holds this bench and the channel model of model/ together.
+The comparison and the transistor reading are the whole circuit's, the block figures come from
+the block runs, and the noise figures are the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - transistor reading (mV) and trim code
+     - 249.35, 33
+     - 248.94, 32
+     - 247.60, 36
+   * - model reading (mV) and trim code
+     - 247.03, 31
+     - 249.38, 33
+     - 246.13, 31
+   * - agreement_pct_fs (limit 1 % FS)
+     - 0.464
+     - 0.088
+     - 0.295
+   * - midscale_error_pct of the model (project row, limit 2 % FS)
+     - 0.593
+     - 0.124
+     - 0.774
+   * - best_noise_uv at M = 16, bw = 0 (stretch limit 30 uV)
+     - 21.84 +- 0.77
+     - 19.35 +- 0.69
+     - 24.79 +- 0.88
+   * - the same at seed 2 (uV)
+     - 21.49
+     - 19.02
+     - 24.42
+   * - noise_e and its uncertainty
+     - 0.975 +- 0.007
+     - 0.964 +- 0.002
+     - 1.011 +- 0.002
+   * - fit band (Hz) and rms error (dB)
+     - 224 to 70.8k, 0.007
+     - 501 to 70.8k, 0.011
+     - 501 to 63.1k, 0.004
+   * - pga_gain, fC at bw = 1 and 0 (kHz)
+     - 7.928, 301.7, 239.1
+     - 7.939, 294.5, 238.7
+     - 7.910, 281.3, 224.2
+   * - int_unit_a, int_unit_b
+     - 0.06291, 0.06274
+     - 0.06283, 0.06270
+     - 0.06302, 0.06281
+   * - int_zero (uV per transfer)
+     - -133.5
+     - -101.3
+     - -205.6
+   * - cmp_offset and trip-point shift between decisions (mV)
+     - -0.51, 9.94
+     - 1.15, 2.66
+     - -0.04, 3.42
+
+The model's noise over M and bandwidth at 20 kOhm (uV, 400 frames, seed 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - M
+     - tt, bw = 0
+     - tt, bw = 1
+     - ss_cold, bw = 0
+     - ss_cold, bw = 1
+     - ff_hot, bw = 0
+     - ff_hot, bw = 1
+   * - 1
+     - 44.65
+     - 49.08
+     - 38.38
+     - 41.70
+     - 50.99
+     - 56.00
+   * - 2
+     - 34.34
+     - 37.16
+     - 29.76
+     - 31.86
+     - 39.10
+     - 42.30
+   * - 4
+     - 26.81
+     - 28.45
+     - 23.36
+     - 24.58
+     - 30.55
+     - 32.41
+   * - 8
+     - 25.17
+     - 26.18
+     - 22.17
+     - 22.92
+     - 28.55
+     - 29.70
+   * - 16
+     - 21.84
+     - 22.40
+     - 19.35
+     - 19.76
+     - 24.79
+     - 25.42
+
+The fitted E lies within 4 % of 1 at every corner and above 1 only at ff_hot, by 0.011, so
+e_exceeds_one is 1 there and 0 at tt and ss_cold. This agrees with the kit's flicker
+exponent of 1.0.
+
+The trim codes of the model and of the transistors differ by up to five codes at ff_hot,
+about 2.4 % of the excitation, while the calibrated readings agree within 0.3 % FS. The
+calibration on the reference resistor takes up a gain difference of that size, so
+model_agreement does not see it, and its cause has not been run down.
+
+With the planted comparator fault (tests/faults/cmp_input_narrow.patch applied, ``make
+netlists``), ``signoff sim signoff/milcor.toml model_reading --corner C`` printed a
+comparator offset of -43.1, -37.8 and -47.3 mV and a model mid-scale error of 4.76, 4.03 and
+5.19 % FS at tt, ss_cold and ff_hot, so model_midscale fails at every corner.
+
+A run of the bench ``model`` took 16 to 19 minutes of wall time per corner while other
+simulations shared the machine, most of it in the whole circuit, which runs beside the
+block runs. A run of ``model_reading`` took 6 to 7 minutes, most of it in the M = 8 frame
+of the integrator.

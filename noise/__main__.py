@@ -56,6 +56,9 @@ def _parser():
     parser.add_argument("--cap", type=_capacitor, action="append", default=[], metavar="C[:N]",
                         help="capacitor in F sampled N times per reading, repeatable")
     parser.add_argument("--temp-c", type=float, help="temperature in C, needed with kT/C")
+    parser.add_argument("--walk", action="store_true",
+                        help="fit a 1/f^2 term as well and keep it out of K_TH, K_1/f and E, for a "
+                             "spectrum whose input node has no dc path in the .noise run")
     return parser
 
 
@@ -85,7 +88,7 @@ def main(argv=None):
             spectrum, arguments.m, t_cms=arguments.t_cms, gap=arguments.gap,
             f_low=arguments.f_low, fc=fc, excitation_on=excitation_on,
             gain=8.0 if gain is None else gain, capacitors=capacitors,
-            temperature_c=arguments.temp_c)
+            temperature_c=arguments.temp_c, walk=arguments.walk)
     except (SpectrumError, ValueError) as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1
@@ -107,9 +110,13 @@ def main(argv=None):
         ("k_th", result.fit.k_th),
         ("k_1f", result.fit.k_1f),
         ("e_fit", result.fit.exponent),
+        ("e_sigma", result.fit.exponent_sigma),
         ("fc_hz", result.fit.fc),
         ("corner_hz", result.fit.corner),
         ("fit_rms_db", result.fit.rms_db),
+        ("k_walk", result.fit.k_walk),
+        ("band_low_hz", result.fit.band_low),
+        ("band_high_hz", result.fit.band_high),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -21,6 +21,8 @@ LOG_POINTS_PER_DECADE = 400
 POINTS_PER_RIPPLE = 32
 TAIL_PERIODS = 64
 TAIL_DECADES_ABOVE_FC = 4
+BAND_BELOW_FC = 4
+WALK_RMS_SLACK_DB = 0.005
 
 
 class SpectrumError(ValueError):
@@ -141,6 +143,10 @@ class Fit:
     exponent: float
     fc: float
     rms_db: float
+    exponent_sigma: float = math.nan
+    band_low: float = math.nan
+    band_high: float = math.nan
+    k_walk: float = 0.0
 
     def power(self, frequency):
         return model_power(frequency, self.k_th, self.k_1f, self.exponent, self.fc)
@@ -151,21 +157,19 @@ class Fit:
         return (self.k_1f / self.k_th) ** (1.0 / self.exponent)
 
 
-def _log_model(parameters, log_frequency, fc):
+def _log_model(parameters, log_frequency, fc, walk=False):
     log_k_th, log_k_1f, exponent = parameters[:3]
     log_fc = parameters[3] if fc is None else math.log(fc)
     numerator = np.logaddexp(log_k_th, log_k_1f - exponent * log_frequency)
+    if walk:
+        numerator = np.logaddexp(numerator, parameters[-1] - 2.0 * log_frequency)
     return numerator - np.log1p(np.exp(2.0 * (log_frequency - log_fc)))
 
 
-def fit_spectrum(spectrum, fc=None):
-    """Fit K_TH, K_1/f, E and fC in log space; fC is held when given."""
-    frequency = spectrum.frequency
-    power = spectrum.power
+def _fit_log(frequency, power, fc, walk=False):
+    """Least-squares fit in log space from a grid of linear starts. Returns the result."""
     log_frequency = np.log(frequency)
     log_power = np.log(power)
-    if fc is not None and not (fc > 0 and math.isfinite(fc)):
-        raise SpectrumError(f"{spectrum.source}: fc must be positive, got {fc}")
 
     # linear starts on a grid of E and fC
     floor = 1e-12 * power.min()
@@ -174,15 +178,19 @@ def fit_spectrum(spectrum, fc=None):
     for exponent in (0.7, 1.0, 1.3):
         for fc_start in fc_starts:
             target = power * (1.0 + (frequency / fc_start) ** 2)
-            basis = np.column_stack([np.ones_like(frequency), frequency ** -exponent])
-            basis /= target[:, None]
-            (k_th, k_1f), _ = nnls(basis, np.ones_like(frequency))
-            k_th = max(k_th, floor)
-            k_1f = max(k_1f, floor * frequency[0] ** exponent)
+            columns = [np.ones_like(frequency), frequency ** -exponent]
+            if walk:
+                columns.append(frequency ** -2.0)
+            basis = np.column_stack(columns) / target[:, None]
+            solution, _ = nnls(basis, np.ones_like(frequency))
+            k_th = max(solution[0], floor)
+            k_1f = max(solution[1], floor * frequency[0] ** exponent)
             start = [math.log(k_th), math.log(k_1f), exponent]
             if fc is None:
                 start.append(math.log(fc_start))
-            residual = _log_model(start, log_frequency, fc) - log_power
+            if walk:
+                start.append(math.log(max(solution[2], floor * frequency[0] ** 2)))
+            residual = _log_model(start, log_frequency, fc, walk) - log_power
             starts.append((float(residual @ residual), start))
     starts.sort(key=lambda item: item[0])
 
@@ -192,28 +200,104 @@ def fit_spectrum(spectrum, fc=None):
     if fc is None:
         lower.append(log_frequency[0] - math.log(10))
         upper.append(log_frequency[-1] + math.log(1000))
+    if walk:
+        lower.append(-np.inf)
+        upper.append(np.inf)
     best = None
     for _, start in starts[:4]:
         start = np.clip(start, np.array(lower) + 1e-9, np.array(upper) - 1e-9)
         result = least_squares(
-            lambda p: _log_model(p, log_frequency, fc) - log_power,
+            lambda p: _log_model(p, log_frequency, fc, walk) - log_power,
             start, bounds=(lower, upper), xtol=1e-12, ftol=1e-12, max_nfev=2000)
         if best is None or result.cost < best.cost:
             best = result
+    return best
 
-    parameters = best.x
-    fit_fc = fc if fc is not None else math.exp(parameters[3])
-    rms_db = 10.0 / math.log(10) * math.sqrt(np.mean(best.fun ** 2))
-    fit = Fit(math.exp(parameters[0]), math.exp(parameters[1]), float(parameters[2]),
-              float(fit_fc), rms_db)
 
-    # an unresolved roll-off leaves the tail above the sweep undefined
-    if fc is None and fit.fc > frequency[-1] / 2:
+def _exponent_sigma(result):
+    """Standard error of E from the fit's covariance, scaled by the residual variance."""
+    jacobian = result.jac
+    freedom = jacobian.shape[0] - jacobian.shape[1]
+    if freedom <= 0:
+        return math.inf
+    variance = 2.0 * result.cost / freedom
+    try:
+        covariance = np.linalg.inv(jacobian.T @ jacobian) * variance
+    except np.linalg.LinAlgError:
+        return math.inf
+    value = covariance[2, 2]
+    return math.sqrt(value) if value >= 0 and math.isfinite(value) else math.inf
+
+
+def fit_spectrum(spectrum, fc=None, band=None, walk=False):
+    """Fit K_TH, K_1/f and E below the roll-off, with a first-order roll-off at fC.
+
+    fC is held when given, and otherwise fitted first over the whole sweep. K_TH,
+    K_1/f and E are then fitted over the band from the first point up to fC /
+    BAND_BELOW_FC, or over band = (low, high) in Hz, because above that the loop's
+    further poles bend the spectrum away from the model.
+
+    walk adds a K_W/f^2 term to the fit, which is kept apart from the model. It
+    takes up the gate current's shot noise integrating on an input node that has
+    no dc path in the .noise run but is reset in every frame of the circuit. That
+    term flattens at low frequency where the gate's own conductance takes over, so
+    without a band the lower edge is searched: it is the lowest of 1, 2 and 5 per
+    decade whose fit's rms error stays within 1.5 times that of the narrowest band,
+    two decades wide, plus WALK_RMS_SLACK_DB. The uncertainty of E is then the larger
+    of its standard error and its change when refitted from the next edge up.
+    """
+    frequency = spectrum.frequency
+    power = spectrum.power
+    if fc is not None and not (fc > 0 and math.isfinite(fc)):
+        raise SpectrumError(f"{spectrum.source}: fc must be positive, got {fc}")
+
+    if fc is None:
+        whole = _fit_log(frequency, power, None)
+        fc = math.exp(whole.x[3])
+        # an unresolved roll-off leaves the tail above the sweep undefined
+        if fc > frequency[-1] / 2:
+            raise SpectrumError(
+                f"{spectrum.source}: fitted fC of {fc:.4g} Hz is not resolved by a sweep "
+                f"ending at {frequency[-1]:.4g} Hz (extend the sweep, give fC, or refer the "
+                f"spectrum through the low-frequency gain so that it keeps its roll-off)")
+
+    if band is None and walk:
+        return _searched_band(spectrum, fc)
+    low, high = band if band is not None else (frequency[0], fc / BAND_BELOW_FC)
+    if not (0 < low < high):
+        raise SpectrumError(f"{spectrum.source}: fit band {low:g} to {high:g} Hz is empty")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < MINIMUM_POINTS:
         raise SpectrumError(
-            f"{spectrum.source}: fitted fC of {fit.fc:.4g} Hz is not resolved by a sweep "
-            f"ending at {frequency[-1]:.4g} Hz (extend the sweep, give fC, or refer the "
-            f"spectrum through the low-frequency gain so that it keeps its roll-off)")
-    return fit
+            f"{spectrum.source}: {np.count_nonzero(inside)} points between {low:.4g} and "
+            f"{high:.4g} Hz, at least {MINIMUM_POINTS} are needed for the fit")
+
+    result = _fit_log(frequency[inside], power[inside], fc, walk)
+    parameters = result.x
+    rms_db = 10.0 / math.log(10) * math.sqrt(np.mean(result.fun ** 2))
+    return Fit(math.exp(parameters[0]), math.exp(parameters[1]), float(parameters[2]),
+               float(fc), rms_db, _exponent_sigma(result),
+               float(frequency[inside][0]), float(frequency[inside][-1]),
+               math.exp(parameters[-1]) if walk else 0.0)
+
+
+def _searched_band(spectrum, fc):
+    high = fc / BAND_BELOW_FC
+    edges = [spectrum.frequency[0]]
+    decade = 10.0 ** math.floor(math.log10(spectrum.frequency[0]))
+    while decade < high / 100:
+        edges += [step * decade for step in (1, 2, 5) if spectrum.frequency[0] < step * decade <= high / 100]
+        decade *= 10
+    fits = [fit_spectrum(spectrum, fc, (low, high), walk=True) for low in edges]
+    limit = 1.5 * fits[-1].rms_db + WALK_RMS_SLACK_DB
+    index = next(index for index, fit in enumerate(fits) if fit.rms_db <= limit)
+    chosen = fits[index]
+
+    # the band's lower edge moves E by more than the covariance shows, so the refit from
+    # the next edge up bounds the uncertainty as well
+    if index + 1 < len(fits):
+        chosen.exponent_sigma = max(chosen.exponent_sigma, abs(fits[index + 1].exponent - chosen.exponent))
+    return chosen
 
 
 def _dirichlet_squared(theta, m):
@@ -385,7 +469,7 @@ class Estimate:
 
 
 def estimate(spectrum, m, t_cms=5e-6, gap=1, f_low=1.0, fc=None, excitation_on=None,
-             gain=8.0, capacitors=(), temperature_c=None):
+             gain=8.0, capacitors=(), temperature_c=None, walk=False):
     """Input-referred rms noise of one CMS reading, in volts.
 
     spectrum is taken with the excitation on the dump and excitation_on, if
@@ -393,7 +477,7 @@ def estimate(spectrum, m, t_cms=5e-6, gap=1, f_low=1.0, fc=None, excitation_on=N
     through the low-frequency gain so that they keep the roll-off.
     """
     _check_timing(m, t_cms, gap, f_low, math.inf)
-    fit = fit_spectrum(spectrum, fc)
+    fit = fit_spectrum(spectrum, fc, walk=walk)
     f_high = max(fit.fc * 10 ** TAIL_DECADES_ABOVE_FC, 10 * TAIL_PERIODS / t_cms,
                  spectrum.frequency[-1])
     dump_power = measured_power(spectrum, fit)
