@@ -171,6 +171,8 @@ The view column says what was simulated. Schematic means the leaf cells as netli
      - ``signoff sim signoff/milcor.toml flow``, from the README's flow paragraph
    * - F
      - ``make model-noise`` with tests/cases/model/tt.params, recorded in doc/model.rst and run again on commit 1208028 with the same figures
+   * - G
+     - ``signoff sim signoff/milcor.toml model --corner C`` and ``signoff sim signoff/milcor.toml model_reading --corner C`` on the schematics, in the branch that built the model bench (doc/model.rst, Results), before the system bench's charge tolerance of 3e-14 C, which the model bench's whole-circuit run shares, was taken
 
 Rows of the specification:
 
@@ -254,7 +256,14 @@ Rows of the specification:
      - 32.91 uV
      - schematic
      - C
-   * - noise_best_m (stretch), best M and bandwidth
+   * - noise_best_m (stretch), best M and bandwidth, each corner's own fit
+     - at most 30 uV
+     - 21.8 uV at M = 16, bw = 0
+     - 19.4 uV at M = 16, bw = 0
+     - 24.8 uV at M = 16, bw = 0
+     - model
+     - G
+   * - noise_best_m (stretch), with tests/cases/model/tt.params
      - at most 30 uV
      - 24.29 uV at M = 16, bw = 0
      -
@@ -291,11 +300,11 @@ Rows of the specification:
      - C
    * - model_agreement, calibrated mid-scale reading
      - at most 1 % FS
-     - not run
-     -
-     -
-     - model against transistors
-     -
+     - 0.464 % FS
+     - 0.088 % FS
+     - 0.295 % FS
+     - model against schematic
+     - G
    * - logic_bench, failures
      - at most 0
      - 0
@@ -325,7 +334,7 @@ Rows of the specification:
      - routed controller
      - E
 
-The specification asks for linearity on the extracted core. Every figure of the whole circuit (function, gain error, supply current, offset and linearity) comes from the schematics, because a whole-circuit transient with both drawn blocks extracted takes about twice the CPU time that CI can carry. signoff/pending lists this. The noise row is taken on the extracted PGA and integrator with the bias and excitation cells on schematics, which are not drawn. model_agreement has no figure, because no run compares the channel model with the transistors yet.
+The specification asks for linearity on the extracted core. Every figure of the whole circuit (function, gain error, supply current, offset and linearity) comes from the schematics, because a whole-circuit transient with both drawn blocks extracted takes about twice the CPU time that CI can carry. signoff/pending lists this. The noise row is taken on the extracted PGA and integrator with the bias and excitation cells on schematics, which are not drawn.
 
 Rows of the project:
 
@@ -346,6 +355,13 @@ Rows of the project:
      -
      - schematic
      - A
+   * - model_midscale, the model's calibrated 10 kOhm reading
+     - at most 2 % FS
+     - 0.593 % FS
+     - 0.124 % FS
+     - 0.774 % FS
+     - model
+     - G
    * - exc_span_low, code 0 against 3.125 uA
      - at most -15 %
      - -15.44 %
@@ -472,33 +488,31 @@ The transistor-level figure is the noise bench. It runs .noise on the PGA output
 Flicker exponent
 ~~~~~~~~~~~~~~~~
 
-The noise integrator fits ``K_TH + K_1/f / f^E`` through a first-order roll-off to the whole input-referred spectrum, from 1 Hz to 100 MHz, in log space. The noise bench prints the fit at each corner.
+The model bench fits ``K_TH + K_1/f / f^E`` through the loop's first-order roll-off to the PGA's input-referred .noise spectrum at each corner. The fit runs from a lower edge of a few hundred hertz up to fC/4, because above fC/4 the loop's further poles bend the spectrum, and below about 1 kHz the shot noise of the gate current on the bench's open inverting input adds a 1/f^2 term, which is fitted apart and kept out of the model since the PGA's reset clears that charge in every frame. The uncertainty of E is the larger of its standard error and its change when the fit starts at the next edge up (doc/model.rst, Block runs).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - E, schematic (C)
-     - E, extracted (D)
-     - rms misfit, extracted
-     - 1/f corner, schematic
+     - E
+     - fit band
+     - rms misfit
    * - tt
-     - 0.679
-     - 0.680
-     - 2.03 dB
-     - 32.8 kHz
+     - 0.975 +- 0.007
+     - 224 Hz to 70.8 kHz
+     - 0.007 dB
    * - ss_cold
-     - 0.763
-     - 0.762
-     - 1.63 dB
-     - 9.9 kHz
+     - 0.964 +- 0.002
+     - 501 Hz to 70.8 kHz
+     - 0.011 dB
    * - ff_hot
-     - 0.641
-     - 0.633
-     - 2.42 dB
-     - 98.3 kHz
+     - 1.011 +- 0.002
+     - 501 Hz to 63.1 kHz
+     - 0.004 dB
 
-The fit gives E below 1 at every corner, so it shows no sign that E exceeds 1 on this process. The fitted value is not a property of the devices, though. The kit's PSP models set the flicker exponent (EFO) to 1.0, and the spectrum is the sum of many devices and resistors rather than one flicker source. The local slope of the power density of the extracted spectrum at tt is 0.93 between 1 and 10 Hz and 0.96 between 1 and 10 kHz, but only 0.26 between 100 Hz and 1 kHz, a shelf that one 1/f^E term cannot follow. The rms misfit of 1.6 to 2.4 dB shows that one term does not describe this spectrum, and the fitted E mostly reflects how the fit spreads that shelf. The question whether E exceeds 1 on silicon cannot be answered by a simulation whose models fix it at 1.0, and needs a measured spectrum. The model and the estimate above use the fitted E of 0.679 at tt (tests/cases/model/tt.params).
+These figures were printed by ``signoff sim signoff/milcor.toml model --corner C`` on the schematics. E exceeds 1 only at ff_hot, and there by 0.011, so on this process the PGA's 1/f noise follows the plain 1/f law within about 4 % of its exponent at every corner. The kit's PSP models set the flicker exponent (EFO) to 1.0, so the simulation cannot show more than that, and a larger E on silicon would need a measured spectrum.
+
+An earlier fit over the whole spectrum from 1 Hz to 100 MHz gave E of 0.68, 0.76 and 0.64 at tt, ss_cold and ff_hot with an rms misfit of 1.6 to 2.4 dB, because one term cannot follow both the 1/f^2 walk at low frequency and the bend above fC/4. The noise table above still uses that fit's E of 0.679 at tt (tests/cases/model/tt.params), while the model rows of the signoff run use the fit of their own corner.
 
 Supply current
 --------------

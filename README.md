@@ -35,6 +35,16 @@ The figures below are on the schematics with estimated wire loads between the bl
 
 Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst.
 
+The channel model's rows come from the model bench (benches/model.tcl), which simulates the blocks at the corner, runs the model on their parameters and runs the whole circuit on transistors for the comparison. Its figures below are from `signoff sim signoff/milcor.toml model --corner C` and `signoff sim signoff/milcor.toml model_reading --corner C` on the schematics (doc/model.rst has the block figures and the whole noise table).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| model_agreement: calibrated 10 kOhm reading, model against transistors | 1 % FS | 0.464 % FS | 0.088 % FS | 0.295 % FS | met |
+| noise_best_m: lowest model noise over M and bw (stretch), at M = 16, bw = 0 | 30 uV | 21.8 uV | 19.4 uV | 24.8 uV | met |
+| model_midscale: the model's calibrated 10 kOhm reading (project row) | 2 % FS | 0.593 % FS | 0.124 % FS | 0.774 % FS | met |
+
+The flicker noise of the PGA's .noise spectrum, fitted from a few hundred hertz up to fC/4, has an exponent E of 0.975 +- 0.007 at tt, 0.964 +- 0.002 at ss_cold and 1.011 +- 0.002 at ff_hot. E exceeds 1 only at ff_hot, and there by about 0.01, so on this process the PGA's 1/f noise is close to the E = 1 of the plain 1/f law, and the model's noise table has its lowest figure at M = 16 at every corner.
+
 The logic bench around the channel model (tests/logic/tb_logic.sv, run by the logic bench) gives logic.failures = 0 in 26 cases, from `signoff sim signoff/milcor.toml logic`. signoff/pending lists every unmet row and every part that is not built.
 
 The controller is taken from its RTL through the stock OpenROAD flow (ORFS) on the PDK's standard cells by `make flow`, which runs flow/run.tcl with flow/config.mk and flow/constraint.sdc into build/flow. Yosys reads the SystemVerilog through slang, and the flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners together, with the 200 kHz clock and a 5 % derate, early and late. The routed block is a die of 188.5 um square with 491 cells besides fill. The figures below were printed by `signoff sim signoff/milcor.toml flow`, which ran the whole flow in 224 s of wall time and 279 s of CPU time on two threads. The kit's minimal KLayout deck, run once on the routed GDS through the flow's `make drc`, flagged only its 15 density and coverage rules, which are judged on the whole chip with its metal fill.
@@ -97,7 +107,9 @@ The whole circuit holds 489 transistors (324 of them in the clock generator, sta
 | linearity | 3 corners | 745 us | about 30 | about 90 |
 | weights | tt, 5 runs | 195 to 335 us | 4 to 8 | about 30 |
 | open | tt | 195 us | about 7 | 7 |
+| model | 3 corners | block runs, 460 us whole circuit, model runs | 16 to 19 | about 55 |
+| model_reading | 3 corners, and again for the planted comparator fault | block runs, model runs | 6 to 7 | about 40 |
 | noise, loops, exc, logic | 3 corners (logic once) | ac, noise, dc | under 1 | about 10 |
 | flow | once | ORFS, two threads | about 4 | about 4 |
 
-The minutes are wall time of single-threaded ngspice runs while eight shared the 8 cores, from the clean-clone run of commit a4fdd35 (system and offset) and from `signoff sim` runs on the same sources (the others), before the system and linearity benches took the larger charge tolerance. The landed CI run of that commit took 76 minutes (4581 s) on 8 cores, against the 30 minutes that CI aims at.
+The minutes are wall time of single-threaded ngspice runs while eight shared the 8 cores, from the clean-clone run of commit a4fdd35 (system and offset) and from `signoff sim` runs on the same sources (the others), before the system and linearity benches took the larger charge tolerance. The landed CI run of that commit took 76 minutes (4581 s) on 8 cores, and that of commit cbdd738, before the model bench, 76 minutes (4569 s), against the 30 minutes that CI aims at. The model bench adds about 95 CPU minutes.
