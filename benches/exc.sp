@@ -2,7 +2,7 @@ milcor excitation trim: current into the sense pin at every code
 
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 h=0
 
-xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
+xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xexc t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 th thb ssb srb sdb dis sense refr iref vbpc vdd 0 exc
 
 vdd vdd 0 {vdd}

@@ -3,13 +3,20 @@ milcor integrator loop gain on the integrator cell alone, opened between the ota
 .param xfer=0 hold=0 zero=1
 
 xint in vzero vout vfb alp alpb alz4 alz3 alz2 alz1 alz0 lo lo lo lo lo hi hi hi arz1 hi ars4 ars3
-+ ars2 ars1 ars0 lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo rst rst o iref
++ ars2 ars1 ars0 lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo rst rst o vbp
 + vdd 0 integrator
 vt vout vfb dc 0 ac 1
 
-* bias as in the bias cell: the iref diode that the ota mirrors, vcm from its resistor string, and the vzero buffer
+* bias as in the bias cell: the wide-finger diode that the ota mirrors, fed from iref through the
+* nmos diode, vcm from its resistor string, and the vzero buffer
 iref iref 0 1u
 xmb1 iref iref vdd vdd sg13_lv_pmos w=19.5u l=10u ng=65
+xmb3 vbn_casc iref vdd vdd sg13_lv_pmos w=4.8u l=10u ng=16
+xmb19 vbn_casc vbn_casc vbn 0 sg13_lv_nmos w=1.1u l=2u ng=1
+xmb4 vbn vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1
+xmb6 vbp vbp vdd vdd sg13_lv_pmos w=9.6u l=10u ng=2
+xmb20 vbp vbn_casc vbp_sink 0 sg13_lv_nmos w=2.2u l=2u ng=2
+xmb7 vbp_sink vbn 0 0 sg13_lv_nmos w=2.2u l=10u ng=2
 xmb12 vcm iref vdd vdd sg13_lv_pmos w=9.6u l=10u ng=32
 xrb3 vcm rb2 0 rppd w=0.5u l=274u m=1 b=0
 xrb2 rb2 rb1 0 rppd w=0.5u l=274u m=1 b=0

@@ -2,9 +2,9 @@ milcor integrator loop gain, opened between the ota output and its feedback swit
 
 .param xfer=0 hold=0 zero=1
 
-xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
+xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xint in vzero vout vfb alp alpb alz4 alz3 alz2 alz1 alz0 lo lo lo lo lo hi hi hi arz1 hi ars4 ars3
-+ ars2 ars1 ars0 lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo rst rst o iref
++ ars2 ars1 ars0 lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo rst rst o vbp
 + vdd 0 integrator
 vt vout vfb dc 0 ac 1
 

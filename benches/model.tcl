@@ -144,7 +144,7 @@ rlo lo_src lo 1k
 set exc_deck {
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 h=0
 
-xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
+xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xexc t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 th thb lo hi hi lo sense refr iref vbpc vdd 0 exc
 vsense sense 0 31.25m
 rrefr refr 0 20k
@@ -224,12 +224,12 @@ echo "figure exc_half $&half"
 set pga_deck {
 .param bw=1
 
-xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
+xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xexc lo hi hi hi hi hi hi lo lo lo lo lo hi lo hi hi lo lo sense refr iref vbpc vdd 0 exc
-xpga sense refr hi lo lo lo bwlo vcm pout pout iref vbpc vbn vbnc vdd 0 pga
+xpga sense refr hi lo lo lo bwlo vcm pout pout vbp vbpc vbn vbnc vdd 0 pga
 vbank pout pbank dc 0
 xint pbank vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo hi
-+ hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo iref vdd 0 integrator
++ hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo vbp vdd 0 integrator
 radc1 vout adc1 1k
 cadc1 adc1 0 2p
 radc2 vzero adc2 1k
@@ -293,9 +293,9 @@ echo "figure pga_fc_bw0 $&fc0"
 set cap_deck {
 .param drive=0
 
-xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
+xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xint in vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo hi
-+ hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo lo lo iref vdd 0 integrator
++ hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo lo lo vbp vdd 0 integrator
 radc1 vout adc1 1k
 cadc1 adc1 0 2p
 radc2 vzero adc2 1k
@@ -340,7 +340,7 @@ echo "figure cap_store $&store"
 set comparator_deck {
 .param x=0 clear=-0.2
 
-xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
+xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xcmp inp inn cclk out vdd 0 comparator
 radc1 vzero adc1 1k
 cadc1 adc1 0 2p

@@ -2,9 +2,9 @@ milcor noise: pga output noise with the excitation on the pin and on the dump, 2
 
 .param pin=1
 
-xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
+xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xexc lo hi hi hi hi hi hi lo lo lo lo lo hi lo ssb srb sdb lo sense refr iref vbpc vdd 0 exc
-xpga sense refr hi lo lo lo lo vcm pout pout iref vbpc vbn vbnc vdd 0 pga
+xpga sense refr hi lo lo lo lo vcm pout pout vbp vbpc vbn vbnc vdd 0 pga
 
 * next stage: bank a sampling, bank b dumping, integrator zeroing
 * vbank reads the current into the sampling bank, from which its capacitance at the corner is taken
@@ -14,7 +14,7 @@ vstore store 0 dc 0 ac 1
 xstore store 0 cap_cmim w=36.5u l=36.5u
 
 xint pbank vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo hi
-+ hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo iref vdd 0 integrator
++ hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo vbp vdd 0 integrator
 
 * housekeeping adc inputs
 radc1 vout adc1 1k

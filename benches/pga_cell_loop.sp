@@ -5,15 +5,20 @@ milcor pga loop gain on the pga cell alone, opened between the ota output and it
 xpga sense refr ms mr rst lo bwlo vcm pout pfb vbp vbpc vbn vbnc vdd 0 pga
 vt pout pfb dc 0 ac 1
 
-* bias as in the bias cell: 1 ua into the tail diode, mirrored into the nmos gate diodes
-iref vbp 0 1u
-xmbp vbp vbp vdd vdd sg13_lv_pmos w=19.5u l=10u ng=65
-xmn vbn vbp vdd vdd sg13_lv_pmos w=4.8u l=10u ng=16
+* bias as in the bias cell: 1 ua into the iref diode, mirrored into the nmos gate diodes and
+* back up into the wide-finger tail diode
+iref iref 0 1u
+xmb1 iref iref vdd vdd sg13_lv_pmos w=19.5u l=10u ng=65
+xmn vbn_casc iref vdd vdd sg13_lv_pmos w=4.8u l=10u ng=16
+xmnc vbn_casc vbn_casc vbn 0 sg13_lv_nmos w=1.1u l=2u ng=1
 xmnd vbn vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1
-xmc vbnc vbp vdd vdd sg13_lv_pmos w=4.8u l=10u ng=16
+xmc vbnc iref vdd vdd sg13_lv_pmos w=4.8u l=10u ng=16
 xmcd vbnc vbnc 0 0 sg13_lv_nmos w=0.15u l=10u ng=1
 xmpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
 xmpcd vbpc vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1
+xmbp vbp vbp vdd vdd sg13_lv_pmos w=9.6u l=10u ng=2
+xmbc vbp vbn_casc vbp_sink 0 sg13_lv_nmos w=2.2u l=2u ng=2
+xmbs vbp_sink vbn 0 0 sg13_lv_nmos w=2.2u l=10u ng=2
 vcm_src vcm_s 0 0.25
 rcm vcm_s vcm 10k
 

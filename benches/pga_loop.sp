@@ -2,13 +2,13 @@ milcor pga loop gain, opened between the ota output and its feedback capacitor, 
 
 .param bw=1
 
-xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
-xpga sense refr ms mr rst lo bwlo vcm pout pfb iref vbpc vbn vbnc vdd 0 pga
+xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
+xpga sense refr ms mr rst lo bwlo vcm pout pfb vbp vbpc vbn vbnc vdd 0 pga
 vt pout pfb dc 0 ac 1
 
 * next stage: bank a sampling, bank b dumping, integrator zeroing so that its dc point is defined
 xint pout vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo hi hi
-+ hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo iref vdd 0 integrator
++ hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo vbp vdd 0 integrator
 
 * housekeeping adc inputs
 radc1 vout adc1 1k

@@ -3,8 +3,8 @@ milcor pga loop gain in reset, opened at the ota output, closed to inn by the re
 .param bw=1
 .param bank=0
 
-xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
-xpga sense refr hi lo lo hi bwlo vcm pout pfb iref vbpc vbn vbnc vdd 0 pga
+xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
+xpga sense refr hi lo lo hi bwlo vcm pout pfb vbp vbpc vbn vbnc vdd 0 pga
 vt pout pfb dc 0 ac 1
 iinj 0 pfb dc 0 ac 0
 
@@ -17,7 +17,7 @@ xmr pfb hi xpga.inn 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * next stage: bank a sampling as in reset (bank=1) or dumped as before the first frame
 * (bank=0), bank b dumped, integrator zeroing
 xint pout vzero vout vout alp alpb alz alz alz alz alz lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo
-+ lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo iref vdd 0 integrator
++ lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo vbp vdd 0 integrator
 valp alp_src 0 {bank*vdd}
 ralp alp_src alp 1k
 valpb alpb_src 0 {(1-bank)*vdd}

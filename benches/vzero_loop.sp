@@ -1,12 +1,12 @@
 milcor vzero buffer loop gain, opened at its feedback gate, with a sampling bank, a dumped bank and the adc on vzero
 
-xbias iref en vbpc vbn vbnc vcm vzero vdd 0 bias
+xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 vt vzero xbias.vzero_sense dc 0 ac 1
-xpga sense refr hi lo lo lo lo vcm pout pout iref vbpc vbn vbnc vdd 0 pga
+xpga sense refr hi lo lo lo lo vcm pout pout vbp vbpc vbn vbnc vdd 0 pga
 
 * next stage: bank a sampling pout against vzero, bank b dumped to vzero, integrator zeroing
 xint pout vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo hi hi
-+ hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo iref vdd 0 integrator
++ hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo vbp vdd 0 integrator
 
 * housekeeping adc inputs
 radc1 vout adc1 1k

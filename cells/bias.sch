@@ -19,11 +19,11 @@ C {lab_pin.sym} 320 -100 0 0 {name=l8 lab=vdd}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 -100 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 560 -100 0 0 {name=l9 lab=en}
 C {lab_pin.sym} 640 -100 0 0 {name=l10 lab=en_b}
-T {0.25 uA into the nmos diode} -80 140 0 0 0.2 0.2 {}
+T {0.25 uA into the nmos diode, under a cascode diode that holds the tail sink M7 at the drain voltage of M4} -80 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3 l=10u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l12 lab=iref}
-C {lab_pin.sym} 20 230 0 0 {name=l13 lab=vbn}
+C {lab_pin.sym} 20 230 0 0 {name=l13 lab=vbn_casc}
 C {lab_pin.sym} 20 200 0 0 {name=l14 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M4 l=10u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l15 lab=vbn}
@@ -35,6 +35,33 @@ C {lab_pin.sym} 320 370 0 0 {name=l19 lab=vbn}
 C {lab_pin.sym} 280 400 0 0 {name=l20 lab=en_b}
 C {lab_pin.sym} 320 430 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l22 lab=vss}
+T {4.8 um finger diode for the amplifier tails, two vbn fingers at the current density of M1} 2220 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=M6 l=10u w=9.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 170 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 2280 200 0 0 {name=l72 lab=vbp}
+C {lab_pin.sym} 2320 230 0 0 {name=l73 lab=vbp}
+C {lab_pin.sym} 2320 200 0 0 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=M7 l=10u w=2.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 370 0 0 {name=l75 lab=vbp_sink}
+C {lab_pin.sym} 2280 400 0 0 {name=l76 lab=vbn}
+C {lab_pin.sym} 2320 430 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 2320 400 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M19 l=2u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l83 lab=vbn_casc}
+C {lab_pin.sym} -20 300 0 0 {name=l84 lab=vbn_casc}
+C {lab_pin.sym} 20 330 0 0 {name=l85 lab=vbn}
+C {lab_pin.sym} 20 300 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=M20 l=2u w=2.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 270 0 0 {name=l87 lab=vbp}
+C {lab_pin.sym} 2280 300 0 0 {name=l88 lab=vbn_casc}
+C {lab_pin.sym} 2320 330 0 0 {name=l89 lab=vbp_sink}
+C {lab_pin.sym} 2320 300 0 0 {name=l90 lab=vss}
+T {power-down pull-up} 2520 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 200 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 170 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 2580 200 0 0 {name=l80 lab=en}
+C {lab_pin.sym} 2620 230 0 0 {name=l81 lab=vbp}
+C {lab_pin.sym} 2620 200 0 0 {name=l82 lab=vdd}
 T {pmos cascode gate, tracks vdd} 520 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M9 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l23 lab=vdd}
@@ -110,5 +137,6 @@ C {opin.sym} -300 -180 0 0 {name=p4 lab=vbn}
 C {opin.sym} -300 -140 0 0 {name=p5 lab=vbnc}
 C {opin.sym} -300 -100 0 0 {name=p6 lab=vcm}
 C {opin.sym} -300 -60 0 0 {name=p7 lab=vzero}
+C {opin.sym} -300 -40 0 0 {name=p10 lab=vbp}
 C {iopin.sym} -300 -20 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 20 0 0 {name=p9 lab=vss}

@@ -113,7 +113,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 2100 200 0 0 {name=x1 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 2060 200 0 0 {name=l93 lab=int_o}
 C {lab_pin.sym} 2140 200 0 0 {name=l94 lab=int_o_b}
 T {two-stage miller ota, 0.5 uA input stage, 4 um2 input gates to keep their tunnelling current low} -80 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M0 l=10u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M0 l=10u w=9.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l96 lab=vbp}
 C {lab_pin.sym} 20 630 0 0 {name=l97 lab=tail}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 580 1100 0 0 {name=l112 lab=d1}
 C {lab_pin.sym} 620 1130 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 620 1100 0 0 {name=l114 lab=vss}
 T {2 uA output stage for the adc load} 820 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M6 l=10u w=38.4u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M6 l=10u w=38.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 880 600 0 0 {name=l116 lab=vbp}
 C {lab_pin.sym} 920 630 0 0 {name=l117 lab=vout}

@@ -37,8 +37,8 @@ C {lab_pin.sym} 1520 -200 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=Ch model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 0 {name=l21 lab=inp}
 C {lab_pin.sym} 1800 -170 0 0 {name=l22 lab=vss}
-T {tail 4.4 uA, 288 fingers of the reference} -80 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M0 l=10u w=86.4u ng=288 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 4.4 uA, 18 fingers of the 4.8 um tail diode in bias} -80 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M0 l=10u w=86.4u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=tail}

@@ -16,24 +16,19 @@ set mirror_w 2
 set mirror_l 10
 set second_w 3.2
 set second_l 2
-set source_w 0.3
+set source_w 4.8
 set source_l 10
-set tail_nf 32
-set load_nf 128
-set row_nf 16
+set tail_nf 2
+set load_nf 8
 set rz_w 0.5
 set rz_l 33
 set unit_c 8.2
 set big_c 36.5
 set miller_c 36.5
 
-set row_pitch 3.6
+set row_pitch [expr {$source_w + 3.3}]
 set column_pitch 5.0
 set track_pitch 0.8
-
-if {$tail_nf % $row_nf || $load_nf % $row_nf} {error "source fingers do not fill rows of $row_nf"}
-set tail_rows [expr {$tail_nf / $row_nf}]
-set load_rows [expr {$load_nf / $row_nf}]
 
 set out_dir [file normalize build/layout/integrator]
 file mkdir $out_dir
@@ -647,27 +642,29 @@ foreach {x y} [list [ring_left mirror] [ring_bottom mirror] [ring_left m5] [ring
     via 1 $x $y_vss
 }
 
-# current source rows, M0 above M6
-set row_args [list w $source_w l $source_l nf $row_nf guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
-lassign [half_size sg13_lv_pmos {*}$row_args] row_hw row_hh
-set x_rows [expr {$row_hw + 1.0}]
-set y_rows [expr {$y_ntap - 4.0}]
-set source_rows [expr {$tail_rows + $load_rows}]
+# current sources, M0 above M6, one row each and left-aligned
+set row_nfs [list $tail_nf $load_nf]
+set y_rows [expr {$y_ntap - 3.85 - $source_w / 2.0}]
+set source_rows [llength $row_nfs]
 for {set r 0} {$r < $source_rows} {incr r} {
-    place src_$r sg13_lv_pmos $x_rows [expr {$y_rows - $row_pitch * $r}] {*}$row_args
+    set row_args [list w $source_w l $source_l nf [lindex $row_nfs $r] guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+    lassign [half_size sg13_lv_pmos {*}$row_args] row_hw
+    place src_$r sg13_lv_pmos [expr {$row_hw + 1.0}] [expr {$y_rows - $row_pitch * $r}] {*}$row_args
 }
-set x_first [tx src_0 0 $row_nf]
-set x_last [tx src_0 $row_nf $row_nf]
+set x_first [tx src_0 0 $tail_nf]
 set x_vbp [expr {$x_first - 1.5}]
-set x_vdd [expr {$x_last + 1.5}]
-set x_tail_drop [expr {$x_last + 3.0}]
-set x_vout_drop [expr {$x_last + 5.0}]
+
+# vdd rises right of the switch field's n-well tap, which the rows no longer span
+set x_vdd [expr {max([tx src_1 $load_nf $load_nf] + 1.5, $x_right)}]
+set x_tail_drop [expr {$x_vdd + 1.5}]
+set x_vout_drop [expr {$x_vdd + 3.5}]
 for {set r 0} {$r < $source_rows} {incr r} {
     set name src_$r
+    set row_nf [lindex $row_nfs $r]
     set yd [py $name D0]
     set yg [py $name G]
     set ysb [expr {$yg + 1.0}]
-    set ydb [expr {$yd - 1.4}]
+    set ydb [expr {$yd - $source_w / 2.0 - 1.25}]
     for {set k 0} {$k <= $row_nf} {incr k} {
         set x [tx $name $k $row_nf]
         if {$k % 2} {
@@ -678,12 +675,12 @@ for {set r 0} {$r < $source_rows} {incr r} {
             vwire metal1 $x $ydb [expr {$yd - 0.13}] 0.26
         }
     }
-    set x_drop [expr {$r < $tail_rows ? $x_tail_drop : $x_vout_drop}]
+    set x_drop [expr {$r == 0 ? $x_tail_drop : $x_vout_drop}]
     hwire metal1 $x_first $x_drop $ydb
     stack $x_drop $ydb 1 4
     hwire metal2 [tx $name 1 $row_nf] $x_vdd $ysb 0.5
     via 2 $x_vdd $ysb
-    ntap_strip [expr {$x_first - 0.5}] [expr {$x_last + 0.5}] $ysb
+    ntap_strip [expr {$x_first - 0.5}] [expr {[tx $name $row_nf $row_nf] + 0.5}] $ysb
     for {set f 0} {$f < $row_nf} {incr f} {via 1 [gate_x $name $f $row_nf] $ysb}
     rect metal1 $x_vbp [expr {$yg - 0.08}] [gate_x $name 0 $row_nf] [expr {$yg + 0.08}]
     via 1 $x_vbp $yg
@@ -702,11 +699,11 @@ rect nwell [expr {min($x_field - 4.5, $x_first - 2.5)}] [expr {$rail_n - 0.6}] [
 
 # tail and vout to the amplifier
 set y_tail_run [expr {$y_rows + 2.0}]
-vwire metal4 $x_tail_drop [lindex $tail_ys [expr {$tail_rows - 1}]] $y_tail_run
+vwire metal4 $x_tail_drop [lindex $tail_ys 0] $y_tail_run
 hwire metal4 $x_tail_drop $x_tail $y_tail_run
 vwire metal4 $x_tail $y_tail_run $track(tail)
 set y_vout_run [expr {$y_bottom - 1.5}]
-vwire metal4 $x_vout_drop [lindex $tail_ys $tail_rows] $y_vout_run
+vwire metal4 $x_vout_drop [lindex $tail_ys 1] $y_vout_run
 hwire metal4 $x_vout_drop $x_vout $y_vout_run
 vwire metal4 $x_vout $y_vout_run [expr {$y5 + 0.6}]
 stack $x_vout $y_vout_run 2 4

@@ -1,8 +1,8 @@
 # device sizes, as in cells/pga.sch (w per finger, nf fingers)
-set tail_w 0.3
+set tail_w 4.8
 set tail_l 10
-set tail_nf 288
-set tail_rows 12
+set tail_nf 18
+set tail_rows 1
 set in_w 5
 set in_l 1
 set in_nf 8
@@ -25,7 +25,7 @@ set bw_c 21.6
 
 # unit pitch leaves 2.6 um between bottom plates and 4.2 um between top plates
 set pitch [expr {$unit_c + 3.8}]
-set row_pitch 3.6
+set row_pitch [expr {$tail_w + 3.3}]
 set gap 1.5
 
 if {$tail_nf % $tail_rows} {error "$tail_nf tail fingers do not fill $tail_rows rows"}
@@ -219,18 +219,18 @@ set pair_nf [expr {2 * $in_nf + 2}]
 set fingers [concat dummy [lrepeat $half a] [lrepeat $in_nf b] [lrepeat $half a] dummy]
 set pair_args [list w $in_w l $in_l nf $pair_nf guard 1 conn_gates 0]
 
-lassign [half_size sg13_lv_pmos {*}$row_args] row_hw
 lassign [half_size sg13_lv_nmos {*}$sink_args] sink_hw sink_hh
 lassign [half_size sg13_lv_nmos {*}$casc_args] casc_hw casc_hh
 lassign [half_size sg13_lv_pmos {*}$pair_args] pair_hw pair_hh
 lassign [half_size sg13_lv_pmos {*}$load_args] load_hw load_hh
 
-set C [expr {round($row_hw + 1)}]
+# column centre, clear of the capacitor row and the switches beside the array
+set C 126
 set sink_y [expr {$y_stack + 6 + $sink_hh}]
 set casc_y [expr {$sink_y + $sink_hh + 3 + $casc_hh}]
 set pair_y0 [expr {$casc_y + $casc_hh + 5.3 + $pair_hh}]
 set load_y [expr {$pair_y0 + $pair_hh + 5.3 + $load_hh}]
-set tail_y [expr {$load_y + $load_hh + 6.4}]
+set tail_y [expr {$load_y + $load_hh + 6.25 + $tail_w / 2.0}]
 
 place m3 sg13_lv_nmos [expr {$C - 2.1 - $sink_hw}] $sink_y {*}$sink_args
 place m4 sg13_lv_nmos [expr {$C + 2.1 + $sink_hw}] $sink_y {*}$sink_args
@@ -488,6 +488,7 @@ set x_vbp [expr {[lindex $first 0] - 1.5}]
 for {set r 0} {$r < $tail_rows} {incr r} {
     set yd [py m0_$r D0]
     set yg [py m0_$r G]
+    set ydb [expr {$yd - $tail_w / 2.0 - 1.25}]
     set ysb [expr {$yg + 1.0}]
     set x0 [lindex [terminal m0_$r 0 $tail_row_nf] 0]
     set xn [lindex [terminal m0_$r $tail_row_nf $tail_row_nf] 0]
@@ -498,10 +499,10 @@ for {set r 0} {$r < $tail_rows} {incr r} {
             via 1 $x [expr {$yd - 0.5}]
             vwire metal2 $x [expr {$yd - 0.5}] $ysb
         } else {
-            vwire metal1 $x [expr {$yd - 1.4}] [expr {$yd - 0.13}] 0.26
+            vwire metal1 $x $ydb [expr {$yd - 0.13}] 0.26
         }
     }
-    hwire metal1 $x0 $xn [expr {$yd - 1.4}] 0.4
+    hwire metal1 $x0 $xn $ydb 0.4
     hwire metal2 [lindex [terminal m0_$r 1 $tail_row_nf] 0] [lindex [terminal m0_$r [expr {$tail_row_nf - 1}] $tail_row_nf] 0] $ysb 0.5
     rect nsd [expr {$x0 - 0.5}] [expr {$ysb - 0.3}] [expr {$xn + 0.5}] [expr {$ysb + 0.3}]
     rect nsc [expr {$x0 - 0.3}] [expr {$ysb - 0.1}] [expr {$xn + 0.3}] [expr {$ysb + 0.1}]
@@ -509,14 +510,14 @@ for {set r 0} {$r < $tail_rows} {incr r} {
     for {set f 0} {$f < $tail_row_nf} {incr f} {via 1 [gate_x m0_$r $f $tail_row_nf] $ysb}
     rect metal1 $x_vbp [expr {$yg - 0.08}] [gate_x m0_$r 0 $tail_row_nf] [expr {$yg + 0.08}]
     via 1 $x_vbp $yg
-    stack $C [expr {$yd - 1.4}] 1 4
+    stack $C $ydb 1 4
     foreach x [list [px m7 S] [px m8 D]] {stack $x $ysb 2 4}
 }
 set y_first [py m0_0 G]
 vwire metal2 $x_vbp $y_first $yg
-vwire metal4 $C $track(tail) [expr {$yd - 1.4}]
+vwire metal4 $C $track(tail) $ydb
 foreach x [list [px m7 S] [px m8 D]] {vwire metal4 $x [py m7 D] $ysb}
-rect nwell [expr {[lindex $first 0] - 2.5}] [expr {[py m0_0 D0] - 1.0}] [expr {[lindex $last 0] + 2.5}] [expr {$ysb + 0.9}]
+rect nwell [expr {[lindex $first 0] - 2.5}] [expr {[py m0_0 D0] - $tail_w / 2.0 - 0.85}] [expr {[lindex $last 0] + 2.5}] [expr {$ysb + 0.9}]
 
 # switch exits
 proc switch_pins {name} {

@@ -10,18 +10,18 @@
 + b_rs_n[2] b_rs_n[1] b_rs_n[0] pga_rst_n int_rst_n strobe_n trim_n[5] trim_n[4] trim_n[3]
 + trim_n[2] trim_n[1] trim_n[0] half_n exc_on_n refsel_n dis_n bw_n
 
-xbias iref en vbpc vbn vbnc vcm vzero avdd avss bias
+xbias iref en vbpc vbn vbnc vcm vzero vbp avdd avss bias
 xexc trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] trim_b[5] trim_b[4] trim_b[3] trim_b[2]
 + trim_b[1] trim_b[0] half half_b exc_sense_b exc_refr_b exc_dump_b dis sense refr iref vbpc avdd
 + avss exc
-xpga sense refr mux_sense mux_refr pga_rst pga_rst bw_lo vcm pout pout iref vbpc vbn vbnc avdd avss pga
+xpga sense refr mux_sense mux_refr pga_rst pga_rst bw_lo vcm pout pout vbp vbpc vbn vbnc avdd avss pga
 xint pout vzero vout vout a_lp a_lp_b a_lz[4] a_lz[3] a_lz[2] a_lz[1] a_lz[0] a_ls[4] a_ls[3]
 + a_ls[2] a_ls[1] a_ls[0] a_rz[4] a_rz[3]
 + a_rz[2] a_rz[1] a_rz[0] a_rs[4] a_rs[3] a_rs[2] a_rs[1] a_rs[0]
 + b_lp b_lp_b b_lz[4] b_lz[3] b_lz[2] b_lz[1] b_lz[0] b_ls[4] b_ls[3] b_ls[2]
 + b_ls[1] b_ls[0] b_rz[4] b_rz[3] b_rz[2] b_rz[1]
 + b_rz[0] b_rs[4] b_rs[3] b_rs[2] b_rs[1] b_rs[0]
-+ int_rst int_az int_o iref avdd avss integrator
++ int_rst int_az int_o vbp avdd avss integrator
 xcmp vout vcal cmp_clk cmp avdd avss comparator
 xclk clk a_lp_n a_lz_n[4] a_lz_n[3] a_lz_n[2] a_lz_n[1] a_lz_n[0] a_ls_n[4] a_ls_n[3] a_ls_n[2]
 + a_ls_n[1] a_ls_n[0] a_rz_n[4] a_rz_n[3] a_rz_n[2] a_rz_n[1] a_rz_n[0] a_rs_n[4] a_rs_n[3]
@@ -46,6 +46,7 @@ cw4 vbpc avss 30f
 cw5 vbn avss 30f
 cw6 vbnc avss 30f
 cw7 iref avss 30f
+cw7b vbp avss 30f
 cw8 sense avss 30f
 cw9 refr avss 30f
 cw10 vout avss 30f
