@@ -1,10 +1,10 @@
-milcor noise: pga output noise with the excitation on the pin and on the dump, 20 kohm sensor, high bandwidth
+milcor noise: pga output noise with the excitation on the pin and on the dump, 20 kohm sensor, high bandwidth unless bw=0
 
-.param pin=1
+.param pin=1 bw=1
 
 xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xexc lo hi hi hi hi hi hi lo lo lo lo lo hi lo ssb srb sdb lo sense refr iref vbpc vdd 0 exc
-xpga sense refr hi lo lo lo lo vcm pout pout vbp vbpc vbn vbnc vdd 0 pga
+xpga sense refr hi lo lo lo bwlo vcm pout pout vbp vbpc vbn vbnc vdd 0 pga
 
 * next stage: bank a sampling, bank b dumping, integrator zeroing
 * vbank reads the current into the sampling bank, from which its capacitance at the corner is taken
@@ -30,6 +30,8 @@ vhi hi_src 0 {vdd}
 rhi hi_src hi 1k
 vlo lo_src 0 0
 rlo lo_src lo 1k
+vbw bw_src 0 {(1-bw)*vdd}
+rbw bw_src bwlo 1k
 
 * excitation on the sense pin or on the dump, code 31 with the half step
 vssb ssb_s 0 {(1-pin)*vdd}

@@ -91,8 +91,8 @@ T {1.2 pF fixed load, sets the high bandwidth and so the noise} 1120 320 0 0 0.2
 C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=Cl model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 0 {name=l73 lab=out}
 C {lab_pin.sym} 1200 430 0 0 {name=l74 lab=vss}
-T {0.7 pF low bandwidth load, switched at its bottom plate} 1420 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=Cbw model=cap_cmim w=21.6u l=21.6u m=1 spiceprefix=X}
+T {0.37 pF low bandwidth load, switched at its bottom plate, small enough that the loop settles a bank at ff_wcs} 1420 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=Cbw model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 0 {name=l67 lab=out}
 C {lab_pin.sym} 1500 430 0 0 {name=l68 lab=bwb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

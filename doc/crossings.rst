@@ -3,7 +3,7 @@ Corner crossings
 
 CI runs every row at tt, ss_cold and ff_hot. The crossings below are the other combinations that the specification's ranges allow, run once outside CI with `make crossings`, which runs each block's shortest bench and writes its log to build/crossings/. Fast and hot at low supply is the ff_hot corner of signoff/milcor.toml at 1.08 V (`--at vdd=1.08`). Passives against transistors are the corners of crossings/milcor.toml: ss_bcs (ss MOS, 1.08 V, -20 C, bcs resistors and capacitors) and ff_wcs (ff MOS, 1.32 V, 85 C, wcs resistors and capacitors).
 
-The run was made on commit 3a474b6, where both configurations judged the PGA and the integrator on their extracted layouts and the other blocks on their schematics. The noise bench at ff_hot and 1.08 V finished after the next commit and ran on the schematics.
+The run was made on commit 3a474b6, where both configurations judged the PGA and the integrator on their extracted layouts and the other blocks on their schematics. The noise bench at ff_hot and 1.08 V finished after the next commit and ran on the schematics. The pga_settling row was run again after the bandwidth load was reduced to 0.37 pF, with ``signoff sim signoff/milcor.toml pga_loop --corner ss_cold``, ``signoff sim signoff/milcor.toml pga_loop --corner ff_hot --at vdd=1.08`` (both on the schematics) and ``signoff sim crossings/milcor.toml pga_loop --corner ss_bcs`` and ``--corner ff_wcs`` (extracted PGA). Those runs gave phase margins of 92.8 deg or more at both bandwidths, and the reset loop (pga_reset_loop) kept 59.2 deg at ss_bcs and 64.7 deg at ff_wcs.
 
 .. list-table::
    :header-rows: 1
@@ -39,10 +39,10 @@ The run was made on commit 3a474b6, where both configurations judged the PGA and
      - 96.6 deg
      - 93.0 deg
    * - pga_settling at bw = 0 (pga_loop)
-     - 8.02
-     - 6.48
-     - 9.03
-     - **5.58, missed**
+     - 9.65
+     - 7.83
+     - 9.97
+     - 6.19
    * - pga_reset_phase_margin, worst bw (pga_reset_loop)
      - 58.4 deg
      - 64.9 deg
@@ -66,4 +66,4 @@ The run was made on commit 3a474b6, where both configurations judged the PGA and
 
 The exc runs at ss_cold and at ff_hot and 1.08 V also ran the five mismatch samples of the row exc_step_max_mismatch, whose largest step was 0.511 % to 0.579 % and 0.507 % to 0.565 %, as at tt (see the design review, C9).
 
-One crossing misses a row. At ff_wcs, with fast transistors, 85 C and the largest capacitors, the PGA's loop at low bandwidth reaches 2 pi fC T_CMS of only 5.58 against 6, so a bank settles its kick to about 0.4 % instead of 0.25 %. The residual is a gain error that the calibration at the same bandwidth removes, but the case is not mended and stands in signoff/pending (crossings). The comparator and the clock generator have no bench shorter than a whole-circuit transient and were not run at the crossings.
+Every row run at the crossings is met. At ff_wcs, with fast transistors, 85 C and the largest capacitors, the PGA's loop at low bandwidth first reached 2 pi fC T_CMS of only 5.58 against 6, and the smaller bandwidth load now gives 6.19 (doc/failures.rst, low-bandwidth settling at ff_wcs). The comparator and the clock generator have no bench shorter than a whole-circuit transient and were not run at the crossings.

@@ -38,6 +38,15 @@ Low-bandwidth settling at 2 pi fC T_CMS of 5.9
 
 A 1.2 pF bandwidth load gave a PGA loop crossover of 188 kHz at tt, so 2 pi fC T_CMS was 5.9 against the 6 that the settling needs. The load is now 0.8 pF, which gives 6.6 or more over the three corners.
 
+Low-bandwidth settling at ff_wcs
+--------------------------------
+
+At the crossing ff_wcs (ff MOS, 1.32 V, 85 C, wcs passives) the PGA loop at ``bw = 0`` reached 2 pi fC T_CMS of 5.60 against 6 (``signoff sim crossings/milcor.toml pga_loop --corner ff_wcs``, extracted PGA), because the pair's gm/Id falls at 85 C while the wcs capacitors are at their largest. Cbw was reduced from 21.6 um (0.70 pF) to 15.6 um (0.37 pF). The same command then gives 6.19 at ff_wcs and 9.97 at ss_bcs, and ``signoff sim signoff/milcor.toml pga_loop --corner C`` on the schematics gives 8.47, 9.65 and 7.87 at tt, ss_cold and ff_hot, with phase margins of 92.8 deg or more. The bandwidth bit now lowers the crossover by 12 % at tt instead of 21 %.
+
+The cost is in the noise at ``bw = 0``. ``signoff sim signoff/milcor.toml noise --corner C --at bw=0`` reads 27.43, 24.68 and 32.26 uV at tt, ss_cold and ff_hot, against 27.05, 24.25 and 31.86 uV with the larger load. Nothing changes at ``bw = 1``.
+
+A tripled Cbw now reads 6.81 at tt and 6.35 at ff_hot and no longer misses the settling row, so the planted fault draws Cbw five times too large (tests/faults/bw_load_fivefold.patch), which reads 5.70 at tt and 5.33 at ff_hot. Interpolated between these runs, a tripled load misses the row only while ff_wcs stays within about 0.4 % of 6.
+
 Controller stepped twice a cycle in co-simulation
 -------------------------------------------------
 

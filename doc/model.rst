@@ -14,7 +14,7 @@ The PGA output settles at its closed-loop corner fC (``pga_fc_bw0`` or ``pga_fc_
 
     vcm - pga_gain * (v_pin + n(t) - v_pin,reset - n(t_reset)),
 
-held between 0.05 V and 0.95 V, where v_pin,reset is the pin voltage at the end of the reset cycle and n(t) is the input-referred noise described below. At the start of every sampling cycle the bank's 16 units, discharged to vzero, share charge with the output, so that the output jumps by ``-(pout - vzero) * C_bank / (C_bank + C_load)``. C_load is 1.18 pF, plus 0.70 pF at ``bw = 0`` (the two cap_cmim loads of cells/pga.sch). The sample keeps ``exp(-2 pi fC T_CMS)`` of that jump.
+held between 0.05 V and 0.95 V, where v_pin,reset is the pin voltage at the end of the reset cycle and n(t) is the input-referred noise described below. At the start of every sampling cycle the bank's 16 units, discharged to vzero, share charge with the output, so that the output jumps by ``-(pout - vzero) * C_bank / (C_bank + C_load)``. C_load is 1.18 pF, plus 0.37 pF at ``bw = 0`` (the two cap_cmim loads of cells/pga.sch). The sample keeps ``exp(-2 pi fC T_CMS)`` of that jump.
 
 A transfer of n units (groups of 8, 4, 2, 1 and 1, from ``ls`` or ``rs``) steps the integrator by
 
@@ -149,29 +149,29 @@ The records below were made with tests/cases/model/tt.params.
      - difference
    * - 1
      - 0
-     - 53.08
-     - 52.05
-     - 2.0 %
+     - 55.23
+     - 54.17
+     - 1.9 %
    * - 2
      - 0
-     - 40.70
-     - 40.03
-     - 1.7 %
+     - 42.13
+     - 41.40
+     - 1.8 %
    * - 4
      - 0
-     - 30.59
-     - 32.14
-     - -4.8 %
+     - 31.37
+     - 32.99
+     - -4.9 %
    * - 8
      - 0
-     - 27.95
-     - 27.11
+     - 28.47
+     - 27.61
      - 3.1 %
    * - 16
      - 0
-     - 24.29
-     - 23.99
-     - 1.3 %
+     - 24.56
+     - 24.27
+     - 1.2 %
    * - 1
      - 1
      - 58.01
@@ -198,7 +198,7 @@ The records below were made with tests/cases/model/tt.params.
      - 24.65
      - 1.1 %
 
-No point missed. Both bandwidths share the seed, so their draws are alike and their differences move together. The M = 4 point at ``bw = 1`` read 34.64 uV and 35.76 uV with seeds 2 and 3 (``tclsh model/run.tcl --params tests/cases/model/tt.params --rsense 20000 --m 4 --bw 1 --frames 1000 --seed 2``), 1.6 % and 4.8 % above the estimate, so the -5.0 % of seed 1 is a statistical spread. The lowest figure is 24.3 uV at M = 16 and ``bw = 0``. With the exponent of the tt fit (0.68) the noise still falls from M = 8 to 16, so these parameters show no optimum below M = 16.
+No point missed. Both bandwidths share the seed, so their draws are alike and their differences move together. The M = 4 point at ``bw = 1`` read 34.64 uV and 35.76 uV with seeds 2 and 3 (``tclsh model/run.tcl --params tests/cases/model/tt.params --rsense 20000 --m 4 --bw 1 --frames 1000 --seed 2``), 1.6 % and 4.8 % above the estimate, so the -5.0 % of seed 1 is a statistical spread. The lowest figure is 24.6 uV at M = 16 and ``bw = 0``. With the exponent of the tt fit (0.68) the noise still falls from M = 8 to 16, so these parameters show no optimum below M = 16.
 
 ``make model-transfer`` reads 0 to 20 kOhm in 1 kOhm steps at M = 8 and ``bw = 1``, noise-free, each after its own calibration (code 33). The best-fit line has a slope of 24.98758 mV/kOhm and an offset under 0.1 uV, and no point deviates from it by 0.0001 % FS or more. The model holds no nonlinearity within range, so this record shows only that nothing clips up to 20 kOhm. The linearity of the circuit comes from the linearity bench on transistors.
 

@@ -21,7 +21,7 @@ set switch_l 0.13
 set unit_c 11.6
 set hold_c 36.5
 set load_c 28
-set bw_c 21.6
+set bw_c 15.6
 
 # unit pitch leaves 2.6 um between bottom plates and 4.2 um between top plates
 set pitch [expr {$unit_c + 3.8}]

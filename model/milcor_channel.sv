@@ -6,7 +6,7 @@ module milcor_channel #(
   parameter real R_DISCHARGE  = 3.0e3,     // 0.5 / 0.13 um nmos, gate at 1.2 V
   parameter real V_COMPLIANCE = 1.0,       // mirror headroom, reached by an open pin
   parameter real PGA_LOAD     = 1.18e-12,  // cap_cmim 28 x 28 um
-  parameter real PGA_BW_LOAD  = 0.70e-12,  // cap_cmim 21.6 x 21.6 um, switched in at bw = 0
+  parameter real PGA_BW_LOAD  = 0.365e-12, // cap_cmim 15.6 x 15.6 um, switched in at bw = 0
   parameter real PGA_LOW      = 0.05,      // output swing, typical
   parameter real PGA_HIGH     = 0.95,
   parameter real OUT_LOW      = 0.02,
