@@ -167,6 +167,8 @@ Whole circuit on the extracted blocks
 
 With the PGA and the integrator given their layouts in signoff/milcor.toml, the first 60 us of a whole-circuit transient at tt took 4 min 16 s against 2 min 4 s on the schematics, and the eight system runs of a whole signoff run were still going after 37 CPU minutes each. The extracted netlists hold one device for every drawn finger: the PGA has 308 PMOS against 5 in its schematic, because its tail is 288 fingers of 0.3 um, and the integrator 236 MOS against 92, with 660 parasitic capacitors. Each of those devices is evaluated at every iteration, and the evaluation takes about 90 % of a transient's CPU time. At that cost CI would need more than its two hours, so the whole circuit is judged on the schematics, and the drawn blocks are signed off alone with their loop rows on the extraction.
 
+The current sources were then redrawn in 4.8 um fingers: the PGA tail as 18 fingers, the integrator's M0 and M6 as 2 and 8. Mirrored from the 0.3 um fingers of the iref diode, such a finger carries 25 % to 37 % less current per micron (an operating point at tt, ss_cold and ff_hot, l = 10 um, gates on the iref diode at 1 uA, drains at 0.6 V), so the tails now mirror a 4.8 um finger diode of their own in the bias cell. Two vbn fingers feed it through a cascode whose gate diode sits above M4, which holds the sink at the drain voltage of M4. Without that cascode the copy ran 6 % to 14 % high, because the sink's drain sat 0.2 V to 0.7 V above M4's. An operating point of the bias cell with the tails' drains held at vdd - 0.35 V (PGA), vdd - 0.45 V (M0) and 0.5 V (M6) gives tail currents within 0.4 %, 0.6 % and 0.7 % of the 0.3 um mirrors at tt, ss_cold and ff_hot. The extracted PGA now holds 38 PMOS and 29 NMOS against 308 and 29, and the integrator 86 MOS against 236 (``signoff extract signoff/pga.toml pga`` and ``signoff extract signoff/integrator.toml integrator``). A whole-circuit transient on these extractions has not been timed yet.
+
 Where a whole-circuit transient spends its time
 -----------------------------------------------
 

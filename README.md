@@ -16,7 +16,7 @@ The datasheet, with pins, timing, the electrical characteristics at every corner
 
 ## Results
 
-The figures below are on the schematics with estimated wire loads between the blocks. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and are signed off on their own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, with zero DRC errors, an LVS match and their loop rows on the extracted layout. The whole circuit in signoff/milcor.toml still simulates their schematics, because a transient of the whole circuit with both blocks extracted took about twice the CPU time, which CI's time cannot carry. The noise row is also run on both blocks extracted, in `signoff run signoff/core.toml`, which gave 27.3, 24.9 and 31.8 uV at tt, ss_cold and ff_hot (32.9 uV at ff_hot on the schematics); signoff counts that row as met on the schematic because the bias and excitation cells around the two blocks are not drawn. The channel model's own figures are in doc/model.rst.
+The figures below are on the schematics with estimated wire loads between the blocks. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and are signed off on their own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, with zero DRC errors, an LVS match and their loop rows on the extracted layout. The whole circuit in signoff/milcor.toml still simulates their schematics, because a transient of the whole circuit with both blocks extracted took about twice the CPU time, which CI's time cannot carry, while their current sources were drawn in 0.3 um fingers. They are now drawn in 4.8 um fingers, and the whole circuit on the extraction has not been timed again. The noise row is also run on both blocks extracted, in `signoff run signoff/core.toml`, which gave 27.3, 24.9 and 31.8 uV at tt, ss_cold and ff_hot (32.9 uV at ff_hot on the schematics); signoff counts that row as met on the schematic because the bias and excitation cells around the two blocks are not drawn. The channel model's own figures are in doc/model.rst.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -51,10 +51,14 @@ The flow's power report, at its default switching activity, gives the controller
 
 | Block | Script | Area | Loop row on the extracted layout, tt / ss_cold / ff_hot |
 |---|---|---|---|
-| PGA | layout/pga.tcl | 45158 um^2 | phase margin 90.9 / 96.3 / 90.7 deg at bw = 0 and 91.1 / 99.3 / 91.1 deg at bw = 1 |
-| integrator | layout/integrator.tcl | 52740 um^2 | phase margin 68.0 / 69.2 / 65.2 deg, worst of transfer at M = 16, hold and auto-zero |
+| PGA | layout/pga.tcl | 34615 um^2 | phase margin 90.9 / 97.5 / 90.6 deg at bw = 0 and 91.0 / 99.3 / 90.9 deg at bw = 1 |
+| integrator | layout/integrator.tcl | 46705 um^2 | phase margin 69.0 / 70.0 / 66.3 deg, worst of transfer at M = 16, hold and auto-zero |
+
+The figures come from `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml` on the sources of commit 7f522bc.
 
 The PGA's input pair is one row of 18 fingers (dummy, 4 A, 8 B, 4 A, dummy), and Cin and Cf are a 5 x 5 array of 200 fF units with Cf in the centre and a ring of dummies. The integrator's banks and Cf are 48 units of 8.2 um in an 8 x 6 array, each group point-symmetric about the centre and bank B mirrored from bank A, inside a ring of 32 dummy units. Pictures: doc/pga_layout.png and doc/integrator_layout.png (`make doc/pga_layout.png doc/integrator_layout.png`). A planted layout fault (the input pair's drains exchanged) is caught by LVS in signoff/pga.toml.
+
+The current sources are drawn in 4.8 um fingers: the PGA tail as one row of 18 and the integrator's M0 and M6 as rows of 2 and 8. They mirror a diode of the same finger width in the bias cell (M6, fed from vbn), because a 4.8 um finger carries 25 % to 37 % less current per micron than the 0.3 um fingers of the iref diode, which stay as they are for the excitation array. The extracted PGA holds 38 PMOS and 29 NMOS (337 MOS with the 0.3 um tail), and the integrator 28 PMOS and 58 NMOS (236 MOS before). The new diode branch draws 0.49 uA more from the supply, which the supply_current figure above does not yet contain.
 
 ## Tools
 
@@ -88,7 +92,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 
 ## CPU time
 
-The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s). In a 30 us start-up at tt, 90 % of the CPU time went into evaluating the devices, and nearly all timepoints lay within 100 ns of a clock edge. The system and linearity benches run with a charge tolerance of 3e-14 C, which cut that start-up's iterations from 12352 to 9171 and moved their figures at tt by under a tenth of their margins. The offset bench keeps the default, because its figures moved by up to 30 uV. With the PGA and the integrator extracted, a transient takes about twice the CPU time, because the extraction holds one device for every drawn finger, so the whole circuit is judged on the schematics. The profile and the ways tried to cut the time (a toggle-driven delay line, larger charge tolerances, restoring trtol) are in doc/failures.rst.
+The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s). In a 30 us start-up at tt, 90 % of the CPU time went into evaluating the devices, and nearly all timepoints lay within 100 ns of a clock edge. The system and linearity benches run with a charge tolerance of 3e-14 C, which cut that start-up's iterations from 12352 to 9171 and moved their figures at tt by under a tenth of their margins. The offset bench keeps the default, because its figures moved by up to 30 uV. With the PGA and the integrator extracted in their earlier 0.3 um fingers, a transient took about twice the CPU time, because the extraction holds one device for every drawn finger, so the whole circuit is judged on the schematics. The profile and the ways tried to cut the time (a toggle-driven delay line, larger charge tolerances, restoring trtol) are in doc/failures.rst.
 
 | Bench | Runs in `signoff run` | Transient | Minutes per run | Minutes in all |
 |---|---|---|---|---|
