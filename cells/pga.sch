@@ -37,8 +37,8 @@ C {lab_pin.sym} 1520 -200 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=Ch model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 0 {name=l21 lab=inp}
 C {lab_pin.sym} 1800 -170 0 0 {name=l22 lab=vss}
-T {tail 4.4 uA, 288 fingers of the reference} -80 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M0 l=10u w=86.4u ng=288 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 4.4 uA, 18 fingers of the 4.8 um tail diode in bias} -80 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M0 l=10u w=86.4u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=tail}
@@ -91,8 +91,8 @@ T {1.2 pF fixed load, sets the high bandwidth and so the noise} 1120 320 0 0 0.2
 C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=Cl model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 0 {name=l73 lab=out}
 C {lab_pin.sym} 1200 430 0 0 {name=l74 lab=vss}
-T {0.7 pF low bandwidth load, switched at its bottom plate} 1420 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=Cbw model=cap_cmim w=21.6u l=21.6u m=1 spiceprefix=X}
+T {0.37 pF low bandwidth load, switched at its bottom plate, small enough that the loop settles a bank at ff_wcs} 1420 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=Cbw model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 0 {name=l67 lab=out}
 C {lab_pin.sym} 1500 430 0 0 {name=l68 lab=bwb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -38,6 +38,15 @@ Low-bandwidth settling at 2 pi fC T_CMS of 5.9
 
 A 1.2 pF bandwidth load gave a PGA loop crossover of 188 kHz at tt, so 2 pi fC T_CMS was 5.9 against the 6 that the settling needs. The load is now 0.8 pF, which gives 6.6 or more over the three corners.
 
+Low-bandwidth settling at ff_wcs
+--------------------------------
+
+At the crossing ff_wcs (ff MOS, 1.32 V, 85 C, wcs passives) the PGA loop at ``bw = 0`` reached 2 pi fC T_CMS of 5.60 against 6 (``signoff sim crossings/milcor.toml pga_loop --corner ff_wcs``, extracted PGA), because the pair's gm/Id falls at 85 C while the wcs capacitors are at their largest. Cbw was reduced from 21.6 um (0.70 pF) to 15.6 um (0.37 pF). The same command then gives 6.19 at ff_wcs and 9.97 at ss_bcs, and ``signoff sim signoff/milcor.toml pga_loop --corner C`` on the schematics gives 8.47, 9.65 and 7.87 at tt, ss_cold and ff_hot, with phase margins of 92.8 deg or more. The bandwidth bit now lowers the crossover by 12 % at tt instead of 21 %.
+
+The cost is in the noise at ``bw = 0``. ``signoff sim signoff/milcor.toml noise --corner C --at bw=0`` reads 27.43, 24.68 and 32.26 uV at tt, ss_cold and ff_hot, against 27.05, 24.25 and 31.86 uV with the larger load. Nothing changes at ``bw = 1``.
+
+A tripled Cbw now reads 6.81 at tt and 6.35 at ff_hot and no longer misses the settling row, so the planted fault draws Cbw five times too large (tests/faults/bw_load_fivefold.patch), which reads 5.70 at tt and 5.33 at ff_hot. Interpolated between these runs, a tripled load misses the row only while ff_wcs stays within about 0.4 % of 6.
+
 Controller stepped twice a cycle in co-simulation
 -------------------------------------------------
 
@@ -157,6 +166,8 @@ Whole circuit on the extracted blocks
 -------------------------------------
 
 With the PGA and the integrator given their layouts in signoff/milcor.toml, the first 60 us of a whole-circuit transient at tt took 4 min 16 s against 2 min 4 s on the schematics, and the eight system runs of a whole signoff run were still going after 37 CPU minutes each. The extracted netlists hold one device for every drawn finger: the PGA has 308 PMOS against 5 in its schematic, because its tail is 288 fingers of 0.3 um, and the integrator 236 MOS against 92, with 660 parasitic capacitors. Each of those devices is evaluated at every iteration, and the evaluation takes about 90 % of a transient's CPU time. At that cost CI would need more than its two hours, so the whole circuit is judged on the schematics, and the drawn blocks are signed off alone with their loop rows on the extraction.
+
+The current sources were then redrawn in 4.8 um fingers: the PGA tail as 18 fingers, the integrator's M0 and M6 as 2 and 8. Mirrored from the 0.3 um fingers of the iref diode, such a finger carries 25 % to 37 % less current per micron (an operating point at tt, ss_cold and ff_hot, l = 10 um, gates on the iref diode at 1 uA, drains at 0.6 V), so the tails now mirror a 4.8 um finger diode of their own in the bias cell. Two vbn fingers feed it through a cascode whose gate diode sits above M4, which holds the sink at the drain voltage of M4. Without that cascode the copy ran 6 % to 14 % high, because the sink's drain sat 0.2 V to 0.7 V above M4's. An operating point of the bias cell with the tails' drains held at vdd - 0.35 V (PGA), vdd - 0.45 V (M0) and 0.5 V (M6) gives tail currents within 0.4 %, 0.6 % and 0.7 % of the 0.3 um mirrors at tt, ss_cold and ff_hot. The extracted PGA now holds 38 PMOS and 29 NMOS against 308 and 29, and the integrator 86 MOS against 236 (``signoff extract signoff/pga.toml pga`` and ``signoff extract signoff/integrator.toml integrator``). A whole-circuit transient on these extractions has not been timed yet.
 
 Where a whole-circuit transient spends its time
 -----------------------------------------------
