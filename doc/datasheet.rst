@@ -172,7 +172,7 @@ The view column says what was simulated. Schematic means the leaf cells as netli
    * - F
      - ``make model-noise`` with tests/cases/model/tt.params, recorded in doc/model.rst and run again on commit 1208028 with the same figures
    * - G
-     - ``signoff sim signoff/milcor.toml model --corner C`` and ``signoff sim signoff/milcor.toml model_reading --corner C`` on the schematics, in the branch that built the model bench (doc/model.rst, Results), before the system bench's charge tolerance of 3e-14 C, which the model bench's whole-circuit run shares, was taken
+     - ``signoff sim signoff/milcor.toml model --corner C`` on the schematics of commit 7eb6b4c, before the PGA's bandwidth load was reduced
 
 Rows of the specification:
 
@@ -258,9 +258,9 @@ Rows of the specification:
      - C
    * - noise_best_m (stretch), best M and bandwidth, each corner's own fit
      - at most 30 uV
-     - 21.8 uV at M = 16, bw = 0
-     - 19.4 uV at M = 16, bw = 0
-     - 24.8 uV at M = 16, bw = 0
+     - 23.5 uV at M = 16, bw = 0
+     - 20.7 uV at M = 16, bw = 0
+     - 26.8 uV at M = 16, bw = 0
      - model
      - G
    * - noise_best_m (stretch), with tests/cases/model/tt.params
@@ -300,9 +300,9 @@ Rows of the specification:
      - C
    * - model_agreement, calibrated mid-scale reading
      - at most 1 % FS
-     - 0.464 % FS
-     - 0.088 % FS
-     - 0.295 % FS
+     - 0.478 % FS
+     - 0.093 % FS
+     - 0.304 % FS
      - model against schematic
      - G
    * - logic_bench, failures
@@ -357,8 +357,8 @@ Rows of the project:
      - A
    * - model_midscale, the model's calibrated 10 kOhm reading
      - at most 2 % FS
-     - 0.593 % FS
-     - 0.124 % FS
+     - 0.601 % FS
+     - 0.125 % FS
      - 0.774 % FS
      - model
      - G

@@ -449,6 +449,12 @@ The model's noise over M and bandwidth at 20 kOhm (uV, 400 frames, seed 1):
      - 24.79
      - 25.42
 
+The same command on commit 7eb6b4c, whose model draws the bank's kT/C at the end of the sample
+and of the transfer, gave a model_agreement of 0.478, 0.093 and 0.304 % FS, a best noise of
+23.48, 20.74 and 26.77 uV (M = 16, bw = 0, seed 1) and a model mid-scale error of 0.601,
+0.125 and 0.774 % FS at tt, ss_cold and ff_hot, with the same trim codes and fitted E as
+above. The PGA's bandwidth load was reduced after that run, which raises fC at bw = 0.
+
 The fitted E lies within 4 % of 1 at every corner and above 1 only at ff_hot, by 0.011, so
 e_exceeds_one is 1 there and 0 at tt and ss_cold. This agrees with the kit's flicker
 exponent of 1.0.

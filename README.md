@@ -35,13 +35,13 @@ The figures below are on the schematics with estimated wire loads between the bl
 
 Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst.
 
-The channel model's rows come from the model bench (benches/model.tcl), which simulates the blocks at the corner, runs the model on their parameters and runs the whole circuit on transistors for the comparison. Its figures below are from `signoff sim signoff/milcor.toml model --corner C` and `signoff sim signoff/milcor.toml model_reading --corner C` on the schematics (doc/model.rst has the block figures and the whole noise table).
+The channel model's rows come from the model bench (benches/model.tcl), which simulates the blocks at the corner, runs the model on their parameters and runs the whole circuit on transistors for the comparison. Its figures below are from `signoff sim signoff/milcor.toml model --corner C` on the schematics of commit 7eb6b4c, before the bandwidth load was reduced (doc/model.rst has the block figures and the whole noise table).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| model_agreement: calibrated 10 kOhm reading, model against transistors | 1 % FS | 0.464 % FS | 0.088 % FS | 0.295 % FS | met |
-| noise_best_m: lowest model noise over M and bw (stretch), at M = 16, bw = 0 | 30 uV | 21.8 uV | 19.4 uV | 24.8 uV | met |
-| model_midscale: the model's calibrated 10 kOhm reading (project row) | 2 % FS | 0.593 % FS | 0.124 % FS | 0.774 % FS | met |
+| model_agreement: calibrated 10 kOhm reading, model against transistors | 1 % FS | 0.478 % FS | 0.093 % FS | 0.304 % FS | met |
+| noise_best_m: lowest model noise over M and bw (stretch), at M = 16, bw = 0 | 30 uV | 23.5 uV | 20.7 uV | 26.8 uV | met |
+| model_midscale: the model's calibrated 10 kOhm reading (project row) | 2 % FS | 0.601 % FS | 0.125 % FS | 0.774 % FS | met |
 
 The flicker noise of the PGA's .noise spectrum, fitted from a few hundred hertz up to fC/4, has an exponent E of 0.975 +- 0.007 at tt, 0.964 +- 0.002 at ss_cold and 1.011 +- 0.002 at ff_hot. E exceeds 1 only at ff_hot, and there by about 0.01, so on this process the PGA's 1/f noise is close to the E = 1 of the plain 1/f law, and the model's noise table has its lowest figure at M = 16 at every corner.
 
