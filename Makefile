@@ -42,12 +42,12 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/pga.mag build/layout/integrator/integrator.mag
 
-build/layout/pga.mag: layout/pga.tcl
+build/layout/pga.mag: layout/pga.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pga.tcl </dev/null
 	@test -f build/layout/pga.gds || { echo "magic wrote no pga.gds"; exit 1; }
 
 # the integrator writes into its own folder, since each script clears its folder's .mag files
-build/layout/integrator/integrator.mag: layout/integrator.tcl layout/extblock.py
+build/layout/integrator/integrator.mag: layout/integrator.tcl layout/draw.tcl layout/extblock.py
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl </dev/null
 	@test -f build/layout/integrator/integrator.gds || { echo "magic wrote no integrator.gds"; exit 1; }
 
