@@ -173,6 +173,8 @@ The view column says what was simulated. Schematic means the leaf cells as netli
      - ``make model-noise`` with tests/cases/model/tt.params, recorded in doc/model.rst and run again on commit 1208028 with the same figures
    * - G
      - ``signoff sim signoff/milcor.toml model --corner C`` on the schematics of commit 7eb6b4c, before the PGA's bandwidth load was reduced
+   * - H
+     - ``signoff sim signoff/milcor.toml exc --corner tt`` with its five mismatch samples, on the sources of commit 076fd5b (bias with the 4.8 um finger diode)
 
 Rows of the specification:
 
@@ -392,11 +394,11 @@ Rows of the project:
      - C
    * - exc_step_max_mismatch, 5 samples
      - at most 0.5 %
-     - 0.508 to 0.591 %, unmet
+     - 0.511 to 0.629 %, unmet
      -
      -
      - schematic
-     - B
+     - H
    * - pga_settling, 2 pi fC T_CMS at bw = 0 / 1
      - at least 6
      - 7.62 / 9.64

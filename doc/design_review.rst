@@ -111,7 +111,7 @@ The plan was reviewed before design work began. Each line gives the failing case
      - The carry step of the binary trim has a sigma near 0.05 % of the excitation, so a step over 0.5 % is likely in mismatch.
      - specification requirement at risk
      - None within a 6-bit binary array that spans +-15 %. Every step must lie between 0.476 % and 0.5 %, within 0.012 % of the nominal 0.49 %, which at the 31 to 32 carry needs a finger current matched to about 0.1 % (some 7600 um^2 of mirror). The gain error after trim, which the trim serves, is within the specification in every sample.
-     - row exc_step_max_mismatch (0.508 % to 0.591 % over five samples), listed in signoff/pending
+     - row exc_step_max_mismatch (0.511 % to 0.629 % over five samples since the bias cell gained its 4.8 um finger diode, 0.508 % to 0.591 % before), listed in signoff/pending
    * - C10
      - A flipped sign of the exponent in alpha_1/f passed every noise test.
      - noise integrator untested there

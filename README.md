@@ -31,7 +31,7 @@ The figures below are on the schematics with estimated wire loads between the bl
 | weights_m: 20 kOhm at M = 2, 4, 8 and 16 against M = 1 (project row) | 1 % | 0.008 % to 0.154 % | | | met |
 | weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.029 % | | | met |
 | open_sense: sense pin open (project row) | above 500 mV | 909.8 mV | | | met |
-| exc_step_max_mismatch: largest trim step over 5 samples (project row) | 0.5 % | 0.508 % to 0.591 % (sim) | | | unmet, listed |
+| exc_step_max_mismatch: largest trim step over 5 samples (project row) | 0.5 % | 0.511 % to 0.629 % (sim, commit 076fd5b) | | | unmet, listed |
 
 Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst.
 
