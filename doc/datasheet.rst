@@ -170,11 +170,13 @@ The view column says what was simulated. Schematic means the leaf cells as netli
    * - E
      - ``signoff sim signoff/milcor.toml flow``, from the README's flow paragraph
    * - F
-     - ``make model-noise`` with tests/cases/model/tt.params, recorded in doc/model.rst and run again on commit 1208028 with the same figures
+     - ``make model-noise`` with tests/cases/model/tt.params, recorded in doc/model.rst, last run on the sources of commit 7f522bc with the 0.37 pF bandwidth load
    * - G
      - ``signoff sim signoff/milcor.toml model --corner C`` on the schematics of commit 7eb6b4c, before the PGA's bandwidth load was reduced
    * - H
      - ``signoff sim signoff/milcor.toml exc --corner tt`` with its five mismatch samples, on the sources of commit 076fd5b (bias with the 4.8 um finger diode)
+   * - I
+     - ``signoff sim signoff/milcor.toml pga_loop --corner C`` on the sources of commit 7f522bc, with the 0.37 pF bandwidth load (bw = 0 figures)
 
 Rows of the specification:
 
@@ -267,7 +269,7 @@ Rows of the specification:
      - G
    * - noise_best_m (stretch), with tests/cases/model/tt.params
      - at most 30 uV
-     - 24.29 uV at M = 16, bw = 0
+     - 24.56 uV at M = 16, bw = 0
      -
      -
      - model
@@ -401,11 +403,11 @@ Rows of the project:
      - H
    * - pga_settling, 2 pi fC T_CMS at bw = 0 / 1
      - at least 6
-     - 7.62 / 9.64
-     - 8.60 / 11.32
-     - 7.08 / 8.94
+     - 8.47 / 9.64
+     - 9.65 / 11.32
+     - 7.87 / 8.94
      - schematic
-     - C
+     - C and I
    * - pga_reset_phase_margin, worst of no bank and a bank, worse bw
      - at least 55 deg
      - 64.0 deg
@@ -458,32 +460,32 @@ The channel model gives the input-referred noise of a 20 kOhm reading as the rms
      - bw = 1, model
      - bw = 1, estimate
    * - 1
-     - 53.08 uV
-     - 52.05 uV
+     - 55.23 uV
+     - 54.17 uV
      - 58.01 uV
      - 56.92 uV
    * - 2
-     - 40.70 uV
-     - 40.03 uV
+     - 42.13 uV
+     - 41.40 uV
      - 43.99 uV
      - 43.19 uV
    * - 4
-     - 30.59 uV
-     - 32.14 uV
+     - 31.37 uV
+     - 32.99 uV
      - 32.40 uV
      - 34.11 uV
    * - 8
-     - 27.95 uV
-     - 27.11 uV
+     - 28.47 uV
+     - 27.61 uV
      - 29.16 uV
      - 28.28 uV
    * - 16
-     - 24.29 uV
-     - 23.99 uV
+     - 24.56 uV
+     - 24.27 uV
      - 24.91 uV
      - 24.65 uV
 
-The noise falls with M up to 16 at both bandwidths, so these parameters show no optimum below M = 16. Low bandwidth is 2 to 9 % quieter than high bandwidth, since the PGA's lower corner passes less of its white noise. doc/noise.png plots the table.
+The noise falls with M up to 16 at both bandwidths, so these parameters show no optimum below M = 16. Low bandwidth is 1 to 5 % quieter than high bandwidth, since the PGA's lower corner passes less of its white noise. doc/noise.png plots the table.
 
 The transistor-level figure is the noise bench. It runs .noise on the PGA output with the excitation on the pin and on the dump, weights the dump spectrum by ``|G_CMS(f)|^2`` and the excitation's share by the average of the M on-samples, and adds the kT/C of the bank, the integrator's Cf and the offset store at the corner. It is an estimate, since ngspice has no periodic noise analysis. At M = 8 and high bandwidth it gives 27.30 / 24.86 / 31.79 uV at tt / ss_cold / ff_hot on the extracted PGA and integrator (run D), and 27.87 / 25.22 / 32.91 uV on schematics (run C). At tt the schematic figure is the root-sum-square of 19.8 uV from the CMS-weighted spectrum, 7.3 uV from the excitation and 18.2 uV of kT/C. The model's 29.16 uV at the same setting lies 4.6 % above the schematic bench at tt. Note that the model holds no noise of the excitation or the references.
 
