@@ -166,7 +166,7 @@ The view column says what was simulated. Schematic means the leaf cells as netli
    * - C
      - ``signoff sim signoff/milcor.toml BENCH --corner C`` (``--samples 0`` for exc) on the sources of commit 1208028, for the exc, pga_loop, pga_reset_loop, vzero_loop, int_loop, noise and logic benches
    * - D
-     - ``signoff run signoff/pga.toml``, ``signoff run signoff/integrator.toml`` and ``signoff run signoff/core.toml`` on the sources of commit 1208028, with zero DRC errors and an LVS match on both blocks
+     - ``signoff run signoff/pga.toml`` and ``signoff run signoff/integrator.toml`` on the sources of commit 7f522bc (current sources in 4.8 um fingers, 0.37 pF bandwidth load), with zero DRC errors and an LVS match on both blocks, and ``signoff run signoff/core.toml`` on the sources of commit 1208028 for the noise on the extracted blocks
    * - E
      - ``signoff sim signoff/milcor.toml flow``, from the README's flow paragraph
    * - F
@@ -276,9 +276,9 @@ Rows of the specification:
      - F
    * - pga_phase_margin, bw = 0 / 1
      - at least 55 deg
-     - 90.9 / 91.1 deg
-     - 96.3 / 99.3 deg
-     - 90.7 / 91.1 deg
+     - 90.9 / 91.0 deg
+     - 97.5 / 99.3 deg
+     - 90.6 / 90.9 deg
      - extracted
      - D
    * - pga_phase_margin, whole-circuit bench, bw = 0 / 1
@@ -290,9 +290,9 @@ Rows of the specification:
      - C
    * - integrator_phase_margin, worst of transfer at M = 16, hold and auto-zero
      - at least 55 deg
-     - 68.0 deg
-     - 69.2 deg
-     - 65.2 deg
+     - 69.0 deg
+     - 70.0 deg
+     - 66.3 deg
      - extracted
      - D
    * - integrator_phase_margin, whole-circuit bench
@@ -444,7 +444,7 @@ Rows of the project:
      - routed controller
      - E
 
-The largest trim step over mismatch is unmet and listed in signoff/pending. Holding every step of a 6-bit binary trim under 0.5 % needs the 31 to 32 carry matched to about 0.1 %, and the gain error after trim, which the trim serves, stays within its limit in every run above. The extracted PGA alone (run D) gives 2 pi fC T_CMS of 7.17 / 8.86 at tt, 7.79 / 9.83 at ss_cold and 6.70 / 8.29 at ff_hot for bw = 0 / 1. The vzero buffer holds vzero at 274, 301 and 247 mV at tt, ss_cold and ff_hot (vzero_loop, run C).
+The largest trim step over mismatch is unmet and listed in signoff/pending. Holding every step of a 6-bit binary trim under 0.5 % needs the 31 to 32 carry matched to about 0.1 %, and the gain error after trim, which the trim serves, stays within its limit in every run above. The extracted PGA alone (run D) gives 2 pi fC T_CMS of 7.90 / 8.88 at tt, 8.63 / 9.81 at ss_cold and 7.42 / 8.33 at ff_hot for bw = 0 / 1. The vzero buffer holds vzero at 274, 301 and 247 mV at tt, ss_cold and ff_hot (vzero_loop, run C).
 
 Noise
 -----
@@ -537,10 +537,10 @@ The PGA and the integrator with their capacitors are drawn by Magic Tcl scripts 
      - Area
      - Picture
    * - PGA
-     - 45158 um^2
+     - 34615 um^2
      - doc/pga_layout.png
    * - integrator
-     - 52740 um^2
+     - 46705 um^2
      - doc/integrator_layout.png
 
 .. image:: pga_layout.png
