@@ -100,7 +100,7 @@ transfer: netlists rtl layout
 	@grep -h "^transfer\|^Not" build/transfer/*.log
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-CROSSING_BENCHES = exc pga_loop pga_reset_loop vzero_loop int_loop noise
+CROSSING_BENCHES = exc pga_loop pga_reset_loop vzero_loop int_loop noise comparator clkgen
 
 crossings: netlists rtl layout
 	@mkdir -p build/crossings
