@@ -193,9 +193,12 @@ cwmux_refr mux_refr 0 5f
 cwdis dis 0 5f
 cwbw_lo bw_lo 0 5f
 
+* the supply node is avdd, because ngspice turns a node named like the vdd parameter into that
+* parameter when it stands far along a long instance line
 vdd avdd 0 {vdd}
-vhi hi_src 0 {vdd}
-rhi hi_src hi 1k
+
+* static inputs inactive through 1 kohm
+vhi hi 0 {vdd}
 rpga_rst_n hi pga_rst_n 1k
 rint_rst_n hi int_rst_n 1k
 rstrobe_n hi strobe_n 1k

@@ -26,6 +26,8 @@ cadc1 adc1 0 2p
 radc2 vzero adc2 1k
 cadc2 adc2 0 2p
 
+* the supply node is avdd, because ngspice turns a node named like the vdd parameter into that
+* parameter when it stands far along a long instance line
 vdd avdd 0 {vdd}
 iref iref 0 1u
 ven en_src 0 {vdd}
