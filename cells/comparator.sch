@@ -68,23 +68,8 @@ C {lab_pin.sym} 20 140 2 0 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M12 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 2 0 {name=l45 lab=foot}
 C {lab_pin.sym} -20 300 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} 20 330 2 0 {name=l47 lab=foot2}
+C {lab_pin.sym} 20 330 2 0 {name=l47 lab=vss}
 C {lab_pin.sym} 20 300 2 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=M17 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 430 2 0 {name=l71 lab=foot2}
-C {lab_pin.sym} -20 460 0 0 {name=l72 lab=vdd}
-C {lab_pin.sym} 20 490 2 0 {name=l73 lab=foot3}
-C {lab_pin.sym} 20 460 2 0 {name=l74 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=M18 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 590 2 0 {name=l75 lab=foot3}
-C {lab_pin.sym} -20 620 0 0 {name=l76 lab=vdd}
-C {lab_pin.sym} 20 650 2 0 {name=l77 lab=foot4}
-C {lab_pin.sym} 20 620 2 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M19 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 2 0 {name=l79 lab=foot4}
-C {lab_pin.sym} -20 780 0 0 {name=l80 lab=vdd}
-C {lab_pin.sym} 20 810 2 0 {name=l81 lab=vss}
-C {lab_pin.sym} 20 780 2 0 {name=l82 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M13 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -390 2 0 {name=l49 lab=set}
 C {lab_pin.sym} 580 -420 0 0 {name=l50 lab=dn}
@@ -115,7 +100,7 @@ C {lab_pin.sym} 840 -200 0 0 {name=l69 lab=out}
 C {lab_pin.sym} 960 -220 2 0 {name=l70 lab=outb}
 T {precharge and pmos latch} -120 -480 0 0 0.2 0.2 {}
 T {25 um2 each for offset} -60 -40 0 0 0.2 0.2 {}
-T {The tail is five long devices in series. Its small current keeps the
+T {The tail is two long devices in series. Its small current keeps the
 input pair in weak inversion until the latch decides, so little gate
 charge is drawn from inp before the decision.} 80 120 0 0 0.2 0.2 {}
 T {Long inverters sense dn and dp, because these fall slowly with
