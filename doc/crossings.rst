@@ -3,7 +3,7 @@ Corner crossings
 
 CI runs every row at tt, ss_cold and ff_hot. The crossings below are the other combinations that the specification's ranges allow, run once outside CI with `make crossings`, which runs each block's shortest bench and writes its log to build/crossings/. Fast and hot at low supply is the ff_hot corner of signoff/milcor.toml at 1.08 V (`--at vdd=1.08`). Passives against transistors are the corners of crossings/milcor.toml: ss_bcs (ss MOS, 1.08 V, -20 C, bcs resistors and capacitors) and ff_wcs (ff MOS, 1.32 V, 85 C, wcs resistors and capacitors).
 
-The run was made on commit 3a474b6, where both configurations judged the PGA and the integrator on their extracted layouts and the other blocks on their schematics. The noise bench at ff_hot and 1.08 V finished after the next commit and ran on the schematics.
+The run was made on commit 3a474b6, where both configurations judged the PGA and the integrator on their extracted layouts and the other blocks on their schematics. The noise bench at ff_hot and 1.08 V finished after the next commit and ran on the schematics. The comparator and clkgen benches came later and were run with the same four commands of `make crossings` for those two benches alone, the comparator on commit db68886 and the clock generator on commit 7ea16c2, whose clkgen cell and bench are those of db68886. At ss_bcs and ff_wcs the comparator bench drives the comparator from the extracted integrator.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,59 @@ The run was made on commit 3a474b6, where both configurations judged the PGA and
      - 33.0 uV
      - 26.5 uV
      - 29.4 uV
+   * - comparator_offset (comparator)
+     - **1.25 mV, missed**
+     - **1.37 mV, missed**
+     - 1.05 mV
+     - **1.30 mV, missed**
+   * - comparator_hysteresis (comparator)
+     - 0.03 mV
+     - -0.03 mV
+     - -0.03 mV
+     - 0.03 mV
+   * - comparator_decision at half a trim step (comparator)
+     - 67 ns
+     - 156 ns
+     - 58 ns
+     - 104 ns
+   * - comparator_decides (comparator)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - clkgen_open_order (clkgen)
+     - 0.13 ns
+     - 0.21 ns
+     - 0.13 ns
+     - 0.17 ns
+   * - clkgen_close_order (clkgen)
+     - 0.37 ns
+     - 0.34 ns
+     - 0.37 ns
+     - 0.26 ns
+   * - clkgen_bank_overlap (clkgen)
+     - 6.60 ns
+     - 5.28 ns
+     - 5.73 ns
+     - 4.96 ns
+   * - clkgen_transfer_overlap (clkgen)
+     - 7.54 ns
+     - 6.13 ns
+     - 6.67 ns
+     - 5.61 ns
+   * - clkgen_control_margin (clkgen)
+     - 1.28 ns
+     - 0.92 ns
+     - 1.28 ns
+     - 0.68 ns
+   * - clkgen_delay (clkgen)
+     - 9.38 ns
+     - 7.48 ns
+     - 8.51 ns
+     - 6.63 ns
 
 The exc runs at ss_cold and at ff_hot and 1.08 V also ran the five mismatch samples of the row exc_step_max_mismatch, whose largest step was 0.511 % to 0.579 % and 0.507 % to 0.565 %, as at tt (see the design review, C9).
 
-One crossing misses a row. At ff_wcs, with fast transistors, 85 C and the largest capacitors, the PGA's loop at low bandwidth reaches 2 pi fC T_CMS of only 5.58 against 6, so a bank settles its kick to about 0.4 % instead of 0.25 %. The residual is a gain error that the calibration at the same bandwidth removes, but the case is not mended and stands in signoff/pending (crossings). The comparator and the clock generator have no bench shorter than a whole-circuit transient and were not run at the crossings.
+The PGA misses one row at one crossing. At ff_wcs, with fast transistors, 85 C and the largest capacitors, the PGA's loop at low bandwidth reaches 2 pi fC T_CMS of only 5.58 against 6, so a bank settles its kick to about 0.4 % instead of 0.25 %. The residual is a gain error that the calibration at the same bandwidth removes, but the case is not mended and stands in signoff/pending (crossings).
+
+The comparator misses its offset row at three crossings, as it does at all three corners of CI (1.49, 1.25 and 1.54 mV at tt, ss_cold and ff_hot). Its trip point lies 1.25 to 1.37 mV above vcal, against half a trim step (1.225 mV), because the evaluation pulls the integrator's output down while vcal recovers through its 1 kohm. The figure is about half a step of gain error (0.25 % to 0.27 %) in the calibration. A longer tail brought it to 0.83 to 1.05 mV at every corner and crossing, but one whole-circuit mismatch sample then stopped with 'timestep too small', so the change was not kept (doc/failures.rst). The row is listed in signoff/pending. Every other comparator row and every clock-generator row is met at every crossing, with the blanking nested as drawn: the zero switches open first and close last, the summing-node switches next, and the sampling gates open last and close first.

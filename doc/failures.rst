@@ -198,3 +198,10 @@ A failing logic case voided the logic bench
 -------------------------------------------
 
 Under signoff, the controller's test runner exited with an error on any failing case other than the reset cases, which voids the run, so a planted search fault would have been a crash and not a catch. Every verdict now reaches the failures figure and the runner exits 0 under signoff, while `make test-rtl` still stops on a failure. Three case names of the new bench, which repeated names of the controller's own tests, were renamed at the same time.
+
+Comparator threshold moved by the integrator's output impedance
+---------------------------------------------------------------
+
+The comparator bench strobes the comparator on the integrator output in hold, with the ADC on vout and vcal through 1 kohm, and finds its trip point by bisection after a low and after a high decision. With the tail of two 0.15/10 um devices the trip point lies 1.49, 1.25 and 1.54 mV above vcal at tt, ss_cold and ff_hot (`signoff sim signoff/milcor.toml comparator --corner C`, commit 8fb9394), against the project row comparator_offset of half a trim step (1.225 mV). As the tail falls during evaluation, the input pair's gate charge pulls vout down by up to 9 mV within 150 ns, because the integrator's output has a far higher impedance at that speed than the 1 kohm source of vcal, and the latch decides during that dip. The hysteresis stays within 0.03 mV and a half-step decision takes 67 to 97 ns of the 2.5 us strobe, so only the offset row is missed. A first cut of the bench took the level set by its dc loop as the input, which added the integrator's own offset (2.7 mV at ff_hot) to the figure, so the bench now reads vout - vcal just before the strobe.
+
+Attempt 1 made the tail five 0.15/10 um devices in series (commit a410ee3). The tail then falls about 2.5 times more slowly and the integrator follows the pull, which gave 0.98, 1.05 and 1.01 mV at tt, ss_cold and ff_hot, and 1.00, 0.83 and 0.91 mV at ff_hot with 1.08 V, ss_bcs and ff_wcs, with half-step decisions in 98 to 333 ns. The whole circuit at tt (`signoff sim signoff/milcor.toml system --corner tt`) still calibrated, to code 32 with a gain error of 0.699 %, and four of its five mismatch samples gave 0.41 % to 0.86 %. The second sample stopped with 'timestep too small' at 525 us, in the reading after calibration. The same sample with the two-device tail, run as the same deck with only the comparator changed back, ran through to a gain error of 0.462 % at code 32. A change that voids a whole-circuit run of a row already met cannot land, and the other whole-circuit benches could not be run on it, so the tail was put back (commit db68886). The row stays unmet and is listed in signoff/pending with its figures.

@@ -32,8 +32,18 @@ The figures below are on the schematics with estimated wire loads between the bl
 | weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.029 % | | | met |
 | open_sense: sense pin open (project row) | above 500 mV | 909.8 mV | | | met |
 | exc_step_max_mismatch: largest trim step over 5 samples (project row) | 0.5 % | 0.508 % to 0.591 % (sim) | | | unmet, listed |
+| comparator_offset: trip point above vcal on the integrator output in hold, mean of both approaches (project row) | within 1.225 mV | 1.49 mV (sim) | 1.25 mV (sim) | 1.54 mV (sim) | unmet, listed |
+| comparator_hysteresis: trip point after a low decision less that after a high one (project row) | within 0.61 mV | 0.03 mV (sim) | 0.03 mV (sim) | -0.03 mV (sim) | met |
+| comparator_decision: strobe to output at half a trim step past the trip point (project row) | 2500 ns | 74 ns (sim) | 67 ns (sim) | 97 ns (sim) | met |
+| comparator_decides: both half-step decisions correct within the strobe (project row) | 1 | 1 (sim) | 1 (sim) | 1 (sim) | met |
+| clkgen_open_order: smallest gap between opening zero, summing-node and sampling switches (project row) | above 0 ns | 0.16 ns (sim) | 0.13 ns (sim) | 0.17 ns (sim) | met |
+| clkgen_close_order: the same on closing, in the reverse order (project row) | above 0 ns | 0.30 ns (sim) | 0.37 ns (sim) | 0.26 ns (sim) | met |
+| clkgen_bank_overlap: the two banks' sampling gates (project row) | above 0 ns | 4.82 ns (sim) | 6.60 ns (sim) | 4.30 ns (sim) | met |
+| clkgen_transfer_overlap: outgoing and incoming transfers on the summing node (project row) | above 0 ns | 5.57 ns (sim) | 7.54 ns (sim) | 4.96 ns (sim) | met |
+| clkgen_control_margin: phase inputs inside the shortest blank (project row) | above 0 ns | 0.87 ns (sim) | 1.28 ns (sim) | 0.68 ns (sim) | met |
+| clkgen_delay: clk to the last switch closed (project row) | 50 ns | 6.86 ns (sim) | 9.38 ns (sim) | 5.97 ns (sim) | met |
 
-Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst.
+Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst. The comparator rows come from `signoff sim signoff/milcor.toml comparator --corner C` on commit db68886, and the clkgen rows from `signoff sim signoff/milcor.toml clkgen --corner C` on commit 7ea16c2, whose clock generator and bench are those of db68886. The comparator bench drives the comparator from the integrator in hold with the ADC on vout, and the clkgen bench drives the clock generator from standard-cell flip-flops on clk_ctrl through a sample, down and up sequence of both banks, with the integrator's switch gates as its load.
 
 The logic bench around the channel model (tests/logic/tb_logic.sv, run by the logic bench) gives logic.failures = 0 in 26 cases, from `signoff sim signoff/milcor.toml logic`. signoff/pending lists every unmet row and every part that is not built.
 
@@ -98,6 +108,7 @@ The whole circuit holds 489 transistors (324 of them in the clock generator, sta
 | weights | tt, 5 runs | 195 to 335 us | 4 to 8 | about 30 |
 | open | tt | 195 us | about 7 | 7 |
 | noise, loops, exc, logic | 3 corners (logic once) | ac, noise, dc | under 1 | about 10 |
+| comparator, clkgen | 3 corners | 15 runs of 6.4 us; one of 20 us | under 1 | about 3 |
 | flow | once | ORFS, two threads | about 4 | about 4 |
 
 The minutes are wall time of single-threaded ngspice runs while eight shared the 8 cores, from the clean-clone run of commit a4fdd35 (system and offset) and from `signoff sim` runs on the same sources (the others), before the system and linearity benches took the larger charge tolerance. The landed CI run of that commit took 76 minutes (4581 s) on 8 cores, against the 30 minutes that CI aims at.
