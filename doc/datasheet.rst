@@ -338,7 +338,7 @@ Rows of the specification:
      - routed controller
      - E
 
-The specification asks for linearity on the extracted core. Every figure of the whole circuit (function, gain error, supply current, offset and linearity) comes from the schematics, because a whole-circuit transient with both drawn blocks extracted takes about twice the CPU time that CI can carry. signoff/pending lists this. The noise row is taken on the extracted PGA and integrator with the bias and excitation cells on schematics, which are not drawn.
+The specification asks for linearity on the extracted core. Every figure of the whole circuit (function, gain error, supply current, offset and linearity) comes from the schematics, because on the extracted integrator the unit groups' weights differ by over 2 % (their plate wiring does not scale with the number of units), which the integrator's layout must first correct. signoff/pending lists this. The noise row is taken on the extracted PGA and integrator with the bias and excitation cells on schematics, which are not drawn.
 
 Rows of the project:
 

@@ -169,6 +169,15 @@ With the PGA and the integrator given their layouts in signoff/milcor.toml, the 
 
 The current sources were then redrawn in 4.8 um fingers: the PGA tail as 18 fingers, the integrator's M0 and M6 as 2 and 8. Mirrored from the 0.3 um fingers of the iref diode, such a finger carries 25 % to 37 % less current per micron (an operating point at tt, ss_cold and ff_hot, l = 10 um, gates on the iref diode at 1 uA, drains at 0.6 V), so the tails now mirror a 4.8 um finger diode of their own in the bias cell. Two vbn fingers feed it through a cascode whose gate diode sits above M4, which holds the sink at the drain voltage of M4. Without that cascode the copy ran 6 % to 14 % high, because the sink's drain sat 0.2 V to 0.7 V above M4's. An operating point of the bias cell with the tails' drains held at vdd - 0.35 V (PGA), vdd - 0.45 V (M0) and 0.5 V (M6) gives tail currents within 0.4 %, 0.6 % and 0.7 % of the 0.3 um mirrors at tt, ss_cold and ff_hot. The extracted PGA now holds 38 PMOS and 29 NMOS against 308 and 29, and the integrator 86 MOS against 236 (``signoff extract signoff/pga.toml pga`` and ``signoff extract signoff/integrator.toml integrator``). A whole-circuit transient on these extractions has not been timed yet.
 
+Unit-group weights on the extracted integrator
+----------------------------------------------
+
+With the wide-finger current sources, signoff/milcor.toml was given both layouts again. A system run at tt (``signoff sim signoff/milcor.toml system --corner tt --samples 0``) then took 8 min 26 s of wall time against 7 min 14 s on the schematics, started together on a shared machine, so the CPU cost of the extraction is now small. The figures were not. The extracted circuit calibrated to code 38 instead of 32 and read 10 kOhm with 1.02 % FS of error and 20 kOhm with 1.87 % of gain error, against 0.33 % FS and 0.64 % on the schematics. The weights bench at tt (``signoff sim signoff/milcor.toml weights --corner tt``) showed the cause. Against the M = 1 reading of 482.6 mV, M = 2 read 0.27 % higher, M = 4 2.26 %, M = 8 2.22 % and M = 8 at low bandwidth 2.18 %, where the schematics agree within 0.14 %. The calibration runs at M = 1 and the reading at M = 8, so the weight error lands in the gain.
+
+The extraction (``signoff extract signoff/integrator.toml integrator``) shows why the groups differ. In bank A the left-plate wiring of the 8, 4, 2, 1 and 1 unit groups carries 11.7, 16.3, 25.9, 38.2 and 26.8 fF of parasitic capacitance per unit, against a unit of about 100 fF. Of that, 4.0 to 7.0 fF per unit couples the group's left plate to its own right plate, which adds to the unit, and the rest goes to the substrate, to other groups' plates and, for the two single units, about 5 fF to the summing node. In an up transfer the left plate moves from pout to the summing node, so its whole parasitic charge is transferred with the unit's. None of this scales with the number of units in a group.
+
+The whole circuit is judged on the schematics again. The fix is in the integrator's layout and wants a per-unit share of wiring that is the same in every group (each unit's plates routed alike to its group's switches, with shields between the plate bundles and away from the summing node), checked with the weights bench on the extraction before the whole circuit takes the layout.
+
 Where a whole-circuit transient spends its time
 -----------------------------------------------
 

@@ -16,7 +16,7 @@ The datasheet, with pins, timing, the electrical characteristics at every corner
 
 ## Results
 
-The figures below are on the schematics with estimated wire loads between the blocks. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and are signed off on their own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, with zero DRC errors, an LVS match and their loop rows on the extracted layout. The whole circuit in signoff/milcor.toml still simulates their schematics, because a transient of the whole circuit with both blocks extracted took about twice the CPU time, which CI's time cannot carry, while their current sources were drawn in 0.3 um fingers. They are now drawn in 4.8 um fingers, and the whole circuit on the extraction has not been timed again. The noise row is also run on both blocks extracted, in `signoff run signoff/core.toml`, which gave 27.3, 24.9 and 31.8 uV at tt, ss_cold and ff_hot (32.9 uV at ff_hot on the schematics); signoff counts that row as met on the schematic because the bias and excitation cells around the two blocks are not drawn. The channel model's own figures are in doc/model.rst.
+The figures below are on the schematics with estimated wire loads between the blocks. The PGA and the integrator are drawn (layout/pga.tcl, layout/integrator.tcl) and are signed off on their own by `signoff run signoff/pga.toml` and `signoff run signoff/integrator.toml`, with zero DRC errors, an LVS match and their loop rows on the extracted layout. The whole circuit in signoff/milcor.toml still simulates their schematics. With the current sources now drawn in 4.8 um fingers the extraction costs little CPU time, but on the extracted integrator the unit groups' weights differ by over 2 %, because their plate wiring does not scale with the number of units, and the gain error at tt rose to 1.87 % (doc/failures.rst, unit-group weights on the extracted integrator). The noise row is also run on both blocks extracted, in `signoff run signoff/core.toml`, which gave 27.3, 24.9 and 31.8 uV at tt, ss_cold and ff_hot (32.9 uV at ff_hot on the schematics); signoff counts that row as met on the schematic because the bias and excitation cells around the two blocks are not drawn. The channel model's own figures are in doc/model.rst.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -112,7 +112,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 
 ## CPU time
 
-The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s). In a 30 us start-up at tt, 90 % of the CPU time went into evaluating the devices, and nearly all timepoints lay within 100 ns of a clock edge. The system and linearity benches run with a charge tolerance of 3e-14 C, which cut that start-up's iterations from 12352 to 9171 and moved their figures at tt by under a tenth of their margins. The offset bench keeps the default, because its figures moved by up to 30 uV. With the PGA and the integrator extracted in their earlier 0.3 um fingers, a transient took about twice the CPU time, because the extraction holds one device for every drawn finger, so the whole circuit is judged on the schematics. The profile and the ways tried to cut the time (a toggle-driven delay line, larger charge tolerances, restoring trtol) are in doc/failures.rst.
+The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s). In a 30 us start-up at tt, 90 % of the CPU time went into evaluating the devices, and nearly all timepoints lay within 100 ns of a clock edge. The system and linearity benches run with a charge tolerance of 3e-14 C, which cut that start-up's iterations from 12352 to 9171 and moved their figures at tt by under a tenth of their margins. The offset bench keeps the default, because its figures moved by up to 30 uV. With the PGA and the integrator extracted in their earlier 0.3 um fingers, a transient took about twice the CPU time, because the extraction holds one device for every drawn finger. In 4.8 um fingers a system run at tt took 8.4 minutes against 7.2 on the schematics. The profile and the ways tried to cut the time (a toggle-driven delay line, larger charge tolerances, restoring trtol) are in doc/failures.rst.
 
 | Bench | Runs in `signoff run` | Transient | Minutes per run | Minutes in all |
 |---|---|---|---|---|
