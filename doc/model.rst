@@ -464,6 +464,17 @@ about 2.4 % of the excitation, while the calibrated readings agree within 0.3 % 
 calibration on the reference resistor takes up a gain difference of that size, so
 model_agreement does not see it, and its cause has not been run down.
 
+The comparator bench (benches/comparator.sp) later gave two facts that bear on this. With the
+integrator's output in hold as its source, the comparator trips 1.49, 1.25 and 1.54 mV above
+vcal at tt, ss_cold and ff_hot, because its evaluation pulls the integrator's output down,
+while the model bench's comparator run, with both inputs through 1 kOhm from ideal sources,
+gives -0.51, 1.15 and -0.04 mV. The model therefore centres its trim about 2 mV, close to one
+trim step, away from the circuit's at tt. The same bench finds the trip point after a low and
+after a high decision within 0.03 mV of each other, where the model bench's run prints a shift
+of 9.94, 2.66 and 3.42 mV. That run sets the latch with an input 150 mV to one side before each
+decision, which the comparator bench does not, and the cause of the difference has not been
+run down.
+
 With the planted comparator fault (tests/faults/cmp_input_narrow.patch applied, ``make
 netlists``), ``signoff sim signoff/milcor.toml model_reading --corner C`` printed a
 comparator offset of -43.1, -37.8 and -47.3 mV and a model mid-scale error of 4.76, 4.03 and
