@@ -468,8 +468,8 @@ The comparator bench (benches/comparator.sp) later gave two facts that bear on t
 integrator's output in hold as its source, the comparator trips 1.49, 1.25 and 1.54 mV above
 vcal at tt, ss_cold and ff_hot, because its evaluation pulls the integrator's output down,
 while the model bench's comparator run, with both inputs through 1 kOhm from ideal sources,
-gives -0.51, 1.15 and -0.04 mV. The model therefore centres its trim about 2 mV, close to one
-trim step, away from the circuit's at tt. The same bench finds the trip point after a low and
+gives -0.51, 1.15 and -0.04 mV. The model's comparator offset therefore leaves out the pull
+on the integrator's output, which is worth a large part of a trim step (2.45 mV). The same bench finds the trip point after a low and
 after a high decision within 0.03 mV of each other, where the model bench's run prints a shift
 of 9.94, 2.66 and 3.42 mV. That run sets the latch with an input 150 mV to one side before each
 decision, which the comparator bench does not, and the cause of the difference has not been
