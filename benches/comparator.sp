@@ -2,11 +2,11 @@ milcor comparator on the integrator output in hold: trip point after each decisi
 
 .param x=0 clear=0.2
 
-xbias iref en vbpc vbn vbnc vcm vzero avdd 0 bias
+xbias iref en vbpc vbn vbnc vcm vzero vbp avdd 0 bias
 
 * integrator holding after the last transfer: bank a samples, bank b is dumped
 xint in vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo hi hi
-+ hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo lo hi iref avdd 0 integrator
++ hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo lo hi vbp avdd 0 integrator
 rin vcm in 1k
 
 xcmp vout vcal cmp_clk cmp avdd 0 comparator
