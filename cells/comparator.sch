@@ -62,7 +62,7 @@ C {lab_pin.sym} 340 -90 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 340 -60 0 0 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M11 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 2 0 {name=l41 lab=tail}
-C {lab_pin.sym} -20 140 0 0 {name=l42 lab=ramp}
+C {lab_pin.sym} -20 140 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 20 170 2 0 {name=l43 lab=foot}
 C {lab_pin.sym} 20 140 2 0 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M12 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -98,41 +98,11 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 900 -220 0 0 {name=x4 VDD=vdd VSS=vss pref
 C {lab_pin.sym} 840 -240 0 0 {name=l68 lab=set}
 C {lab_pin.sym} 840 -200 0 0 {name=l69 lab=out}
 C {lab_pin.sym} 960 -220 2 0 {name=l70 lab=outb}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 200 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 170 2 0 {name=l71 lab=vdd}
-C {lab_pin.sym} -420 200 0 0 {name=l72 lab=clk}
-C {lab_pin.sym} -380 230 2 0 {name=l73 lab=clkb}
-C {lab_pin.sym} -380 200 2 0 {name=l74 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 270 2 0 {name=l75 lab=clkb}
-C {lab_pin.sym} -420 300 0 0 {name=l76 lab=clk}
-C {lab_pin.sym} -380 330 2 0 {name=l77 lab=vss}
-C {lab_pin.sym} -380 300 2 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 200 0 0 {name=M19 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 170 2 0 {name=l79 lab=vdd}
-C {lab_pin.sym} -220 200 0 0 {name=l80 lab=clkb}
-C {lab_pin.sym} -180 230 2 0 {name=l81 lab=ramp}
-C {lab_pin.sym} -180 200 2 0 {name=l82 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 270 2 0 {name=l83 lab=ramp}
-C {lab_pin.sym} -220 300 0 0 {name=l84 lab=clkb}
-C {lab_pin.sym} -180 330 2 0 {name=l85 lab=vss}
-C {lab_pin.sym} -180 300 2 0 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 420 0 0 {name=M21 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 390 2 0 {name=l87 lab=vss}
-C {lab_pin.sym} -220 420 0 0 {name=l88 lab=ramp}
-C {lab_pin.sym} -180 450 2 0 {name=l89 lab=vss}
-C {lab_pin.sym} -180 420 2 0 {name=l90 lab=vss}
 T {precharge and pmos latch} -120 -480 0 0 0.2 0.2 {}
 T {25 um2 each for offset} -60 -40 0 0 0.2 0.2 {}
 T {The tail is two long devices in series. Its small current keeps the
 input pair in weak inversion until the latch decides, so little gate
 charge is drawn from inp before the decision.} 80 120 0 0 0.2 0.2 {}
-T {tail gate edge} -440 120 0 0 0.2 0.2 {}
-T {The tail gate rises through a 0.15/10 um pull-up into a 16 um2 gate
-capacitor, so the tail node falls over a few hundred nanoseconds and the
-integrator output can follow the pair's gate charge. It is pulled down
-at once when clk falls.} -440 480 0 0 0.2 0.2 {}
 T {Long inverters sense dn and dp, because these fall slowly with
 the small tail current and a standard cell would conduct for
 hundreds of nanoseconds.} 540 -520 0 0 0.2 0.2 {}
