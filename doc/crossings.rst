@@ -3,7 +3,7 @@ Corner crossings
 
 CI runs every row at tt, ss_cold and ff_hot. The crossings below are the other combinations that the specification's ranges allow, run once outside CI with `make crossings`, which runs each block's shortest bench and writes its log to build/crossings/. Fast and hot at low supply is the ff_hot corner of signoff/milcor.toml at 1.08 V (`--at vdd=1.08`). Passives against transistors are the corners of crossings/milcor.toml: ss_bcs (ss MOS, 1.08 V, -20 C, bcs resistors and capacitors) and ff_wcs (ff MOS, 1.32 V, 85 C, wcs resistors and capacitors).
 
-The run was made on commit 3a474b6, where both configurations judged the PGA and the integrator on their extracted layouts and the other blocks on their schematics. The noise bench at ff_hot and 1.08 V finished after the next commit and ran on the schematics. The pga_settling row was run again after the bandwidth load was reduced to 0.37 pF, with ``signoff sim signoff/milcor.toml pga_loop --corner ss_cold``, ``signoff sim signoff/milcor.toml pga_loop --corner ff_hot --at vdd=1.08`` (both on the schematics) and ``signoff sim crossings/milcor.toml pga_loop --corner ss_bcs`` and ``--corner ff_wcs`` (extracted PGA). Those runs gave phase margins of 92.8 deg or more at both bandwidths, and the reset loop (pga_reset_loop) kept 59.2 deg at ss_bcs and 64.7 deg at ff_wcs. The comparator and clkgen benches came later and were run with the same four commands of `make crossings` for those two benches alone, the comparator on commit 70f5d4e and the clock generator on commit 7ea16c2, whose clkgen cell and bench are those of db68886. At ss_bcs and ff_wcs the comparator bench drives the comparator from the extracted integrator.
+The run was made on commit 3a474b6, where both configurations judged the PGA and the integrator on their extracted layouts and the other blocks on their schematics. The noise bench at ff_hot and 1.08 V finished after the next commit and ran on the schematics. The pga_settling row was run again after the bandwidth load was reduced to 0.37 pF, with ``signoff sim signoff/milcor.toml pga_loop --corner ss_cold``, ``signoff sim signoff/milcor.toml pga_loop --corner ff_hot --at vdd=1.08`` (both on the schematics) and ``signoff sim crossings/milcor.toml pga_loop --corner ss_bcs`` and ``--corner ff_wcs`` (extracted PGA). Those runs gave phase margins of 92.8 deg or more at both bandwidths, and the reset loop (pga_reset_loop) kept 59.2 deg at ss_bcs and 64.7 deg at ff_wcs. The comparator and clkgen benches came later and were run with the same four commands of `make crossings` for those two benches alone, the comparator on commit db68886 and the clock generator on commit 7ea16c2, whose clkgen cell and bench are those of db68886. At ss_bcs and ff_wcs the comparator bench drives the comparator from the extracted integrator.
 
 .. list-table::
    :header-rows: 1
@@ -64,20 +64,20 @@ The run was made on commit 3a474b6, where both configurations judged the PGA and
      - 26.5 uV
      - 29.4 uV
    * - comparator_offset (comparator)
-     - 0.60 mV
-     - 0.86 mV
-     - 0.50 mV
-     - 0.55 mV
+     - **1.25 mV, missed**
+     - **1.37 mV, missed**
+     - 1.05 mV
+     - **1.30 mV, missed**
    * - comparator_hysteresis (comparator)
-     - 0.09 mV
-     - -0.28 mV
+     - 0.03 mV
      - -0.03 mV
-     - 0.09 mV
+     - -0.03 mV
+     - 0.03 mV
    * - comparator_decision at half a trim step (comparator)
-     - 267 ns
-     - 391 ns
-     - 241 ns
-     - 264 ns
+     - 67 ns
+     - 156 ns
+     - 58 ns
+     - 104 ns
    * - comparator_decides (comparator)
      - 1
      - 1
@@ -118,4 +118,4 @@ The exc runs at ss_cold and at ff_hot and 1.08 V also ran the five mismatch samp
 
 Every PGA, integrator and exc row run at the crossings is met. At ff_wcs, with fast transistors, 85 C and the largest capacitors, the PGA's loop at low bandwidth first reached 2 pi fC T_CMS of only 5.58 against 6, and the smaller bandwidth load now gives 6.19 (doc/failures.rst, low-bandwidth settling at ff_wcs).
 
-The comparator meets its offset row at every crossing, with its trip point 0.50 to 0.86 mV above vcal against half a trim step (1.225 mV). Before the tail gate was given a slow, current-limited edge, the evaluation pulled the integrator's output down while vcal recovered through its 1 kohm, and the row was missed at three crossings (1.25 to 1.37 mV on commit db68886, doc/failures.rst). Every comparator row and every clock-generator row is met at every crossing, with the blanking nested as drawn: the zero switches open first and close last, the summing-node switches next, and the sampling gates open last and close first.
+The comparator misses its offset row at three crossings, as it does at all three corners of CI (1.49, 1.25 and 1.54 mV at tt, ss_cold and ff_hot). Its trip point lies 1.25 to 1.37 mV above vcal, against half a trim step (1.225 mV), because the evaluation pulls the integrator's output down while vcal recovers through its 1 kohm. The figure is about half a step of gain error (0.25 % to 0.27 %) in the calibration. A longer tail brought it to 0.83 to 1.05 mV at every corner and crossing, but one whole-circuit mismatch sample then stopped with 'timestep too small', so the change was not kept (doc/failures.rst). The row is listed in signoff/pending. Every other comparator row and every clock-generator row is met at every crossing, with the blanking nested as drawn: the zero switches open first and close last, the summing-node switches next, and the sampling gates open last and close first.

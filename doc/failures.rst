@@ -224,7 +224,7 @@ Comparator threshold moved by the integrator's output impedance
 
 The comparator bench strobes the comparator on the integrator output in hold, with the ADC on vout and vcal through 1 kohm, and finds its trip point by bisection after a low and after a high decision. With the tail of two 0.15/10 um devices the trip point lies 1.49, 1.25 and 1.54 mV above vcal at tt, ss_cold and ff_hot (`signoff sim signoff/milcor.toml comparator --corner C`, commit 8fb9394), against the project row comparator_offset of half a trim step (1.225 mV). As the tail falls during evaluation, the input pair's gate charge pulls vout down by up to 9 mV within 150 ns, because the integrator's output has a far higher impedance at that speed than the 1 kohm source of vcal, and the latch decides during that dip. The hysteresis stays within 0.03 mV and a half-step decision takes 67 to 97 ns of the 2.5 us strobe, so only the offset row is missed. A first cut of the bench took the level set by its dc loop as the input, which added the integrator's own offset (2.7 mV at ff_hot) to the figure, so the bench now reads vout - vcal just before the strobe.
 
-Attempt 1 made the tail five 0.15/10 um devices in series (commit a410ee3). The tail then falls about 2.5 times more slowly and the integrator follows the pull, which gave 0.98, 1.05 and 1.01 mV at tt, ss_cold and ff_hot, and 1.00, 0.83 and 0.91 mV at ff_hot with 1.08 V, ss_bcs and ff_wcs, with half-step decisions in 98 to 333 ns. The whole circuit at tt (`signoff sim signoff/milcor.toml system --corner tt`) still calibrated, to code 32 with a gain error of 0.699 %, and four of its five mismatch samples gave 0.41 % to 0.86 %. The second sample stopped with 'timestep too small' at 525 us, in the reading after calibration. The same sample with the two-device tail, run as the same deck with only the comparator changed back, ran through to a gain error of 0.462 % at code 32. A change that voids a whole-circuit run of a row already met cannot land, and the other whole-circuit benches could not be run on it, so the tail was put back (commit db68886). The row stayed unmet until attempt 3.
+Attempt 1 made the tail five 0.15/10 um devices in series (commit a410ee3). The tail then falls about 2.5 times more slowly and the integrator follows the pull, which gave 0.98, 1.05 and 1.01 mV at tt, ss_cold and ff_hot, and 1.00, 0.83 and 0.91 mV at ff_hot with 1.08 V, ss_bcs and ff_wcs, with half-step decisions in 98 to 333 ns. The whole circuit at tt (`signoff sim signoff/milcor.toml system --corner tt`) still calibrated, to code 32 with a gain error of 0.699 %, and four of its five mismatch samples gave 0.41 % to 0.86 %. The second sample stopped with 'timestep too small' at 525 us, in the reading after calibration. The same sample with the two-device tail, run as the same deck with only the comparator changed back, ran through to a gain error of 0.462 % at code 32. A change that voids a whole-circuit run of a row already met cannot land, and the other whole-circuit benches could not be run on it, so the tail was put back (commit db68886). The row stayed unmet.
 
 After the wide-finger diode was added to bias, the comparator bench no longer matched the ports of bias and the integrator, and ngspice stopped on the bias instance. Both are now connected to vbp as in the other benches (commit cb0e4d2), and attempts 2 and 3 were run on that bench. Each attempt was run with `signoff sim signoff/milcor.toml comparator --corner C` at tt, ss_cold and ff_hot, with `--corner ff_hot --at vdd=1.08`, and after `make layout` with `signoff sim crossings/milcor.toml comparator --corner ss_bcs` and `--corner ff_wcs`. On that bench the clocked two-device tail of commit cb0e4d2 gives 1.53 mV at tt.
 
@@ -264,7 +264,7 @@ Attempt 2 kept the two-device tail but tied the gate of M11 to vdd, so the tail 
 
 The whole circuit at tt (`signoff sim signoff/milcor.toml system --corner tt --samples 0`) ran through and calibrated to code 32, with a function error of 0.330 % FS and a gain error of 0.646 %. `signoff sim signoff/milcor.toml model_reading --corner tt` gave a mid-scale error of 0.356 % FS, with 0.02 mV of comparator offset and a 3.94 mV trip-point shift in the model's own comparator run. The supply current was 16.36 uA, 0.95 uA above attempt 3 on the same bench, because the tail conducts through the whole precharge. That is three times the 0.3 uA budgeted for the clock generator and the comparator together, so attempt 2 was not kept although it met every row.
 
-Attempt 3, which is kept (commit 70f5d4e), clocks the two-device tail again but drives the gate of M11 through a slow edge. An inverter on clk drives a 0.15/10 um PMOS pull-up (M19) and a short NMOS pull-down (M20), and a 4/4 um NMOS gate capacitor (M21) loads the node. The tail gate then rises over a few hundred nanoseconds, so the tail current grows slowly enough for the integrator to follow the pair's gate charge, and it is pulled down at once when clk falls. No static current is added.
+Attempt 3 (commit 70f5d4e) clocks the two-device tail again but drives the gate of M11 through a slow edge. An inverter on clk drives a 0.15/10 um PMOS pull-up (M19) and a short NMOS pull-down (M20), and a 4/4 um NMOS gate capacitor (M21) loads the node. The tail gate then rises over a few hundred nanoseconds, so the tail current grows slowly enough for the integrator to follow the pair's gate charge, and it is pulled down at once when clk falls. No static current is added.
 
 .. list-table::
    :header-rows: 1
@@ -299,3 +299,5 @@ Attempt 3, which is kept (commit 70f5d4e), clocks the two-device tail again but 
      - 264 ns
 
 Every half-step decision landed on the correct side within the 2.5 us strobe. The whole circuit at tt with `--samples 0` ran through and calibrated to code 32, with a function error of 0.330 % FS, a gain error of 0.644 % and a supply current of 15.42 uA. The same command without `--samples 0` ran all five mismatch samples through, each calibrating to code 32 or 33 and reaching ready, with function errors of 0.169 % to 0.409 % FS and gain errors of 0.352 % to 0.729 %. `signoff sim signoff/milcor.toml model_reading --corner tt` gave a mid-scale error of 0.601 % FS at trim code 31, with a comparator offset below the bisection's resolution and a 0.71 mV trip-point shift in the model's own comparator run.
+
+Attempt 3 was then taken through the clean-clone `.ci/run` of commit 6c230f2. Every system, offset, linearity, weights and open run and every fault ran through, but the model bench's whole-circuit run at tt stopped with 'timestep too small' at 222.6 us, during the start-up search, which voids the row model_agreement there. Like the five-device tail of attempt 1, the slow tail edge leaves the simulator a slowly moving node at every strobe. The tail was put back to its clocked two-device form, and comparator_offset stays unmet and listed in signoff/pending with its three attempts. Attempt 2 met the row with margin, and it is the candidate once its 0.95 uA is weighed against the supply budget and it has run through every whole-circuit bench.

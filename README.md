@@ -32,9 +32,9 @@ The figures below are on the schematics with estimated wire loads between the bl
 | weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.029 % | | | met |
 | open_sense: sense pin open (project row) | above 500 mV | 909.8 mV | | | met |
 | exc_step_max_mismatch: largest trim step over 5 samples (project row) | 0.5 % | 0.511 % to 0.629 % (sim, commit 076fd5b) | | | unmet, listed |
-| comparator_offset: trip point above vcal on the integrator output in hold, mean of both approaches (project row) | within 1.225 mV | 0.63 mV (sim) | 0.60 mV (sim) | 0.57 mV (sim) | met |
-| comparator_hysteresis: trip point after a low decision less that after a high one (project row) | within 0.61 mV | 0.34 mV (sim) | 0.09 mV (sim) | 0.16 mV (sim) | met |
-| comparator_decision: strobe to output at half a trim step past the trip point (project row) | 2500 ns | 234 ns (sim) | 267 ns (sim) | 246 ns (sim) | met |
+| comparator_offset: trip point above vcal on the integrator output in hold, mean of both approaches (project row) | within 1.225 mV | 1.49 mV (sim) | 1.25 mV (sim) | 1.54 mV (sim) | unmet, listed |
+| comparator_hysteresis: trip point after a low decision less that after a high one (project row) | within 0.61 mV | 0.03 mV (sim) | 0.03 mV (sim) | -0.03 mV (sim) | met |
+| comparator_decision: strobe to output at half a trim step past the trip point (project row) | 2500 ns | 74 ns (sim) | 67 ns (sim) | 97 ns (sim) | met |
 | comparator_decides: both half-step decisions correct within the strobe (project row) | 1 | 1 (sim) | 1 (sim) | 1 (sim) | met |
 | clkgen_open_order: smallest gap between opening zero, summing-node and sampling switches (project row) | above 0 ns | 0.16 ns (sim) | 0.13 ns (sim) | 0.17 ns (sim) | met |
 | clkgen_close_order: the same on closing, in the reverse order (project row) | above 0 ns | 0.30 ns (sim) | 0.37 ns (sim) | 0.26 ns (sim) | met |
@@ -43,7 +43,7 @@ The figures below are on the schematics with estimated wire loads between the bl
 | clkgen_control_margin: phase inputs inside the shortest blank (project row) | above 0 ns | 0.87 ns (sim) | 1.28 ns (sim) | 0.68 ns (sim) | met |
 | clkgen_delay: clk to the last switch closed (project row) | 50 ns | 6.86 ns (sim) | 9.38 ns (sim) | 5.97 ns (sim) | met |
 
-Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst. The comparator rows come from `signoff sim signoff/milcor.toml comparator --corner C` on commit 70f5d4e, and the clkgen rows from `signoff sim signoff/milcor.toml clkgen --corner C` on commit 7ea16c2, whose clock generator and bench are those of db68886. The comparator bench drives the comparator from the integrator in hold with the ADC on vout, and the clkgen bench drives the clock generator from standard-cell flip-flops on clk_ctrl through a sample, down and up sequence of both banks, with the integrator's switch gates as its load.
+Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst. The comparator rows come from `signoff sim signoff/milcor.toml comparator --corner C` on commit db68886, and the clkgen rows from `signoff sim signoff/milcor.toml clkgen --corner C` on commit 7ea16c2, whose clock generator and bench are those of db68886. The comparator bench drives the comparator from the integrator in hold with the ADC on vout, and the clkgen bench drives the clock generator from standard-cell flip-flops on clk_ctrl through a sample, down and up sequence of both banks, with the integrator's switch gates as its load.
 
 The channel model's rows come from the model bench (benches/model.tcl), which simulates the blocks at the corner, runs the model on their parameters and runs the whole circuit on transistors for the comparison. Its figures below are from `signoff sim signoff/milcor.toml model --corner C` on the schematics of commit 7eb6b4c, before the bandwidth load was reduced (doc/model.rst has the block figures and the whole noise table).
 
