@@ -160,23 +160,15 @@ The view column says what was simulated. Schematic means the leaf cells as netli
    * - Run
      - What was run
    * - A
-     - ``signoff run signoff/milcor.toml`` of the CI script in a clean clone of commit a4fdd35, the figures that it had printed when the README's results table was written
+     - ``signoff run signoff/milcor.toml`` of ``.ci/run`` in a clean clone of commit 787fa99 with an empty HOME (build/signoff/milcor/spec/table.md and values.csv)
    * - B
-     - ``signoff sim signoff/milcor.toml BENCH --corner C`` on the sources of commit a4fdd35, as marked "sim" in the README's results table
-   * - C
      - ``signoff sim signoff/milcor.toml BENCH --corner C`` (``--samples 0`` for exc) on the sources of commit 1208028, for the exc, pga_loop, pga_reset_loop, vzero_loop, int_loop, noise and logic benches
-   * - D
+   * - C
      - ``signoff run signoff/pga.toml`` and ``signoff run signoff/integrator.toml`` on the sources of commit 7f522bc (current sources in 4.8 um fingers, 0.37 pF bandwidth load), with zero DRC errors and an LVS match on both blocks, and ``signoff run signoff/core.toml`` on the sources of commit 1208028 for the noise on the extracted blocks
-   * - E
+   * - D
      - ``signoff sim signoff/milcor.toml flow``, from the README's flow paragraph
-   * - F
+   * - E
      - ``make model-noise`` with tests/cases/model/tt.params, recorded in doc/model.rst, last run on the sources of commit 7f522bc with the 0.37 pF bandwidth load
-   * - G
-     - ``signoff sim signoff/milcor.toml model --corner C`` on the schematics of commit 7eb6b4c, before the PGA's bandwidth load was reduced
-   * - H
-     - ``signoff sim signoff/milcor.toml exc --corner tt`` with its five mismatch samples, on the sources of commit 076fd5b (bias with the 4.8 um finger diode)
-   * - I
-     - ``signoff sim signoff/milcor.toml pga_loop --corner C`` on the sources of commit 7f522bc, with the 0.37 pF bandwidth load (bw = 0 figures)
 
 Rows of the specification:
 
@@ -192,151 +184,151 @@ Rows of the specification:
      - Run
    * - function_typical, 10 kOhm at M = 8 after trim
      - at most 2 % FS
-     - 0.131 % FS
+     - 0.329 % FS
      -
      -
      - schematic
      - A
    * - function, the same at every corner
      - at most 2 % FS
-     - 0.131 % FS
-     - 0.213 % FS
-     - 0.481 % FS
+     - 0.329 % FS
+     - 0.182 % FS
+     - 0.408 % FS
      - schematic
      - A
    * - gain_error, 20 kOhm after trim, M = 8
      - at most 2 %
-     - 0.234 %
-     - 0.602 %
-     - 0.044 %
+     - 0.644 %
+     - 0.578 %
+     - 0.108 %
      - schematic
      - A
    * - gain_error_mismatch, 5 samples
      - at most 2 %
-     - 0.416 to 0.866 %
+     - 0.130 to 0.546 %
      -
      -
      - schematic
      - A
    * - gain_error_stretch (stretch)
      - at most 1 %
-     - 0.234 %
-     - 0.602 %
-     - 0.044 %
+     - 0.644 %
+     - 0.578 %
+     - 0.108 %
      - schematic
      - A
    * - supply_current while converting, bench current excluded
      - at most 18 uA
-     - 14.9 uA
+     - 15.42 uA
      -
      -
      - schematic
      - A
    * - offset, sense shorted, worst of M = 1 and 16, 5 samples
      - at most 250 uV
-     - 87.2 to 109.6 uV
-     - 45.5 to 62.0 uV
-     - 161.5 to 187.4 uV
+     - 90.6 to 110.0 uV
+     - 40.8 to 51.9 uV
+     - 153.5 to 199.5 uV
      - schematic
      - A
    * - linearity, 0 to 20 kOhm in 5 kOhm steps, M = 8
      - at most 0.5 % FS
-     - 0.118 % FS
-     - 0.069 % FS (B)
-     - 0.462 % FS (B)
+     - 0.123 % FS
+     - 0.079 % FS
+     - 0.462 % FS
      - schematic
-     - A, B
+     - A
    * - noise, M = 8, high bandwidth, 20 kOhm
      - at most 40 uV
      - 27.30 uV
      - 24.86 uV
      - 31.79 uV
      - extracted
-     - D
+     - C
    * - noise, the same on schematics
      - at most 40 uV
-     - 27.87 uV
-     - 25.22 uV
-     - 32.91 uV
+     - 27.94 uV
+     - 25.30 uV
+     - 32.92 uV
      - schematic
-     - C
+     - A
    * - noise_best_m (stretch), best M and bandwidth, each corner's own fit
      - at most 30 uV
-     - 23.5 uV at M = 16, bw = 0
-     - 20.7 uV at M = 16, bw = 0
-     - 26.8 uV at M = 16, bw = 0
+     - 23.7 uV at M = 16, bw = 0
+     - 20.9 uV at M = 16, bw = 0
+     - 27.0 uV at M = 16, bw = 0
      - model
-     - G
+     - A
    * - noise_best_m (stretch), with tests/cases/model/tt.params
      - at most 30 uV
      - 24.56 uV at M = 16, bw = 0
      -
      -
      - model
-     - F
+     - E
    * - pga_phase_margin, bw = 0 / 1
      - at least 55 deg
      - 90.9 / 91.0 deg
      - 97.5 / 99.3 deg
      - 90.6 / 90.9 deg
      - extracted
-     - D
+     - C
    * - pga_phase_margin, whole-circuit bench, bw = 0 / 1
      - at least 55 deg
-     - 92.7 / 93.2 deg
-     - 99.7 / 103.7 deg
+     - 92.8 / 93.1 deg
+     - 101.3 / 103.7 deg
      - 92.4 / 93.0 deg
      - schematic
-     - C
+     - A
    * - integrator_phase_margin, worst of transfer at M = 16, hold and auto-zero
      - at least 55 deg
      - 69.0 deg
      - 70.0 deg
      - 66.3 deg
      - extracted
-     - D
+     - C
    * - integrator_phase_margin, whole-circuit bench
      - at least 55 deg
-     - 70.0 deg
+     - 70.1 deg
      - 71.1 deg
      - 67.4 deg
      - schematic
-     - C
+     - A
    * - model_agreement, calibrated mid-scale reading
      - at most 1 % FS
-     - 0.478 % FS
-     - 0.093 % FS
-     - 0.304 % FS
+     - 0.273 % FS
+     - 0.054 % FS
+     - 0.360 % FS
      - model against schematic
-     - G
+     - A
    * - logic_bench, failures
      - at most 0
      - 0
      -
      -
      - RTL and model
-     - C
+     - B
    * - logic_reset, unknown outputs
      - at most 0
      - 0
      -
      -
      - RTL
-     - C
+     - B
    * - flow_slack, slow and fast library corners
      - at least 0 ns
      - 0.117 ns
      -
      -
      - routed controller
-     - E
+     - D
    * - flow_violations
      - at most 0
      - 0
      -
      -
      - routed controller
-     - E
+     - D
 
 The specification asks for linearity on the extracted core. Every figure of the whole circuit (function, gain error, supply current, offset and linearity) comes from the schematics, because on the extracted integrator the unit groups' weights differ by over 2 % (their plate wiring does not scale with the number of units), which the integrator's layout must first correct. signoff/pending lists this. The noise row is taken on the extracted PGA and integrator with the bias and excitation cells on schematics, which are not drawn.
 
@@ -354,7 +346,7 @@ Rows of the project:
      - Run
    * - open_sense, reading with sense open
      - above 500 mV
-     - 909.8 mV
+     - 909.7 mV
      -
      -
      - schematic
@@ -362,76 +354,76 @@ Rows of the project:
    * - model_midscale, the model's calibrated 10 kOhm reading
      - at most 2 % FS
      - 0.601 % FS
-     - 0.125 % FS
-     - 0.774 % FS
+     - 0.127 % FS
+     - 0.767 % FS
      - model
-     - G
+     - A
    * - exc_span_low, code 0 against 3.125 uA
      - at most -15 %
      - -15.44 %
      - -15.68 %
      - -15.27 %
      - schematic
-     - C
+     - A
    * - exc_span_high, code 63 against 3.125 uA
      - at least 15 %
      - 15.53 %
-     - 15.21 %
+     - 15.20 %
      - 15.76 %
      - schematic
-     - C
+     - A
    * - exc_step_max, largest trim step
      - at most 0.5 %
      - 0.492 %
      - 0.490 %
      - 0.493 %
      - schematic
-     - C
+     - A
    * - exc_step_min, smallest trim step
      - at least 0.476 %
      - 0.492 %
      - 0.490 %
      - 0.492 %
      - schematic
-     - C
+     - A
    * - exc_step_max_mismatch, 5 samples
      - at most 0.5 %
      - 0.511 to 0.629 %, unmet
      -
      -
      - schematic
-     - H
+     - A
    * - pga_settling, 2 pi fC T_CMS at bw = 0 / 1
      - at least 6
-     - 8.47 / 9.64
-     - 9.65 / 11.32
-     - 7.87 / 8.94
+     - 8.47 / 9.63
+     - 9.65 / 11.24
+     - 7.87 / 8.95
      - schematic
-     - C and I
+     - A
    * - pga_reset_phase_margin, worst of no bank and a bank, worse bw
      - at least 55 deg
-     - 64.0 deg
-     - 58.9 deg
+     - 63.9 deg
+     - 59.0 deg
      - 65.4 deg
      - schematic
-     - C
+     - A
    * - vzero_phase_margin
      - at least 55 deg
-     - 90.8 deg
-     - 91.4 deg
-     - 90.8 deg
+     - 90.7 deg
+     - 91.3 deg
+     - 90.7 deg
      - schematic
-     - C
+     - A
    * - weights_m, M = 2 to 16 against M = 1
      - at most 1 %
-     - 0.008 to 0.154 %
+     - 0.014 to 0.147 %
      -
      -
      - schematic
      - A
    * - weights_bw, M = 8 at bw = 0 against M = 1
      - at most 1 %
-     - 0.029 %
+     - 0.006 %
      -
      -
      - schematic
@@ -442,14 +434,14 @@ Rows of the project:
      -
      -
      - routed controller
-     - E
+     - D
 
-The largest trim step over mismatch is unmet and listed in signoff/pending. Holding every step of a 6-bit binary trim under 0.5 % needs the 31 to 32 carry matched to about 0.1 %, and the gain error after trim, which the trim serves, stays within its limit in every run above. The extracted PGA alone (run D) gives 2 pi fC T_CMS of 7.90 / 8.88 at tt, 8.63 / 9.81 at ss_cold and 7.42 / 8.33 at ff_hot for bw = 0 / 1. The vzero buffer holds vzero at 274, 301 and 247 mV at tt, ss_cold and ff_hot (vzero_loop, run C).
+The largest trim step over mismatch is unmet and listed in signoff/pending. Holding every step of a 6-bit binary trim under 0.5 % needs the 31 to 32 carry matched to about 0.1 %, and the gain error after trim, which the trim serves, stays within its limit in every run above. The extracted PGA alone (run C) gives 2 pi fC T_CMS of 7.90 / 8.88 at tt, 8.63 / 9.81 at ss_cold and 7.42 / 8.33 at ff_hot for bw = 0 / 1. The vzero buffer holds vzero at 274, 301 and 247 mV at tt, ss_cold and ff_hot (vzero_loop, run B).
 
 Noise
 -----
 
-The channel model gives the input-referred noise of a 20 kOhm reading as the rms of 1000 frame readings at each M and bandwidth, and the noise integrator (``python3 -m noise``) estimates the same figure from the model's own spectrum through the CMS transfer function with the model's kT/C. Both use tests/cases/model/tt.params, whose PGA noise terms are the fit that the noise bench prints at tt (run C printed the same K_TH, K_1/f and E). Each model figure carries a statistical uncertainty of about 2.2 %.
+The channel model gives the input-referred noise of a 20 kOhm reading as the rms of 1000 frame readings at each M and bandwidth, and the noise integrator (``python3 -m noise``) estimates the same figure from the model's own spectrum through the CMS transfer function with the model's kT/C. Both use tests/cases/model/tt.params, whose PGA noise terms are the fit that the noise bench prints at tt (run B printed the same K_TH, K_1/f and E). Each model figure carries a statistical uncertainty of about 2.2 %.
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +479,7 @@ The channel model gives the input-referred noise of a 20 kOhm reading as the rms
 
 The noise falls with M up to 16 at both bandwidths, so these parameters show no optimum below M = 16. Low bandwidth is 1 to 5 % quieter than high bandwidth, since the PGA's lower corner passes less of its white noise. doc/noise.png plots the table.
 
-The transistor-level figure is the noise bench. It runs .noise on the PGA output with the excitation on the pin and on the dump, weights the dump spectrum by ``|G_CMS(f)|^2`` and the excitation's share by the average of the M on-samples, and adds the kT/C of the bank, the integrator's Cf and the offset store at the corner. It is an estimate, since ngspice has no periodic noise analysis. At M = 8 and high bandwidth it gives 27.30 / 24.86 / 31.79 uV at tt / ss_cold / ff_hot on the extracted PGA and integrator (run D), and 27.87 / 25.22 / 32.91 uV on schematics (run C). At tt the schematic figure is the root-sum-square of 19.8 uV from the CMS-weighted spectrum, 7.3 uV from the excitation and 18.2 uV of kT/C. The model's 29.16 uV at the same setting lies 4.6 % above the schematic bench at tt. Note that the model holds no noise of the excitation or the references.
+The transistor-level figure is the noise bench. It runs .noise on the PGA output with the excitation on the pin and on the dump, weights the dump spectrum by ``|G_CMS(f)|^2`` and the excitation's share by the average of the M on-samples, and adds the kT/C of the bank, the integrator's Cf and the offset store at the corner. It is an estimate, since ngspice has no periodic noise analysis. At M = 8 and high bandwidth it gives 27.30 / 24.86 / 31.79 uV at tt / ss_cold / ff_hot on the extracted PGA and integrator (run C), and 27.87 / 25.22 / 32.91 uV on schematics (run B). At tt the schematic figure is the root-sum-square of 19.8 uV from the CMS-weighted spectrum, 7.3 uV from the excitation and 18.2 uV of kT/C. The model's 29.16 uV at the same setting lies 4.6 % above the schematic bench at tt. Note that the model holds no noise of the excitation or the references.
 
 Flicker exponent
 ~~~~~~~~~~~~~~~~
@@ -498,7 +490,7 @@ The model bench fits ``K_TH + K_1/f / f^E`` through the loop's first-order roll-
    :header-rows: 1
 
    * - Corner
-     - E
+     - D
      - fit band
      - rms misfit
    * - tt
@@ -521,14 +513,14 @@ An earlier fit over the whole spectrum from 1 Hz to 100 MHz gave E of 0.68, 0.76
 Supply current
 --------------
 
-The supply current while converting at tt, with the 1 uA bench reference current subtracted, is 14.9 uA on schematics (run A, system bench, averaged over 140 us around the second reading), against the specification's 18 uA. The whole trim array always flows, to the pin or to the dump.
+The supply current while converting at tt, with the 1 uA bench reference current subtracted, is 15.42 uA on schematics (run A, system bench, averaged over 140 us around the second reading), of which about 0.49 uA feeds the 4.8 um finger diode of the bias cell, against the specification's 18 uA. The whole trim array always flows, to the pin or to the dump.
 
-That figure leaves out the controller, which runs in d_cosim and draws no simulated current. The flow's power report for the routed controller, at the flow's default switching activity, gives 1.98 uW at the slow library corner (1.08 V, 125 C) and 2.61 uW at the fast corner (1.32 V, -40 C), which is 1.8 and 2.0 uA from the supply (run E). These are the power tool's estimates at an assumed activity and not a simulation of the controller's own switching. Added to the analog figure at tt, the larger of them gives 16.9 uA.
+That figure leaves out the controller, which runs in d_cosim and draws no simulated current. The flow's power report for the routed controller, at the flow's default switching activity, gives 1.98 uW at the slow library corner (1.08 V, 125 C) and 2.61 uW at the fast corner (1.32 V, -40 C), which is 1.8 and 2.0 uA from the supply (run D). These are the power tool's estimates at an assumed activity and not a simulation of the controller's own switching. Added to the analog figure at tt, the larger of them gives 17.4 uA.
 
 Layout
 ------
 
-The PGA and the integrator with their capacitors are drawn by Magic Tcl scripts (layout/pga.tcl, layout/integrator.tcl) and signed off on their own with zero DRC errors and an LVS match (run D). The bias, excitation, comparator and clock generator cells are not drawn.
+The PGA and the integrator with their capacitors are drawn by Magic Tcl scripts (layout/pga.tcl, layout/integrator.tcl) and signed off on their own with zero DRC errors and an LVS match (run C). The bias, excitation, comparator and clock generator cells are not drawn.
 
 .. list-table::
    :header-rows: 1

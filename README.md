@@ -20,40 +20,48 @@ The figures below are on the schematics with estimated wire loads between the bl
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: 10 kOhm reading at M = 8 after trim | 2 % FS | 0.131 % FS | | | met |
-| function | 2 % FS | 0.131 % FS | 0.213 % FS | 0.481 % FS | met |
-| gain_error: 20 kOhm after trim, M = 8 | 2 % | 0.234 % | 0.602 % | 0.044 % | met |
-| gain_error_mismatch: 5 samples at tt | 2 % | 0.416 % to 0.866 % | | | met |
-| supply_current while converting, bench current excluded | 18 uA | 14.9 uA | | | met |
-| offset: sense pin shorted, worst of M = 1 and 16, 5 samples | 250 uV | 87.2 to 109.6 uV | 45.5 to 62.0 uV | 161.5 to 187.4 uV | met |
-| linearity: 0, 5, 10, 15 and 20 kOhm at M = 8 | 0.5 % FS | 0.118 % FS | 0.069 % FS (sim) | 0.462 % FS (sim) | met |
-| noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | 27.9 uV (sim) | 25.2 uV (sim) | 32.9 uV (sim) | met |
-| weights_m: 20 kOhm at M = 2, 4, 8 and 16 against M = 1 (project row) | 1 % | 0.008 % to 0.154 % | | | met |
-| weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.029 % | | | met |
-| open_sense: sense pin open (project row) | above 500 mV | 909.8 mV | | | met |
-| exc_step_max_mismatch: largest trim step over 5 samples (project row) | 0.5 % | 0.511 % to 0.629 % (sim, commit 076fd5b) | | | unmet, listed |
-| comparator_offset: trip point above vcal on the integrator output in hold, mean of both approaches (project row) | within 1.225 mV | 1.49 mV (sim) | 1.25 mV (sim) | 1.54 mV (sim) | unmet, listed |
-| comparator_hysteresis: trip point after a low decision less that after a high one (project row) | within 0.61 mV | 0.03 mV (sim) | 0.03 mV (sim) | -0.03 mV (sim) | met |
-| comparator_decision: strobe to output at half a trim step past the trip point (project row) | 2500 ns | 74 ns (sim) | 67 ns (sim) | 97 ns (sim) | met |
-| comparator_decides: both half-step decisions correct within the strobe (project row) | 1 | 1 (sim) | 1 (sim) | 1 (sim) | met |
-| clkgen_open_order: smallest gap between opening zero, summing-node and sampling switches (project row) | above 0 ns | 0.16 ns (sim) | 0.13 ns (sim) | 0.17 ns (sim) | met |
-| clkgen_close_order: the same on closing, in the reverse order (project row) | above 0 ns | 0.30 ns (sim) | 0.37 ns (sim) | 0.26 ns (sim) | met |
-| clkgen_bank_overlap: the two banks' sampling gates (project row) | above 0 ns | 4.82 ns (sim) | 6.60 ns (sim) | 4.30 ns (sim) | met |
-| clkgen_transfer_overlap: outgoing and incoming transfers on the summing node (project row) | above 0 ns | 5.57 ns (sim) | 7.54 ns (sim) | 4.96 ns (sim) | met |
-| clkgen_control_margin: phase inputs inside the shortest blank (project row) | above 0 ns | 0.87 ns (sim) | 1.28 ns (sim) | 0.68 ns (sim) | met |
-| clkgen_delay: clk to the last switch closed (project row) | 50 ns | 6.86 ns (sim) | 9.38 ns (sim) | 5.97 ns (sim) | met |
+| function_typical: 10 kOhm reading at M = 8 after trim | 2 % FS | 0.329 % FS | | | met |
+| function | 2 % FS | 0.329 % FS | 0.182 % FS | 0.408 % FS | met |
+| gain_error: 20 kOhm after trim, M = 8 | 2 % | 0.644 % | 0.578 % | 0.108 % | met |
+| gain_error_stretch: the same against the stretch limit | 1 % | 0.644 % | 0.578 % | 0.108 % | met |
+| gain_error_mismatch: 5 samples at tt | 2 % | 0.130 % to 0.546 % | | | met |
+| supply_current while converting, bench current excluded | 18 uA | 15.42 uA | | | met |
+| offset: sense pin shorted, worst of M = 1 and 16, 5 samples | 250 uV | 90.6 to 110.0 uV | 40.8 to 51.9 uV | 153.5 to 199.5 uV | met |
+| linearity: 0, 5, 10, 15 and 20 kOhm at M = 8 | 0.5 % FS | 0.123 % FS | 0.079 % FS | 0.462 % FS | met |
+| noise: M = 8, high bandwidth, with the offset store's kT/C | 40 uV | 27.94 uV | 25.30 uV | 32.92 uV | met |
+| pga_phase_margin, bw = 0 / 1 | 55 deg | 92.8 / 93.1 deg | 101.3 / 103.7 deg | 92.4 / 93.0 deg | met |
+| integrator_phase_margin | 55 deg | 70.1 deg | 71.1 deg | 67.4 deg | met |
+| pga_settling: 2 pi fC T_CMS at bw = 0 / 1 (project row) | at least 6 | 8.47 / 9.63 | 9.65 / 11.24 | 7.87 / 8.95 | met |
+| pga_reset_phase_margin, worse bw (project row) | 55 deg | 63.9 deg | 59.0 deg | 65.4 deg | met |
+| vzero_phase_margin (project row) | 55 deg | 90.7 deg | 91.3 deg | 90.7 deg | met |
+| exc_span_low / exc_span_high, codes 0 and 63 (project rows) | -15 % / +15 % | -15.44 / 15.53 % | -15.68 / 15.20 % | -15.27 / 15.76 % | met |
+| exc_step_max / exc_step_min (project rows) | 0.5 % / 0.476 % | 0.492 / 0.492 % | 0.490 / 0.490 % | 0.493 / 0.492 % | met |
+| exc_step_max_mismatch: largest trim step over 5 samples (project row) | 0.5 % | 0.511 % to 0.629 % | | | unmet, listed |
+| weights_m: 20 kOhm at M = 2, 4, 8 and 16 against M = 1 (project row) | 1 % | 0.014 % to 0.147 % | | | met |
+| weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.006 % | | | met |
+| open_sense: sense pin open (project row) | above 500 mV | 909.7 mV | | | met |
+| comparator_offset: trip point above vcal on the integrator output in hold, mean of both approaches (project row) | within 1.225 mV | 1.535 mV | 1.255 mV | 1.442 mV | unmet, listed |
+| comparator_hysteresis: trip point after a low decision less that after a high one (project row) | within 0.61 mV | 0.09 mV | 0.03 mV | -0.03 mV | met |
+| comparator_decision: strobe to output at half a trim step past the trip point (project row) | 2500 ns | 74 ns | 67 ns | 97 ns | met |
+| comparator_decides: both half-step decisions correct within the strobe (project row) | 1 | 1 | 1 | 1 | met |
+| clkgen_open_order: smallest gap between opening zero, summing-node and sampling switches (project row) | above 0 ns | 0.16 ns | 0.13 ns | 0.17 ns | met |
+| clkgen_close_order: the same on closing, in the reverse order (project row) | above 0 ns | 0.30 ns | 0.37 ns | 0.26 ns | met |
+| clkgen_bank_overlap: the two banks' sampling gates (project row) | above 0 ns | 4.82 ns | 6.60 ns | 4.30 ns | met |
+| clkgen_transfer_overlap: outgoing and incoming transfers on the summing node (project row) | above 0 ns | 5.57 ns | 7.54 ns | 4.96 ns | met |
+| clkgen_control_margin: phase inputs inside the shortest blank (project row) | above 0 ns | 0.87 ns | 1.28 ns | 0.68 ns | met |
+| clkgen_delay: clk to the last switch closed (project row) | 50 ns | 6.86 ns | 9.38 ns | 5.97 ns | met |
 
-Unmarked figures come from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit a4fdd35 (system, offset, weights and open benches and linearity at tt, the figures that it had printed when this table was written). Figures marked "sim" come from `signoff sim signoff/milcor.toml BENCH --corner C` runs on the schematics of the same sources, except where the earlier PGA sizes are named. The phase-margin, settling, loop and exc rows are printed by the same signoff run into build/signoff/milcor/spec/table.md; their crossings are in doc/crossings.rst. The comparator rows come from `signoff sim signoff/milcor.toml comparator --corner C` on commit db68886, and the clkgen rows from `signoff sim signoff/milcor.toml clkgen --corner C` on commit 7ea16c2, whose clock generator and bench are those of db68886. The comparator bench drives the comparator from the integrator in hold with the ADC on vout, and the clkgen bench drives the clock generator from standard-cell flip-flops on clk_ctrl through a sample, down and up sequence of both banks, with the integrator's switch gates as its load.
+Every figure in this table is on the schematics and comes from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit 787fa99 with an empty HOME, which printed them into build/signoff/milcor/spec/table.md and values.csv. The offset row meets the specification everywhere and the 125 uV aim at tt and ss_cold but not at ff_hot. The crossings of these rows are in doc/crossings.rst. The comparator bench drives the comparator from the integrator in hold with the ADC on vout, and the clkgen bench drives the clock generator from standard-cell flip-flops on clk_ctrl through a sample, down and up sequence of both banks, with the integrator's switch gates as its load.
 
-The channel model's rows come from the model bench (benches/model.tcl), which simulates the blocks at the corner, runs the model on their parameters and runs the whole circuit on transistors for the comparison. Its figures below are from `signoff sim signoff/milcor.toml model --corner C` on the schematics of commit 7eb6b4c, before the bandwidth load was reduced (doc/model.rst has the block figures and the whole noise table).
+The channel model's rows come from the model bench (benches/model.tcl), which simulates the blocks at the corner, runs the model on their parameters and runs the whole circuit on transistors for the comparison. Its figures below come from the same CI run of commit 787fa99 (doc/model.rst has the block figures and the whole noise table).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| model_agreement: calibrated 10 kOhm reading, model against transistors | 1 % FS | 0.478 % FS | 0.093 % FS | 0.304 % FS | met |
-| noise_best_m: lowest model noise over M and bw (stretch), at M = 16, bw = 0 | 30 uV | 23.5 uV | 20.7 uV | 26.8 uV | met |
-| model_midscale: the model's calibrated 10 kOhm reading (project row) | 2 % FS | 0.601 % FS | 0.125 % FS | 0.774 % FS | met |
+| model_agreement: calibrated 10 kOhm reading, model against transistors | 1 % FS | 0.273 % FS | 0.054 % FS | 0.360 % FS | met |
+| noise_best_m: lowest model noise over M and bw (stretch), at M = 16, bw = 0 | 30 uV | 23.7 uV | 20.9 uV | 27.0 uV | met |
+| model_midscale: the model's calibrated 10 kOhm reading (project row) | 2 % FS | 0.601 % FS | 0.127 % FS | 0.767 % FS | met |
 
-The flicker noise of the PGA's .noise spectrum, fitted from a few hundred hertz up to fC/4, has an exponent E of 0.975 +- 0.007 at tt, 0.964 +- 0.002 at ss_cold and 1.011 +- 0.002 at ff_hot. E exceeds 1 only at ff_hot, and there by about 0.01, so on this process the PGA's 1/f noise is close to the E = 1 of the plain 1/f law, and the model's noise table has its lowest figure at M = 16 at every corner.
+The flicker noise of the PGA's .noise spectrum, fitted from a few hundred hertz up to fC/4, has an exponent E of 0.974 +- 0.007 at tt, 0.963 +- 0.002 at ss_cold and 1.005 +- 0.002 at ff_hot in the same CI run. E exceeds 1 only at ff_hot, and there by 0.005, so on this process the PGA's 1/f noise is close to the E = 1 of the plain 1/f law, and the model's noise table has its lowest figure at M = 16 at every corner.
 
 The logic bench around the channel model (tests/logic/tb_logic.sv, run by the logic bench) gives logic.failures = 0 in 26 cases, from `signoff sim signoff/milcor.toml logic`. signoff/pending lists every unmet row and every part that is not built.
 
@@ -78,7 +86,7 @@ The figures come from `signoff run signoff/pga.toml` and `signoff run signoff/in
 
 The PGA's input pair is one row of 18 fingers (dummy, 4 A, 8 B, 4 A, dummy), and Cin and Cf are a 5 x 5 array of 200 fF units with Cf in the centre and a ring of dummies. The integrator's banks and Cf are 48 units of 8.2 um in an 8 x 6 array, each group point-symmetric about the centre and bank B mirrored from bank A, inside a ring of 32 dummy units. Pictures: doc/pga_layout.png and doc/integrator_layout.png (`make doc/pga_layout.png doc/integrator_layout.png`). A planted layout fault (the input pair's drains exchanged) is caught by LVS in signoff/pga.toml.
 
-The current sources are drawn in 4.8 um fingers: the PGA tail as one row of 18 and the integrator's M0 and M6 as rows of 2 and 8. They mirror a diode of the same finger width in the bias cell (M6, fed from vbn), because a 4.8 um finger carries 25 % to 37 % less current per micron than the 0.3 um fingers of the iref diode, which stay as they are for the excitation array. The extracted PGA holds 38 PMOS and 29 NMOS (337 MOS with the 0.3 um tail), and the integrator 28 PMOS and 58 NMOS (236 MOS before). The new diode branch draws 0.49 uA more from the supply, which the supply_current figure above does not yet contain.
+The current sources are drawn in 4.8 um fingers: the PGA tail as one row of 18 and the integrator's M0 and M6 as rows of 2 and 8. They mirror a diode of the same finger width in the bias cell (M6, fed from vbn), because a 4.8 um finger carries 25 % to 37 % less current per micron than the 0.3 um fingers of the iref diode, which stay as they are for the excitation array. The extracted PGA holds 38 PMOS and 29 NMOS (337 MOS with the 0.3 um tail), and the integrator 28 PMOS and 58 NMOS (236 MOS before). The new diode branch draws 0.49 uA more from the supply, which the supply_current figure above contains.
 
 ## Tools
 
@@ -112,19 +120,20 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 
 ## CPU time
 
-The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s). In a 30 us start-up at tt, 90 % of the CPU time went into evaluating the devices, and nearly all timepoints lay within 100 ns of a clock edge. The system and linearity benches run with a charge tolerance of 3e-14 C, which cut that start-up's iterations from 12352 to 9171 and moved their figures at tt by under a tenth of their margins. The offset bench keeps the default, because its figures moved by up to 30 uV. With the PGA and the integrator extracted in their earlier 0.3 um fingers, a transient took about twice the CPU time, because the extraction holds one device for every drawn finger. In 4.8 um fingers a system run at tt took 8.4 minutes against 7.2 on the schematics. The profile and the ways tried to cut the time (a toggle-driven delay line, larger charge tolerances, restoring trtol) are in doc/failures.rst.
+The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s while other runs shared the machine). In the CI run named below, a 540 us system run took about 6 minutes of wall time, about 0.7 s per microsecond. In a 30 us start-up at tt, 90 % of the CPU time went into evaluating the devices, and nearly all timepoints lay within 100 ns of a clock edge. The system and linearity benches run with a charge tolerance of 3e-14 C, which cut that start-up's iterations from 12352 to 9171 and moved their figures at tt by under a tenth of their margins. The offset bench keeps the default, because its figures moved by up to 30 uV. With the PGA and the integrator extracted in their earlier 0.3 um fingers, a transient took about twice the CPU time, because the extraction holds one device for every drawn finger. In 4.8 um fingers a system run at tt took 8.4 minutes against 7.2 on the schematics. The profile and the ways tried to cut the time (a toggle-driven delay line, larger charge tolerances, restoring trtol) are in doc/failures.rst.
 
 | Bench | Runs in `signoff run` | Transient | Minutes per run | Minutes in all |
 |---|---|---|---|---|
-| system | 3 corners + 5 samples | 540 us | 21 | 168 |
-| offset | 3 corners x 5 samples | 345 us | about 15 | about 225 |
-| linearity | 3 corners | 745 us | about 30 | about 90 |
-| weights | tt, 5 runs | 195 to 335 us | 4 to 8 | about 30 |
-| open | tt | 195 us | about 7 | 7 |
-| model | 3 corners | block runs, 460 us whole circuit, model runs | 16 to 19 | about 55 |
-| model_reading | 3 corners, and again for the planted comparator fault | block runs, model runs | 6 to 7 | about 40 |
-| noise, loops, exc, logic | 3 corners (logic once) | ac, noise, dc | under 1 | about 10 |
-| comparator, clkgen | 3 corners | 15 runs of 6.4 us; one of 20 us | under 1 | about 3 |
-| flow | once | ORFS, two threads | about 4 | about 4 |
+| system | 3 corners + 5 samples | 540 us | 5.7 to 6.4 | 49 |
+| offset | 3 corners x 5 samples | 345 us | 5.5 to 6.0 | 87 |
+| linearity | 3 corners | 745 us | 9.8 to 10.6 | 31 |
+| weights | tt, 5 runs | 195 to 335 us | 3.2 to 5.2 | 20 |
+| open | tt | 195 us | 4.4 | 4.4 |
+| model | 3 corners | block runs, 460 us whole circuit, model runs | 6.5 to 7.3 | 21 |
+| model_reading | 3 corners | block runs, model runs | 2.2 to 2.5 | 7.1 |
+| exc, loops, noise, logic | 3 corners (exc with 5 samples at tt, logic once) | ac, noise, dc | under 0.3 | 2.7 |
+| comparator, clkgen | 3 corners | 15 runs of 6.4 us; one of 20 us | 0.3 to 0.5 | 2.6 |
+| flow | once | ORFS, two threads | 2.5 | 2.5 |
+| planted faults | 4 rows rerun on patched copies | as their benches | | 4.7 (wall) |
 
-The minutes are wall time of single-threaded ngspice runs while eight shared the 8 cores, from the clean-clone run of commit a4fdd35 (system and offset) and from `signoff sim` runs on the same sources (the others), before the system and linearity benches took the larger charge tolerance. The landed CI run of that commit took 76 minutes (4581 s) on 8 cores, and that of commit cbdd738, before the model bench, 76 minutes (4569 s), against the 30 minutes that CI aims at. The model bench adds about 95 CPU minutes.
+The minutes are wall time of single-threaded ngspice runs while eight shared the 8 cores, taken from the run folders of the clean-clone `.ci/run` of commit 787fa99. That whole CI run took 36 minutes on 8 cores, against the 30 minutes that CI aims at. Its runs are about three times shorter than in the landed CI of commit a4fdd35 (76 minutes, with system runs of 21 minutes). Only the system and linearity benches changed their options since (the larger charge tolerance), and the cause of the rest was not traced.
