@@ -120,7 +120,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), xsc
 
 ## CPU time
 
-The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s while other runs shared the machine). In the CI run named below, a 540 us system run took about 6 minutes of wall time, about 0.7 s per microsecond. In a 30 us start-up at tt, 90 % of the CPU time went into evaluating the devices, and nearly all timepoints lay within 100 ns of a clock edge. The system and linearity benches run with a charge tolerance of 3e-14 C, which cut that start-up's iterations from 12352 to 9171 and moved their figures at tt by under a tenth of their margins. The offset bench keeps the default, because its figures moved by up to 30 uV. With the PGA and the integrator extracted in their earlier 0.3 um fingers, a transient took about twice the CPU time, because the extraction holds one device for every drawn finger. In 4.8 um fingers a system run at tt took 8.4 minutes against 7.2 on the schematics. The profile and the ways tried to cut the time (a toggle-driven delay line, larger charge tolerances, restoring trtol) are in doc/failures.rst.
+The whole circuit holds 489 transistors (324 of them in the clock generator, standard cells counted by their transistors), 66 MIM capacitors and 6 poly resistors. A transient of the whole circuit costs about 2 s of CPU per microsecond of circuit time at tt with KLU and gear integration (a one-frame run of 60 us took 124 s). In the CI run named below, a 540 us system run took about 6 minutes of wall time, about 0.7 s per microsecond. In a 30 us start-up at tt, 90 % of the CPU time went into evaluating the devices, and nearly all timepoints lay within 100 ns of a clock edge. The system and linearity benches run with a charge tolerance of 3e-14 C, which cut that start-up's iterations from 12352 to 9171 and moved their figures at tt by under a tenth of their margins. The offset bench keeps the default, because its figures moved by up to 30 uV. With the PGA and the integrator extracted in their earlier 0.3 um fingers, a transient took about twice the CPU time, because the extraction holds one device for every drawn finger. In 4.8 um fingers a system run at tt took 8.4 minutes against 7.2 on the schematics. The profile and the ways tried to cut the time (a toggle-driven delay line, larger charge tolerances, restoring trtol) are in doc/failures.rst.
 
 | Bench | Runs in `signoff run` | Transient | Minutes per run | Minutes in all |
 |---|---|---|---|---|
