@@ -38,8 +38,7 @@ xclk clk a_lp_n a_lz_n[4] a_lz_n[3] a_lz_n[2] a_lz_n[1] a_lz_n[0] a_ls_n[4] a_ls
 + trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] trim_b[5] trim_b[4] trim_b[3] trim_b[2] trim_b[1]
 + trim_b[0] half half_b exc_sense_b exc_refr_b exc_dump_b mux_sense mux_refr dis bw_lo avdd avss clkgen
 
-* estimated wire loads between the blocks
-cw1 pout avss 30f
+* estimated wire loads between the blocks; pout runs between the two drawn blocks, whose extraction holds it
 cw2 vzero avss 30f
 cw3 vcm avss 30f
 cw4 vbpc avss 30f
