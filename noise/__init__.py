@@ -11,8 +11,13 @@ from .cms import (
     cms_weight,
     estimate,
     fit_spectrum,
+    frame_samples,
+    frame_variance,
+    frame_weight,
     ktc_variance,
     model_power,
     read_figures,
     read_spectrum,
+    sampled_power,
+    sampled_variance,
 )

@@ -8,8 +8,21 @@ from .cms import SpectrumError, estimate, read_figures, read_spectrum
 # what the noise deck measures at the corner and writes for this step
 CIRCUIT_FIGURES = ("gain", "bank_f", "fc_hz")
 
-LEFT_OUT = ("the estimate leaves out the integrator's OTA and the references "
-            "(vzero and the vcm sample), because the .noise run reads the PGA output alone")
+INTEGRATOR_TERMS = ("transfer", "hold", "store")
+
+COUNTED = {
+    "vzero": "vzero through the CMS weights",
+    "transfer": "the integrator's noise across the moving units at the end of each transfer "
+                "(with those units' own switch noise)",
+    "hold": "the integrator's noise at the ADC's capacitors in HOLD",
+    "store": "the integrator's noise frozen on the offset store by the auto-zero",
+}
+
+# what no option of this step counts
+ALWAYS_LEFT_OUT = ("the PGA's reset noise, which both windows share; vcal, the comparator and "
+                   "the housekeeping ADC's own noise; the integrator's charge gain, taken as its "
+                   "design value of 1; the down transfers, taken as the up transfer; and the "
+                   "correlation of vzero in the samples with vzero in HOLD")
 
 
 def _capacitor(text):
@@ -56,6 +69,19 @@ def _parser():
     parser.add_argument("--cap", type=_capacitor, action="append", default=[], metavar="C[:N]",
                         help="capacitor in F sampled N times per reading, repeatable")
     parser.add_argument("--temp-c", type=float, help="temperature in C, needed with kT/C")
+    parser.add_argument("--vzero", metavar="SPECTRUM",
+                        help="wrdata file, vzero's density as the banks sample it")
+    parser.add_argument("--transfer", metavar="SPECTRUM",
+                        help="wrdata file, density across the units that move in one transfer at "
+                             "this M; it holds their switch noise, so the bank's kT/C is then taken "
+                             "for the sample ends and the reset only (--bank-samples 3)")
+    parser.add_argument("--hold", metavar="SPECTRUM",
+                        help="wrdata file, density of the reading at the ADC's capacitors in HOLD")
+    parser.add_argument("--store", metavar="SPECTRUM",
+                        help="wrdata file, density across the offset store in auto-zero; replaces "
+                             "--storage-samples")
+    parser.add_argument("--hold-cycles", type=_count, default=8, metavar="N",
+                        help="HOLD cycles, after which the ADC reads")
     parser.add_argument("--walk", action="store_true",
                         help="fit a 1/f^2 term as well and keep it out of K_TH, K_1/f and E, for a "
                              "spectrum whose input node has no dc path in the .noise run")
@@ -71,12 +97,20 @@ def main(argv=None):
         parser.error("--bank-samples and --storage-samples need --circuit")
     if (arguments.cap or arguments.bank_samples or arguments.storage_samples) and arguments.temp_c is None:
         parser.error("kT/C (--cap, --bank-samples, --storage-samples) needs --temp-c")
+    own = [name for name in INTEGRATOR_TERMS if getattr(arguments, name)]
+    if own and not arguments.circuit:
+        parser.error(f"--{own[0]} needs --circuit for the hold gain")
+    if arguments.store and arguments.storage_samples:
+        parser.error("--store measures what --storage-samples estimates, so only one is taken")
 
     fc, gain, capacitors = arguments.fc, arguments.gain, list(arguments.cap)
     try:
+        hold_gain = None
         if arguments.circuit:
             names = CIRCUIT_FIGURES + (("storage_f",) if arguments.storage_samples else ())
+            names += ("hold_gain",) if own else ()
             circuit = read_figures(arguments.circuit, names)
+            hold_gain = circuit.get("hold_gain")
             fc, gain = circuit["fc_hz"], circuit["gain"]
             if arguments.bank_samples:
                 capacitors.append((circuit["bank_f"], arguments.bank_samples))
@@ -84,11 +118,14 @@ def main(argv=None):
                 capacitors.append((circuit["storage_f"], arguments.storage_samples))
         spectrum = read_spectrum(arguments.spectrum)
         excitation_on = read_spectrum(arguments.exc_on) if arguments.exc_on else None
+        sampled = {name: read_spectrum(getattr(arguments, name))
+                   for name in ("vzero",) + INTEGRATOR_TERMS if getattr(arguments, name)}
         result = estimate(
             spectrum, arguments.m, t_cms=arguments.t_cms, gap=arguments.gap,
             f_low=arguments.f_low, fc=fc, excitation_on=excitation_on,
             gain=8.0 if gain is None else gain, capacitors=capacitors,
-            temperature_c=arguments.temp_c, walk=arguments.walk)
+            temperature_c=arguments.temp_c, walk=arguments.walk, hold_gain=hold_gain,
+            hold_cycles=arguments.hold_cycles, **sampled)
     except (SpectrumError, ValueError) as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1
@@ -106,6 +143,11 @@ def main(argv=None):
         figures.append(("ktc_gain", 8.0 if gain is None else gain))
         figures += [(f"ktc_cap{index}_pf", capacitance * 1e12)
                     for index, (capacitance, _) in enumerate(capacitors)]
+    for name in ("vzero",) + INTEGRATOR_TERMS:
+        if getattr(result, name) is not None:
+            figures.append((f"{name}_uv", getattr(result, name) * 1e6))
+    if own:
+        figures.append(("hold_gain", hold_gain))
     figures += [
         ("k_th", result.fit.k_th),
         ("k_1f", result.fit.k_1f),
@@ -121,7 +163,13 @@ def main(argv=None):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 
-    print(f"noise: note: {LEFT_OUT}", file=sys.stderr)
+    counted = [text for name, text in COUNTED.items() if getattr(result, name) is not None]
+    missing = [text for name, text in COUNTED.items() if getattr(result, name) is None]
+    if counted:
+        print(f"noise: note: counted beside the PGA: {'; '.join(counted)}", file=sys.stderr)
+    if missing:
+        print(f"noise: note: not asked for, so left out: {'; '.join(missing)}", file=sys.stderr)
+    print(f"noise: note: left out: {ALWAYS_LEFT_OUT}", file=sys.stderr)
     if result.fit.corner < spectrum.frequency[0]:
         print(f"noise: note: the 1/f corner lies below {spectrum.frequency[0]:g} Hz, "
               "so e_fit is not determined by the sweep", file=sys.stderr)

@@ -454,6 +454,79 @@ def excitation_power(pin, dump, dump_power):
     return power
 
 
+def frame_samples(m, t_cms, gap=1, hold_cycles=8, hold_gain=1.0):
+    """Times and weights at which the integrator's own noise enters a reading.
+
+    Times are counted from the end of the auto-zero. The frame runs RESET,
+    SETTLE_ON, M on-samples, gap settle cycles, M off-samples, the last
+    transfer and hold_cycles of HOLD, and every sample is transferred one
+    cycle after it is taken. Each of the 2M transfers freezes the summing
+    node's error with weight 1/M, the ADC reads the hold at the end of HOLD
+    with the hold's gain, and the error left on the offset store enters every
+    transfer and the hold with the opposite sign, so the weights sum to zero.
+    """
+    _check_timing(m, t_cms, gap, 1.0, 2.0)
+    if int(hold_cycles) != hold_cycles or hold_cycles < 1:
+        raise ValueError(f"hold cycles must be a positive integer, got {hold_cycles}")
+    if not hold_gain > 0:
+        raise ValueError(f"hold gain must be positive, got {hold_gain}")
+    on = np.arange(3, m + 3)
+    off = np.arange(m + 3 + gap, 2 * m + 3 + gap)
+    hold = 2 * m + 2 + gap + hold_cycles
+    cycles = np.concatenate(([0], on, off, [hold]))
+    weights = np.concatenate(([-(2.0 + hold_gain)], np.full(2 * m, 1.0 / m), [hold_gain]))
+    return cycles * t_cms, weights
+
+
+def frame_weight(frequency, times, weights):
+    """|W(f)|^2 / sum(w^2): 1 on average far above the frame rate, 0 at dc."""
+    frequency = np.asarray(frequency, dtype=float)
+    phase = -2j * np.pi * np.multiply.outer(frequency, times)
+    response = np.exp(phase) @ weights
+    return np.abs(response) ** 2 / np.sum(weights ** 2)
+
+
+def sampled_power(spectrum):
+    """Power density of a .noise spectrum, interpolated in log-log.
+
+    Below the sweep the first point is held. Above it the density falls as
+    1/f, a first-order roll-off, which needs the sweep to end falling.
+    """
+    frequency, power = spectrum.frequency, spectrum.power
+    top = frequency[-1]
+    below = power[frequency <= top / 10]
+    if below.size == 0 or power[-1] >= below[-1]:
+        raise SpectrumError(
+            f"{spectrum.source}: the density does not fall over the sweep's last decade, "
+            f"so the band above {top:g} Hz is not known")
+    interpolate = PchipInterpolator(np.log(frequency), np.log(power))
+
+    def result(f):
+        f = np.asarray(f, dtype=float)
+        inside = np.clip(f, frequency[0], top)
+        value = np.exp(interpolate(np.log(inside)))
+        return np.where(f > top, power[-1] * (top / np.maximum(f, top)) ** 2, value)
+
+    return result
+
+
+def frame_variance(spectrum, m, t_cms, gap=1, hold_cycles=8, hold_gain=1.0, f_low=1.0):
+    """Integral of a spectrum weighted by frame_weight, in V^2."""
+    times, weights = frame_samples(m, t_cms, gap, hold_cycles, hold_gain)
+    power = sampled_power(spectrum)
+    f_high = spectrum.frequency[-1] * 1e3
+    _check_timing(m, t_cms, gap, f_low, f_high)
+    harmonic = int(round(times[-1] / t_cms)) + 1
+    return integrate_weighted(power, lambda f: frame_weight(f, times, weights),
+                              t_cms, harmonic, f_low, f_high)
+
+
+def sampled_variance(spectrum, m, t_cms, gap=1, f_low=1.0):
+    """CMS-weighted variance of a reference that every sample takes, in V^2."""
+    power = sampled_power(spectrum)
+    return cms_variance(power, m, t_cms, gap, f_low, spectrum.frequency[-1] * 1e3)
+
+
 @dataclass
 class Estimate:
     fit: Fit
@@ -461,20 +534,32 @@ class Estimate:
     cms_model: float
     excitation: float = None
     ktc: float = None
+    vzero: float = None
+    transfer: float = None
+    hold: float = None
+    store: float = None
 
     @property
     def total(self):
-        terms = [self.cms, self.excitation, self.ktc]
+        terms = [self.cms, self.excitation, self.ktc, self.vzero, self.transfer, self.hold, self.store]
         return math.sqrt(sum(term ** 2 for term in terms if term is not None))
 
 
 def estimate(spectrum, m, t_cms=5e-6, gap=1, f_low=1.0, fc=None, excitation_on=None,
-             gain=8.0, capacitors=(), temperature_c=None, walk=False):
+             gain=8.0, capacitors=(), temperature_c=None, walk=False, vzero=None,
+             transfer=None, hold=None, store=None, hold_gain=None, hold_cycles=8):
     """Input-referred rms noise of one CMS reading, in volts.
 
     spectrum is taken with the excitation on the dump and excitation_on, if
     given, with the excitation on the pin. Both must be referred to the input
     through the low-frequency gain so that they keep the roll-off.
+
+    vzero, transfer, hold and store are output spectra in V/sqrt(Hz), each
+    referred to the input through gain: vzero as the banks sample it, the
+    voltage across the units that move in one transfer, the reading at the
+    ADC's capacitors in HOLD, and the offset store's voltage in auto-zero. The
+    last three need hold_gain, the gain from the OTA's input to the reading in
+    HOLD.
     """
     _check_timing(m, t_cms, gap, f_low, math.inf)
     fit = fit_spectrum(spectrum, fc, walk=walk)
@@ -498,4 +583,21 @@ def estimate(spectrum, m, t_cms=5e-6, gap=1, f_low=1.0, fc=None, excitation_on=N
             raise ValueError(f"gain must be positive, got {gain}")
         variance = ktc_variance(capacitors, temperature_c + 273.15)
         result.ktc = math.sqrt(variance) / gain
+
+    if vzero is not None:
+        result.vzero = math.sqrt(sampled_variance(vzero, m, t_cms, gap, f_low)) / gain
+    own = {"transfer": transfer, "hold": hold, "store": store}
+    if any(value is not None for value in own.values()):
+        if hold_gain is None:
+            raise ValueError("the integrator's terms need the hold gain")
+        timing = dict(m=m, t_cms=t_cms, gap=gap, hold_cycles=hold_cycles,
+                      hold_gain=hold_gain, f_low=f_low)
+        # each of 2m transfers moves 16/m units onto a 16-unit Cf, 1/m of the frozen voltage
+        if transfer is not None:
+            result.transfer = math.sqrt(2.0 / m * frame_variance(transfer, **timing)) / gain
+        if hold is not None:
+            result.hold = math.sqrt(frame_variance(hold, **timing)) / gain
+        # the store's error reaches vout through the 2m transfers and again in hold
+        if store is not None:
+            result.store = (2.0 + hold_gain) * math.sqrt(frame_variance(store, **timing)) / gain
     return result

@@ -55,7 +55,8 @@ def test_circuit_file_sets_gain_bank_and_rolloff(root, dump):
 def test_output_names_what_is_left_out(root, dump):
     run = run_cli(root, "--spectrum", dump, "--m", 8, "--circuit", CASE)
     assert run.returncode == 0, run.stderr
-    assert "leaves out the integrator's OTA and the references" in run.stderr
+    assert "not asked for, so left out: vzero" in run.stderr
+    assert "offset store" in run.stderr and "housekeeping ADC" in run.stderr
 
 
 @pytest.mark.parametrize("content, message", [
