@@ -19,12 +19,13 @@ vzint vzero vzero_int dc 0 ac {(1-zero)*(1-xfer)}
 xint pbank vzero_int vout vout alp alpb alz alz alz2 alz alz lo lo lo lo lo hi hi arz2 hi hi lo lo ars2 lo lo
 + blp blpb blz blz blz blz blz lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo rst rst o vbp vdd 0 integrator
 
-* next stages: comparator idle, housekeeping adc
+* next stages: comparator idle, housekeeping adc, whose input resistors are kept silent because
+* their kt/c is the adc's own noise and not the reading's
 xcmp vout vcal lo cmp vdd 0 comparator
 bcal vcal 0 v=v(vzero)+0.5
-radc1 vout adc1 1k
+radc1 vout adc1 1k noisy=0
 cadc1 adc1 0 2p
-radc2 vzero adc2 1k
+radc2 vzero adc2 1k noisy=0
 cadc2 adc2 0 2p
 
 vdd vdd 0 {vdd}

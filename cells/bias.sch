@@ -96,6 +96,13 @@ C {lab_pin.sym} 1200 430 0 0 {name=l44 lab=r[2:0],vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=C2 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 0 {name=l45 lab=vcm}
 C {lab_pin.sym} 1400 430 0 0 {name=l46 lab=vss}
+T {vcm low-pass into the buffer, 2 Mohm and 8 pF, 10 kHz. A reading weights vzero most near 10 kHz, so the corner lies there, and the 8 pF keeps the resistor's own noise below that of vcm. It settles in 16 us, inside the 40 us of bias settling before the first frame.} 1120 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 700 0 0 {name=R3[3:0] w=0.5u l=187.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 670 0 0 {name=l71 lab=vcm,rf[2:0]}
+C {lab_pin.sym} 1200 730 0 0 {name=l72 lab=rf[2:0],vcm_lp}
+C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=C3 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 670 0 0 {name=l73 lab=vcm_lp}
+C {lab_pin.sym} 1400 730 0 0 {name=l74 lab=vss}
 T {vzero buffer, unity-gain 5T ota with a 2 uA tail to sink the bank kicks} 1620 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=M13 l=10u w=38.4u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 0 {name=l47 lab=vdd}
@@ -104,7 +111,7 @@ C {lab_pin.sym} 1720 -70 0 0 {name=l49 lab=tail}
 C {lab_pin.sym} 1720 -100 0 0 {name=l50 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 0 {name=l51 lab=tail}
-C {lab_pin.sym} 1580 100 0 0 {name=l52 lab=vcm}
+C {lab_pin.sym} 1580 100 0 0 {name=l52 lab=vcm_lp}
 C {lab_pin.sym} 1620 130 0 0 {name=l53 lab=mirror}
 C {lab_pin.sym} 1620 100 0 0 {name=l54 lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=M15 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
