@@ -694,6 +694,35 @@ foreach line [split $fit_output \n] {
 }
 need $blocks {fit_k_th fit_k_1f fit_e_fit fit_e_sigma fit_fit_rms_db fit_band_low_hz fit_band_high_hz}
 
+# the reading's own noise: the noise bench's deck and post step at the corner, taken back to
+# vzero per sample, the summing node per transfer beyond the units' kT/C, the output in hold
+# and the offset store, each at m = 8
+set noise_text [read_file [file join $root benches noise.sp]]
+set noise_text [regsub {\n\.end\s*$} [string range $noise_text [expr {[string first \n $noise_text] + 1}] end] ""]
+simulate terms [deck_text "milcor model bench: the reading's own noise" $noise_text]
+set files {}
+foreach {option name} {--spectrum dump --exc-on pin --vzero vzero --transfer transfer --hold hold --store store} {
+    lappend files $option [file join $dir noise_$name.txt]
+}
+if {[catch {exec python3 -m noise {*}$files --circuit [file join $dir circuit.txt] --bank-samples 3 \
+        --m 8 --t-cms 5e-6 --gap 1 --hold-cycles 8 --temp-c $temperature 2>@1} terms_output]} {
+    fail "noise terms failed: $terms_output"
+}
+foreach line [split $terms_output \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+        dict set blocks terms_$key $value
+    }
+}
+need $blocks {terms_ktc_gain terms_vzero_uv terms_transfer_uv terms_hold_uv terms_store_uv terms_hold_gain}
+set gain [dict get $blocks terms_ktc_gain]
+set per_sample [expr {sqrt(2.0 / 8)}]
+set moving [expr {[dict get $blocks terms_transfer_uv] * 1e-6 * $gain / $per_sample}]
+set units_ktc [expr {1.380649e-23 * ($temperature + 273.15) / (2 * [dict get $blocks cap_unit])}]
+dict set blocks vzero_noise [expr {[dict get $blocks terms_vzero_uv] * 1e-6 * $gain / $per_sample}]
+dict set blocks int_transfer [expr {sqrt(max($moving ** 2 - $units_ktc, 0.0))}]
+dict set blocks int_hold [expr {[dict get $blocks terms_hold_uv] * 1e-6 * $gain}]
+dict set blocks int_store [expr {[dict get $blocks terms_store_uv] * 1e-6 * $gain / (2.0 + [dict get $blocks terms_hold_gain])}]
+
 # parameter file
 set params [file join $dir model.params]
 set handle [open $params w]
@@ -705,7 +734,8 @@ foreach {name key} {
     exc_half exc_half pga_gain pga_gain pga_fc_bw0 pga_fc_bw0 pga_fc_bw1 pga_fc_bw1
     noise_kth fit_k_th noise_k1f fit_k_1f noise_e fit_e_fit cap_unit cap_unit cap_feedback cap_feedback
     cap_store cap_store int_unit_a int_unit_a int_unit_b int_unit_b int_zero int_zero
-    cmp_offset cmp_offset vcm vcm vzero vzero
+    cmp_offset cmp_offset vcm vcm vzero vzero vzero_noise vzero_noise int_transfer int_transfer
+    int_hold int_hold int_store int_store
 } {
     puts $handle "$name [dict get $blocks $key]"
 }
@@ -755,6 +785,9 @@ figure fit_rms_db [dict get $blocks fit_fit_rms_db]
 figure fit_band_low_hz [dict get $blocks fit_band_low_hz]
 figure fit_band_high_hz [dict get $blocks fit_band_high_hz]
 figure pga_gain [dict get $blocks pga_gain]
+foreach name {vzero transfer hold store} {
+    figure bench_${name}_uv [dict get $blocks terms_${name}_uv]
+}
 figure pga_fc_bw1_khz [expr {[dict get $blocks pga_fc_bw1] / 1e3}]
 figure pga_fc_bw0_khz [expr {[dict get $blocks pga_fc_bw0] / 1e3}]
 figure int_unit_a [dict get $blocks int_unit_a]

@@ -301,3 +301,20 @@ Attempt 3 (commit 70f5d4e) clocks the two-device tail again but drives the gate 
 Every half-step decision landed on the correct side within the 2.5 us strobe. The whole circuit at tt with `--samples 0` ran through and calibrated to code 32, with a function error of 0.330 % FS, a gain error of 0.644 % and a supply current of 15.42 uA. The same command without `--samples 0` ran all five mismatch samples through, each calibrating to code 32 or 33 and reaching ready, with function errors of 0.169 % to 0.409 % FS and gain errors of 0.352 % to 0.729 %. `signoff sim signoff/milcor.toml model_reading --corner tt` gave a mid-scale error of 0.601 % FS at trim code 31, with a comparator offset below the bisection's resolution and a 0.71 mV trip-point shift in the model's own comparator run.
 
 Attempt 3 was then taken through the clean-clone `.ci/run` of commit 6c230f2. Every system, offset, linearity, weights and open run and every fault ran through, but the model bench's whole-circuit run at tt stopped with 'timestep too small' at 222.6 us, during the start-up search, which voids the row model_agreement there. Like the five-device tail of attempt 1, the slow tail edge leaves the simulator a slowly moving node at every strobe. The tail was put back to its clocked two-device form, and comparator_offset stays unmet and listed in signoff/pending with its three attempts. Attempt 2 met the row with margin, and it is the candidate once its 0.95 uA is weighed against the supply budget and it has run through every whole-circuit bench.
+
+Offset store's noise counted as its kT/C
+----------------------------------------
+
+The noise bench counted the offset store as four times kT/C of 2 pF at vout, 11.6 uV at the input at tt. The auto-zero opens with the OTA as a follower, so the store freezes the OTA's own noise up to its closed-loop bandwidth, about 120 uV at tt against 45 uV of kT/C (``.noise`` across the store in auto-zero, extracted core). That error reaches the reading three times and not twice, once through the M transfers of 1/M in each window and once more in hold, where the summing node sits off vzero by the same error. A transient of the integrator cell with 1 mV added to the OTA's input during auto-zero alone moved vout - vzero by -2.0 mV after the first transfer at M = 1 and by -3.0 mV after the second and in hold (schematic, tt). The bench now measures the store, the voltage across the moving units in transfer and the reading at the ADC in hold, and weights them by the frame's samples, so that noise slower than the frame cancels.
+
+With these terms, and with vzero counted, ``signoff sim signoff/milcor.toml noise --corner C`` reads 53.9, 48.0 and 62.6 uV at tt, ss_cold and ff_hot on the extracted PGA and integrator, against the specification's 40 uV. The store alone gives 43.8, 37.5 and 51.0 uV. Its floor is the auto-zero switch's kT/C on 2 pF, 17 uV at the input, and the OTA's flicker noise from 10 to 100 kHz, which the frame does not cancel. The row stays unmet until the integrator's OTA is made quieter or its bandwidth is narrowed in auto-zero.
+
+vcm low-pass of limited effect
+------------------------------
+
+A 2 Mohm rhigh and 8 pF low-pass between vcm and the vzero buffer lowered vzero's term from 9.7 to 6.8 uV at tt (and the store and hold terms by 3.5 and 1 uV, since vzero's noise leaks into both), where the white-noise estimate had promised about 3 uV. The reading weights vzero most near 10 kHz, where the buffer's own flicker noise and the filter resistor's thermal noise sit. Larger filters reached 5.6 uV (8 Mohm and 8 pF) but settle in 33 us or more, against the 40 us of bias settling before the first calibration frame, and were not taken. With the filter the whole circuit at tt calibrated to code 35 with a function error of 0.242 % FS and a gain error of 0.378 % (``signoff sim signoff/milcor.toml system --corner tt --samples 0``, extracted PGA and integrator).
+
+Miller capacitor switched in while holding
+------------------------------------------
+
+A scratch copy of the extracted integrator with a second Miller capacitor in parallel with the 2 pF one, through a 2 um NMOS switch held on, lowered the hold term from 17.0 to 14.8, 13.9 and 13.5 uV at tt for 2, 6 and 14 pF more, and from 19.5 to 16.9, 15.7 and 15.3 uV at ff_hot. Switched in during auto-zero as well, it lowered the store from 43.8 to 37.6, 34.7 and 33.5 uV at tt and from 51.0 to 43.5, 40.0 and 38.5 uV at ff_hot. The OTA's white noise falls with the bandwidth, but its flicker noise below 100 kHz and the store's kT/C stay, so no size brings the row within 40 uV.

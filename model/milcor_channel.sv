@@ -51,7 +51,9 @@ module milcor_channel #(
 
   // parameter file: exc_0 to exc_63, then the named figures
   localparam int EXC_CODES = 64;
-  localparam int NAMES = EXC_CODES + 17;
+  localparam int NAMES = EXC_CODES + 21;
+  // the reading's own noise from the noise bench, absent from older files and then zero
+  localparam int OPTIONAL = EXC_CODES + 17;
 
   real value [0:NAMES-1];
   bit  seen  [0:NAMES-1];
@@ -62,6 +64,7 @@ module milcor_channel #(
   real cap_unit, cap_feedback, cap_store;
   real int_unit_a, int_unit_b, int_zero, cmp_offset;
   real vcm, vzero_level, temp;
+  real vzero_noise, int_transfer, int_hold, int_store;
 
   bit              noisy = 1'b1;
   longint unsigned seed = DEFAULT_SEED;
@@ -102,7 +105,11 @@ module milcor_channel #(
       13:      return "cmp_offset";
       14:      return "vcm";
       15:      return "vzero";
-      default: return "temp";
+      16:      return "temp";
+      17:      return "vzero_noise";
+      18:      return "int_transfer";
+      19:      return "int_hold";
+      default: return "int_store";
     endcase
   endfunction
 
@@ -177,9 +184,12 @@ module milcor_channel #(
     $fclose(file);
 
     missing = "";
-    for (int i = 0; i < NAMES; i++)
+    for (int i = 0; i < OPTIONAL; i++)
       if (!seen[i])
         missing = {missing, " ", name_of(i)};
+    for (int i = OPTIONAL; i < NAMES; i++)
+      if (!seen[i])
+        value[i] = 0.0;
     if (missing != "")
       $fatal(1, "params: %s lacks%s", path, missing);
 
@@ -202,6 +212,10 @@ module milcor_channel #(
     vcm          = value[EXC_CODES + 14];
     vzero_level  = value[EXC_CODES + 15];
     temp         = value[EXC_CODES + 16];
+    vzero_noise  = value[EXC_CODES + 17];
+    int_transfer = value[EXC_CODES + 18];
+    int_hold     = value[EXC_CODES + 19];
+    int_store    = value[EXC_CODES + 20];
 
     // ranges
     for (int i = 0; i < EXC_CODES; i++)
@@ -221,6 +235,8 @@ module milcor_channel #(
       $fatal(1, "params: %s, capacitances must be positive", path);
     if (!(int_unit_a > 0.0 && int_unit_b > 0.0))
       $fatal(1, "params: %s, int_unit_a and int_unit_b must be positive", path);
+    if (!(vzero_noise >= 0.0 && int_transfer >= 0.0 && int_hold >= 0.0 && int_store >= 0.0))
+      $fatal(1, "params: %s, noise figures must not be negative", path);
     if (!(temp > -273.15))
       $fatal(1, "params: %s, temp = %g C is below absolute zero", path, temp);
   endtask
@@ -252,6 +268,15 @@ module milcor_channel #(
     return x < low ? low : (x > high ? high : x);
   endfunction
 
+  task automatic gauss(input real sigma, output real draw);
+    real g;
+    draw = 0.0;
+    if (noisy && sigma > 0.0) begin
+      ktc_source.normal(g);
+      draw = g * sigma;
+    end
+  endtask
+
   task automatic ktc(input real capacitance, output real draw);
     real g;
     draw = 0.0;
@@ -276,37 +301,43 @@ module milcor_channel #(
   endtask
 
   // A transfer moves the units' charge against a summing node that sits
-  // store_error off vzero, so both directions add the store's error. The
-  // units carry kT/C from the end of the sample and again from the end of
-  // the transfer.
+  // store_error off vzero, so both directions add the store's error, and
+  // the OTA's own noise at the summing node in the same way. The units
+  // carry kT/C from the end of the sample and again from the end of the
+  // transfer.
   task automatic transfer(input logic [4:0] down, input logic [4:0] up, input real sample,
                           input real unit_gain);
     int  count;
-    real sampled, transferred;
+    real sampled, transferred, summing;
     if (down != 0) begin
       count = units(down);
       ktc(count * cap_unit, sampled);
       ktc(count * cap_unit, transferred);
-      vout_state -= count * unit_gain * (sample - vzero_level + sampled + transferred - store_error);
+      gauss(int_transfer, summing);
+      vout_state -= count * unit_gain * (sample - vzero_level + sampled + transferred - store_error - summing);
       vout_state += int_zero;
     end
     if (up != 0) begin
       count = units(up);
       ktc(count * cap_unit, sampled);
       ktc(count * cap_unit, transferred);
-      vout_state += count * unit_gain * (sample - vzero_level + sampled + transferred + store_error);
+      gauss(int_transfer, summing);
+      vout_state += count * unit_gain * (sample - vzero_level + sampled + transferred + store_error + summing);
       vout_state += int_zero;
     end
   endtask
 
   task automatic cycle(input real dt);
-    real current, fc, pga_input, target, bank, kick, noise_sample;
+    real current, fc, pga_input, target, bank, kick, noise_sample, reference;
 
     // integrator, samples of the cycle before
     if (int_rst) begin
       ktc(cap_feedback, vout_state);
       vout_state += vzero_level;
-      ktc(cap_store, store_error);
+      if (int_store > 0.0)
+        gauss(int_store, store_error);
+      else
+        ktc(cap_store, store_error);
     end else begin
       transfer(a_ls, a_rs, sample_a, int_unit_a);
       transfer(b_ls, b_rs, sample_b, int_unit_b);
@@ -339,11 +370,12 @@ module milcor_channel #(
     end
     pga_noise_now = noise_sample - pga_held_noise;
 
-    // samples held for the next cycle's transfer
+    // samples held for the next cycle's transfer, each against vzero's noise of the moment
+    gauss(vzero_noise, reference);
     if (a_lp)
-      sample_a = clip(pga_out - pga_gain * pga_noise_now, PGA_LOW, PGA_HIGH);
+      sample_a = clip(pga_out - pga_gain * pga_noise_now - reference, PGA_LOW, PGA_HIGH);
     if (b_lp)
-      sample_b = clip(pga_out - pga_gain * pga_noise_now, PGA_LOW, PGA_HIGH);
+      sample_b = clip(pga_out - pga_gain * pga_noise_now - reference, PGA_LOW, PGA_HIGH);
   endtask
 
   task automatic power_down();
@@ -360,7 +392,7 @@ module milcor_channel #(
   // block has run. The transfers use the samples of the cycle before, so the
   // integrator goes first and the PGA's new samples last.
   always @(posedge clk) begin
-    real now;
+    real now, held;
     now = $realtime * 1.0e-9;
     if (!en)
       power_down();
@@ -368,6 +400,11 @@ module milcor_channel #(
       cycle(now - last_edge);
     last_edge = now;
     vout = vout_state;
+    // the OTA's noise, and with a measured store its error on the summing node, reach the output too
+    if (en) begin
+      gauss(int_hold, held);
+      vout = vout_state + held + (int_store > 0.0 ? store_error : 0.0);
+    end
   end
 
   // the comparator reads vout in the strobe cycle, after the last transfer
