@@ -73,13 +73,13 @@ C {lab_pin.sym} 620 370 0 0 {name=l27 lab=vbpc}
 C {lab_pin.sym} 580 400 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 620 430 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l30 lab=vss}
-T {nmos cascode gate, about 0.1 V above the sinks' saturation} 820 140 0 0 0.2 0.2 {}
+T {nmos cascode gate, low enough that the pga cascode stays saturated with its output at vcm at ff_hot} 820 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M10 l=10u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l32 lab=iref}
 C {lab_pin.sym} 920 230 0 0 {name=l33 lab=vbnc}
 C {lab_pin.sym} 920 200 0 0 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M11 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M11 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l35 lab=vbnc}
 C {lab_pin.sym} 880 400 0 0 {name=l36 lab=vbnc}
 C {lab_pin.sym} 920 430 0 0 {name=l37 lab=vss}

@@ -178,6 +178,13 @@ The extraction (``signoff extract signoff/integrator.toml integrator``) shows wh
 
 The whole circuit is judged on the schematics again. The fix is in the integrator's layout and wants a per-unit share of wiring that is the same in every group (each unit's plates routed alike to its group's switches, with shields between the plate bundles and away from the summing node), checked with the weights bench on the extraction before the whole circuit takes the layout.
 
+PGA gain near its reset level at ff_hot
+---------------------------------------
+
+On the extracted core the linearity bench at ff_hot read 0.484 % FS, and with a fixed code at M = 8 the 0 to 5 kohm step read 117.4 mV against 122.7 to 123.8 mV for the other steps. An operating point of the PGA in its closed loop, with the output set by a level shift in the dc path and the gain taken at 20 kHz, showed the cause. With the output at vcm the NMOS cascode M6 had 49 mV across it at ff_hot (output 0.255 V, fold node 0.206 V), so it left saturation, and the closed-loop gain fell from 7.79 at 0.25 V above vcm to 6.93 at vcm. At tt the same drop was from 7.85 to 7.49, which is the 1.3 mV short step seen there. The on window always sits at vcm, so every reading carries this drop near zero.
+
+The cascode gate diode M11 in the bias cell was widened from 0.15 um to 0.3 um, which lowers vbnc from 0.424 V to 0.352 V at ff_hot and the fold node to 0.164 V. Linearity at ff_hot on the extracted core then read 0.230 % FS (0.250 % FS at 0.25 um and 0.218 % FS at 0.4 um, ``signoff sim`` of the linearity bench with the diode width as a parameter). A wider diode pushes the fold sinks toward their own triode edge and slows the loop, so pga_settling at ff_hot and bw = 0 fell from 7.20 to 6.69 at 0.3 um and to 6.00 at 0.4 um, and 0.3 um was taken.
+
 Where a whole-circuit transient spends its time
 -----------------------------------------------
 
