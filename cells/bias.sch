@@ -96,10 +96,10 @@ C {lab_pin.sym} 1200 430 0 0 {name=l44 lab=r[2:0],vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=C2 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 0 {name=l45 lab=vcm}
 C {lab_pin.sym} 1400 430 0 0 {name=l46 lab=vss}
-T {vcm low-pass into the buffer, 2 Mohm and 8 pF, 10 kHz. A reading weights vzero most near 10 kHz, so the corner lies there, and the 8 pF keeps the resistor's own noise below that of vcm. It settles in 16 us, inside the 40 us of bias settling before the first frame.} 1120 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 700 0 0 {name=R3[3:0] w=0.5u l=187.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 670 0 0 {name=l71 lab=vcm,rf[2:0]}
-C {lab_pin.sym} 1200 730 0 0 {name=l72 lab=rf[2:0],vcm_lp}
+T {vcm low-pass into the buffer, 0.5 Mohm and 8 pF. Its 4 us time constant lets vzero settle within the 40 us of bias settling before the first frame.} 1120 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 700 0 0 {name=R3 w=0.5u l=187.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 670 0 0 {name=l71 lab=vcm}
+C {lab_pin.sym} 1200 730 0 0 {name=l72 lab=vcm_lp}
 C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=C3 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 670 0 0 {name=l73 lab=vcm_lp}
 C {lab_pin.sym} 1400 730 0 0 {name=l74 lab=vss}

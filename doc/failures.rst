@@ -321,6 +321,8 @@ vcm low-pass of limited effect
 
 A 2 Mohm rhigh and 8 pF low-pass between vcm and the vzero buffer lowered vzero's term from 9.7 to 6.8 uV at tt (and the store and hold terms by 3.5 and 1 uV, since vzero's noise leaks into both), where the white-noise estimate had promised about 3 uV. The reading weights vzero most near 10 kHz, where the buffer's own flicker noise and the filter resistor's thermal noise sit. Larger filters reached 5.6 uV (8 Mohm and 8 pF) but settle in 33 us or more, against the 40 us of bias settling before the first calibration frame, and were not taken. With the filter the whole circuit at tt calibrated to code 35 with a function error of 0.242 % FS and a gain error of 0.378 % (``signoff sim signoff/milcor.toml system --corner tt --samples 0``, extracted PGA and integrator).
 
+The 2 Mohm and 8 pF filter was then found to be too slow. Its time constant is 16 us, so vzero was still settling during the first frame, and the linearity bench at tt read the 0 kohm sensor at -6.95 mV and missed its row with 0.525 % FS (``signoff sim signoff/milcor.toml linearity --corner tt``, extracted PGA and integrator). The filter resistor was cut to 0.5 Mohm, a 4 us time constant that settles within the 40 us of bias settling. The same run then read 0.32 mV at 0 kohm and 0.077 % FS, and vzero's term in the noise bench rose from 6.8 to 7.6 uV at tt.
+
 Miller capacitor switched in while holding
 ------------------------------------------
 
