@@ -69,32 +69,12 @@ set cols 8
 set rows 6
 set plate [expr {$unit_c / 2.0 + 0.6}]
 set top_half [expr {($unit_c - 0.4) / 2.0}]
+set pitch_x 13.6
 set pitch_y 12.0
-
-# routing channels, one metal3 track a net of the column
-set stack_dx [expr {$plate + 0.8}]
-set track_dx [expr {$stack_dx + 1.5}]
-array set tracks {}
-set most 0
-for {set i 0} {$i < $cols} {incr i} {
-    set nets {}
-    for {set j 0} {$j < $rows} {incr j} {
-        foreach net [unit_of $i $j] {
-            if {$net ni $nets} {lappend nets $net}
-        }
-    }
-    set tracks($i) $nets
-    set most [expr {max($most, [llength $nets])}]
-}
-set pitch_x [expr {ceil(($track_dx + $track_pitch * ($most - 1) + 0.2 + 0.8 + $plate) * 10) / 10.0}]
+set stack_dx [expr {$plate + 1.0}]
 
 proc cx {i} {global pitch_x; expr {$pitch_x * $i}}
 proc cy {j} {global pitch_y; expr {$pitch_y * $j}}
-proc track_x {i net} {
-    global tracks track_dx track_pitch
-    set k [lsearch $tracks($i) $net]
-    expr {[cx [expr {$i + 1}]] + $track_dx + $track_pitch * $k}
-}
 
 for {set i 0} {$i < $cols + 2} {incr i} {
     for {set j 0} {$j < $rows + 2} {incr j} {
@@ -102,67 +82,224 @@ for {set i 0} {$i < $cols + 2} {incr i} {
     }
 }
 set array_right [expr {[cx [expr {$cols + 1}]] + $plate}]
+set array_top [expr {[cy [expr {$rows + 1}]] + $plate}]
 
-# buses and switch columns
-set bus_nets {sum cfo al4 al3 al2 al1 al0 bl4 bl3 bl2 bl1 bl0 ar4 ar3 ar2 ar1 ar0 br4 br3 br2 br1 br0}
-set columns {al4 al3 al2 al1 al0 bl4 bl3 bl2 bl1 bl0 ar4 ar3 ar2 ar1 ar0 br4 br3 br2 br1 br0 sum cfo inv az}
-set y_bus0 [expr {-$plate - 2.0}]
-proc bus_y {net} {
-    global bus_nets y_bus0 track_pitch
-    expr {$y_bus0 - $track_pitch * [lsearch $bus_nets $net]}
-}
-set y_field [expr {[bus_y [lindex $bus_nets end]] - 3.0}]
-set x_field 6.0
-proc column_x {net} {
-    global columns column_pitch x_field
-    expr {$x_field + $column_pitch * [lsearch $columns $net]}
+# plate wiring
+#
+# bottom plates tap down to metal4 tracks under the left half of their column, which run down to a
+# bus band below the array; top plates drop through a stack beside the unit to metal2 tracks under
+# the right half, which run up to a bus band above it. A vss metal3 plane lies between the two track
+# layers and vss metal5 strips fill the gaps between units, so that a bottom plate's wiring couples
+# to no top plate but through its own unit, and every unit is wired alike. Cf's top plate runs with
+# the top plates, because its coupling to a group's bottom plate adds to Cf while that group
+# transfers
+set bottom_slots {-3.2 -2.4 -1.6 -0.8}
+array set track {}
+for {set i 0} {$i < $cols} {incr i} {
+    set bottoms {}
+    set tops {a {} b {} f {}}
+    for {set j [expr {$rows - 1}]} {$j >= 0} {incr j -1} {
+        lassign [unit_of $i $j] top_net bottom_net
+        if {$bottom_net ni $bottoms} {lappend bottoms $bottom_net}
+        set side [expr {$top_net eq "cfo" ? "f" : [string index $top_net 0]}]
+        if {$top_net ni [dict get $tops $side]} {dict lappend tops $side $top_net}
+    }
+    if {[llength $bottoms] > [llength $bottom_slots]} {error "column $i has more bottom-plate nets than slots"}
+    foreach net $bottoms x [lrange $bottom_slots 0 [expr {[llength $bottoms] - 1}]] {set track($i,$net) $x}
+    set f [dict get $tops f]
+    if {$f eq ""} {
+        set order [concat [dict get $tops a] shield [dict get $tops b]]
+    } elseif {$i < $cols / 2} {
+        set order [concat [dict get $tops a] shield $f shield [dict get $tops b]]
+    } else {
+        set order [concat [dict get $tops b] shield $f shield [dict get $tops a]]
+    }
+    set track($i,shields) {}
+    set k 1
+    foreach net $order {
+        if {$net eq "shield"} {
+            lappend track($i,shields) [expr {0.8 * $k}]
+        } else {
+            set track($i,$net) [expr {0.8 * $k}]
+        }
+        incr k
+    }
 }
 
-# plates out to the tracks
-array set reach {}
+# vss plane between the track layers
+set x_vss [expr {-$plate - 2.5}]
+set y_cf [expr {-$plate - 1.5}]
+rect metal3 [expr {$x_vss - 0.2}] [expr {$y_cf - 1.5}] $array_right $array_top
+
+# vss strips between rows and columns
+for {set j 0} {$j <= $rows} {incr j} {
+    rect metal5 [expr {[cx 0] - 1.5}] [expr {[cy $j] + 5.05}] [expr {[cx [expr {$cols + 1}]] + 1.5}] [expr {[cy $j] + 6.45}]
+}
+for {set i 0} {$i <= $cols} {incr i} {
+    set x [expr {[cx $i] + $pitch_x / 2.0 + 0.75}]
+    rect metal5 [expr {$x - 0.4}] [expr {[cy 0] + 5.05}] [expr {$x + 0.4}] [expr {[cy $rows] + 6.45}]
+}
+
+# units
+array set down {}
+array set up {}
+array set cf_top {}
 for {set i 0} {$i < $cols} {incr i} {
     for {set j 0} {$j < $rows} {incr j} {
         set x [cx [expr {$i + 1}]]
         set y [cy [expr {$j + 1}]]
         lassign [unit_of $i $j] top_net bottom_net
+
+        # bottom plate, widened below for its tap
+        rect metal5 [expr {$x - $plate}] [expr {$y - $plate - 0.5}] [expr {$x + $plate}] [expr {$y - $plate + 0.1}]
+        set yb [expr {$y - $plate - 0.1}]
+        via 4 [expr {$x + $track($i,$bottom_net)}] $yb
+        if {![info exists down($i,$bottom_net)] || $yb > $down($i,$bottom_net)} {set down($i,$bottom_net) $yb}
+
+        # top plate to its stack
         set xs [expr {$x + $stack_dx}]
         set yt [expr {$y + 2.0}]
-        set yb [expr {$y - 2.0}]
         rect metal6 [expr {$x + $top_half - 0.5}] [expr {$yt - 0.82}] [expr {$xs + 0.82}] [expr {$yt + 0.82}]
         via 5 $xs $yt
         via 4 $xs $yt
-        rect metal5 [expr {$x + $plate - 0.1}] [expr {$yb - 0.5}] [expr {$xs + 0.2}] [expr {$yb + 0.5}]
-        via 4 $xs $yb
-        foreach net [list $top_net $bottom_net] yy [list $yt $yb] {
-            set xt [track_x $i $net]
-            hwire metal4 $xs $xt $yy
-            via 3 $xt $yy
-            set key "$i $net"
-            if {![info exists reach($key)] || $yy > $reach($key)} {set reach($key) $yy}
+        box [expr {$xs - 0.9}] [expr {$yt - 0.9}] [expr {$xs + 0.9}] [expr {$yt + 0.9}]
+        erase metal3
+        stack $xs $yt 1 4
+        set xl [expr {$x + $track($i,$top_net)}]
+        hwire metal1 $xl $xs $yt
+        via 1 $xl $yt
+        if {$top_net eq "cfo"} {
+            if {![info exists cf_top($i)] || $yt > $cf_top($i)} {set cf_top($i) $yt}
+        } elseif {![info exists up($i,$top_net)] || $yt < $up($i,$top_net)} {
+            set up($i,$top_net) $yt
         }
     }
 }
 
-# tracks down to their buses
-array set bus_span {}
-foreach key [array names reach] {
-    lassign $key i net
-    set xt [track_x $i $net]
-    vwire metal3 $xt $reach($key) [bus_y $net]
-    via 3 $xt [bus_y $net]
-    lappend bus_span($net) $xt
+# bus bands and switch columns
+#
+# top plates leave by the band above and the left side, bottom plates by the band below, and the two
+# meet only in the switch field, where a spare column keeps them apart. Cf's top plate runs down
+# between two vss lines to a bus under the vss plane and down the right side
+set top_nets {al4 al3 al2 al1 al0 shield bl4 bl3 bl2 bl1 bl0}
+set bottom_nets {ar4 ar3 ar2 ar1 ar0 br4 br3 br2 br1 br0 sum}
+set bus_nets [concat [lsearch -all -inline -not $top_nets shield] $bottom_nets cfo]
+set columns {al4 al3 al2 al1 al0 bl4 bl3 bl2 bl1 bl0 gap ar4 ar3 ar2 ar1 ar0 br4 br3 br2 br1 br0 sum cfo inv az}
+proc top_bus_y {net} {
+    global top_nets array_top track_pitch
+    expr {$array_top + 2.0 + $track_pitch * [lsearch $top_nets $net]}
+}
+proc side_x {net} {
+    global top_nets x_vss track_pitch
+    expr {$x_vss - 2.0 - $track_pitch * [lsearch $top_nets $net]}
+}
+proc bottom_bus_y {net} {
+    global bottom_nets y_cf track_pitch
+    expr {$y_cf - 3.0 - $track_pitch * [lsearch $bottom_nets $net]}
+}
+set y_runs [expr {[bottom_bus_y [lindex $bottom_nets end]] - 3.0}]
+proc run_y {net} {
+    global top_nets y_runs track_pitch
+    expr {$y_runs - $track_pitch * [lsearch $top_nets $net]}
+}
+set y_field [expr {[run_y bl0] - 3.0}]
+proc column_x {net} {
+    global columns column_pitch x_field
+    expr {$x_field + $column_pitch * [lsearch $columns $net]}
 }
 
-# buses, and metal5 drops to the switch columns
-foreach net $bus_nets {
+# the field starts where no bottom-plate drop lands on a track passing its bus
+proc drop_clear {} {
+    global bottom_nets down track
+    foreach net $bottom_nets {
+        set xc [column_x $net]
+        foreach key [array names down] {
+            lassign [split $key ,] i other
+            set x [expr {[cx [expr {$i + 1}]] + $track($i,$other)}]
+            if {[bottom_bus_y $other] < [bottom_bus_y $net] - 0.1 && abs($x - $xc) < 0.9} {return 0}
+        }
+    }
+    return 1
+}
+set x_field 6.0
+while {![drop_clear]} {set x_field [expr {$x_field + 0.2}]}
+
+# top-plate tracks up to their buses, with a vss line between the banks
+array set span {}
+foreach key [array names up] {
+    lassign [split $key ,] i net
+    set x [expr {[cx [expr {$i + 1}]] + $track($i,$net)}]
+    vwire metal2 $x $up($key) [top_bus_y $net]
+    via 1 $x [top_bus_y $net]
+    lappend span($net) $x
+}
+for {set i 0} {$i < $cols} {incr i} {
+    set y0 [expr {[info exists cf_top($i)] ? $y_cf + 1.0 : [cy 1] - 1.0}]
+    foreach dx $track($i,shields) {
+        set x [expr {[cx [expr {$i + 1}]] + $dx}]
+        vwire metal2 $x $y0 [expr {[top_bus_y al4] - 0.8}]
+        via 2 $x $y0
+        lappend span(shield) $x
+    }
+}
+
+# down the left side and along to the switch columns
+foreach net $top_nets {
+    set xb [side_x $net]
+    hwire metal1 $xb [tcl::mathfunc::max {*}$span($net)] [top_bus_y $net]
+    via 1 $xb [top_bus_y $net]
+    vwire metal2 $xb [top_bus_y $net] [run_y $net]
+    via 1 $xb [run_y $net]
+    if {$net eq "shield"} {
+        hwire metal1 $xb [column_x bl0] [run_y $net]
+        via 1 $x_vss [run_y $net]
+        continue
+    }
     set xc [column_x $net]
-    lappend bus_span($net) $xc
-    set y [bus_y $net]
-    hwire metal4 [tcl::mathfunc::min {*}$bus_span($net)] [tcl::mathfunc::max {*}$bus_span($net)] $y
+    hwire metal1 $xb $xc [run_y $net]
+    via 1 $xc [run_y $net]
+    vwire metal2 $xc [run_y $net] [expr {$y_field + 0.5}]
+    via 2 $xc [expr {$y_field + 0.5}]
+}
+
+# bottom-plate tracks down to their buses, and metal5 drops to the switch columns
+array set span {}
+foreach key [array names down] {
+    lassign [split $key ,] i net
+    set x [expr {[cx [expr {$i + 1}]] + $track($i,$net)}]
+    vwire metal4 $x $down($key) [bottom_bus_y $net]
+    via 3 $x [bottom_bus_y $net]
+    lappend span($net) $x
+}
+foreach net $bottom_nets {
+    set xc [column_x $net]
+    set y [bottom_bus_y $net]
+    lappend span($net) $xc
+    hwire metal3 [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)] $y
+    via 3 $xc $y
     via 4 $xc $y
     vwire metal5 $xc $y [expr {$y_field + 0.5}]
     stack $xc [expr {$y_field + 0.5}] 3 5
 }
+
+# Cf's top plate down to its bus and the right side
+set xs_cf {}
+foreach i [array names cf_top] {
+    set x [expr {[cx [expr {$i + 1}]] + $track($i,cfo)}]
+    vwire metal2 $x $cf_top($i) $y_cf
+    via 1 $x $y_cf
+    lappend xs_cf $x
+}
+set x_cfo [expr {$array_right + 2.0}]
+set y_cfo [expr {$y_field + 3.0}]
+hwire metal1 [tcl::mathfunc::min {*}$xs_cf] $x_cfo $y_cf
+vwire metal1 $x_cfo $y_cf $y_cfo
+hwire metal1 [column_x cfo] $x_cfo $y_cfo
+vwire metal1 [column_x cfo] $y_cfo [expr {$y_field + 0.5}]
+stack [column_x cfo] [expr {$y_field + 0.5}] 1 3
+
+# vss metal2 under the lower band, between its buses and the top-plate runs
+rect metal2 [expr {$x_vss - 0.2}] [expr {$y_runs + 0.9}] [expr {[column_x ar4] - 1.0}] [expr {[bottom_bus_y ar4] + 1.0}]
 
 # dummy ring tied to vss
 set ring_cells {}
@@ -191,7 +328,6 @@ for {set n 0} {$n < $count - 1} {incr n} {
     bridge metal6 [lindex $ring_cells $n] [lindex $ring_cells [expr {$n + 1}]]
     bridge metal5 [lindex $ring_cells $n] [lindex $ring_cells [expr {$n + 1}]]
 }
-set x_vss [expr {-$plate - 2.5}]
 rect metal6 [expr {$x_vss - 0.82}] -1.5 [expr {-$top_half + 0.1}] 1.5
 rect metal5 [expr {$x_vss - 0.5}] -0.5 [expr {-$plate + 0.1}] 0.5
 via 5 $x_vss 0
@@ -267,6 +403,7 @@ foreach name {m_out_n m_out_p m_az} {to_rail $name $rail_n}
 # column lines
 set y_gates_p [lindex $sw(m_al4_p,g) 1]
 foreach net $columns {
+    if {$net eq "gap"} continue
     set ys {}
     foreach row {z s n p} {
         foreach name [list m_${net}_$row] {
@@ -287,7 +424,8 @@ via 2 [column_x sum] $rail_s
 # rails
 set x_first [lindex $sw(m_al4_z,s) 0]
 hwire metal2 $x_first [lindex $sw(m_rst_cfo,s) 0] $rail_z
-hwire metal2 $x_first [column_x sum] $rail_s
+# the summing rail also passes the first column, which every other left-plate column crosses
+hwire metal2 [expr {[column_x al4] - 1.5}] [column_x sum] $rail_s
 hwire metal2 $x_first [lindex $sw(m_bl0_n,s) 0] $rail_n
 hwire metal2 [lindex $sw(m_out_n,s) 0] [lindex $sw(m_az,s) 0] $rail_n
 
@@ -490,8 +628,9 @@ set y_sum_stack [expr {$y_caz - $big_plate - 1.2}]
 rect metal6 [expr {$x_caz - 0.82}] [expr {$y_sum_stack - 0.82}] [expr {$x_caz + 0.82}] [expr {$y_caz - $big_top + 0.5}]
 via 5 $x_caz $y_sum_stack
 via 4 $x_caz $y_sum_stack
-vwire metal4 $x_caz $y_sum_stack [bus_y sum]
-hwire metal4 [column_x sum] $x_caz [bus_y sum]
+vwire metal4 $x_caz $y_sum_stack [bottom_bus_y sum]
+via 3 $x_caz [bottom_bus_y sum]
+hwire metal3 [column_x sum] $x_caz [bottom_bus_y sum]
 rect metal5 [expr {$x_caz + $big_plate - 0.1}] [expr {$gate_top - 0.5}] [expr {$x_inn + 0.2}] [expr {$gate_top + 0.5}]
 via 4 $x_inn $gate_top
 vwire metal4 $x_inn [expr {$y_field + 1.5}] $gate_top
@@ -504,7 +643,14 @@ stack $x_vzero $rail_z 2 4
 vwire metal4 $x_vzero $rail_z $gate_bottom
 
 # vss under the amplifier
-hwire metal2 $x_vss [expr {$x_rz + 0.2}] $y_vss
+# in metal1 where Cf's top-plate tracks cross
+set x_cf_first [expr {[tcl::mathfunc::min {*}$xs_cf] - 2.0}]
+set x_cf_last [expr {[tcl::mathfunc::max {*}$xs_cf] + 2.0}]
+hwire metal2 $x_vss $x_cf_first $y_vss
+hwire metal1 $x_cf_first $x_cf_last $y_vss
+via 1 $x_cf_first $y_vss
+via 1 $x_cf_last $y_vss
+hwire metal2 $x_cf_last [expr {$x_rz + 0.2}] $y_vss
 foreach {x y} [list [ring_left mirror] [ring_bottom mirror] [ring_left m5] [ring_bottom m5] [lindex $r_body 0] [lindex $r_body 1]] {
     vwire metal1 $x $y_vss $y 0.3
     via 1 $x $y_vss
