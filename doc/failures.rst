@@ -170,13 +170,107 @@ With the PGA and the integrator given their layouts in signoff/milcor.toml, the 
 The current sources were then redrawn in 4.8 um fingers: the PGA tail as 18 fingers, the integrator's M0 and M6 as 2 and 8. Mirrored from the 0.3 um fingers of the iref diode, such a finger carries 25 % to 37 % less current per micron (an operating point at tt, ss_cold and ff_hot, l = 10 um, gates on the iref diode at 1 uA, drains at 0.6 V), so the tails now mirror a 4.8 um finger diode of their own in the bias cell. Two vbn fingers feed it through a cascode whose gate diode sits above M4, which holds the sink at the drain voltage of M4. Without that cascode the copy ran 6 % to 14 % high, because the sink's drain sat 0.2 V to 0.7 V above M4's. An operating point of the bias cell with the tails' drains held at vdd - 0.35 V (PGA), vdd - 0.45 V (M0) and 0.5 V (M6) gives tail currents within 0.4 %, 0.6 % and 0.7 % of the 0.3 um mirrors at tt, ss_cold and ff_hot. The extracted PGA now holds 38 PMOS and 29 NMOS against 308 and 29, and the integrator 86 MOS against 236 (``signoff extract signoff/pga.toml pga`` and ``signoff extract signoff/integrator.toml integrator``). A whole-circuit transient on these extractions has not been timed yet.
 
 Unit-group weights on the extracted integrator
-----------------------------------------------
+-----------------------------------------------
 
 With the wide-finger current sources, signoff/milcor.toml was given both layouts again. A system run at tt (``signoff sim signoff/milcor.toml system --corner tt --samples 0``) then took 8 min 26 s of wall time against 7 min 14 s on the schematics, started together on a shared machine, so the CPU cost of the extraction is now small. The figures were not. The extracted circuit calibrated to code 38 instead of 32 and read 10 kOhm with 1.02 % FS of error and 20 kOhm with 1.87 % of gain error, against 0.33 % FS and 0.64 % on the schematics. The weights bench at tt (``signoff sim signoff/milcor.toml weights --corner tt``) showed the cause. Against the M = 1 reading of 482.6 mV, M = 2 read 0.27 % higher, M = 4 2.26 %, M = 8 2.22 % and M = 8 at low bandwidth 2.18 %, where the schematics agree within 0.14 %. The calibration runs at M = 1 and the reading at M = 8, so the weight error lands in the gain.
 
-The extraction (``signoff extract signoff/integrator.toml integrator``) shows why the groups differ. In bank A the left-plate wiring of the 8, 4, 2, 1 and 1 unit groups carries 11.7, 16.3, 25.9, 38.2 and 26.8 fF of parasitic capacitance per unit, against a unit of about 100 fF. Of that, 4.0 to 7.0 fF per unit couples the group's left plate to its own right plate, which adds to the unit, and the rest goes to the substrate, to other groups' plates and, for the two single units, about 5 fF to the summing node. In an up transfer the left plate moves from pout to the summing node, so its whole parasitic charge is transferred with the unit's. None of this scales with the number of units in a group.
+The cause is the coupling of each group's right-plate wiring to nodes that move while it transfers. In an up transfer every left plate of the bank is driven from pout to vzero and the group's right plate joins the summing node, so the group delivers n Cu plus its wiring's capacitance to its own left plate and to the other left plates of its bank, which fall with it, less its capacitance to the other bank's left plates, which rise as that bank samples. The left plates' capacitance to the substrate is charged from vzero and does not enter. On the extraction of the first layout (``signoff extract signoff/integrator.toml integrator`` at commit 7b31a04) this net coupling is 2.40, 4.45, 4.30, 6.90 and 0.53 fF per unit for bank A's groups of 8, 4, 2, 1 and 1 units and 3.91, 4.93, 5.00, 7.41 and 1.45 fF for bank B's, against a unit of 107 fF, and ar[4] alone couples 8.6 fF to bl[0]. The summing node's own wiring couples 12.6 fF to bank A's left plates and 11.4 fF to bank B's, which every transfer delivers once whatever the number of its units. A down transfer puts the left plate on the summing node and so carries its whole parasitic, which is an offset term.
 
-The whole circuit is judged on the schematics again. The fix is in the integrator's layout and wants a per-unit share of wiring that is the same in every group (each unit's plates routed alike to its group's switches, with shields between the plate bundles and away from the summing node), checked with the weights bench on the extraction before the whole circuit takes the layout.
+The integrator cell alone is measured by benches/int_weights.sp, row integrator_unit_weights of signoff/integrator.toml (at most 0.25 % at every corner). Each group of each bank is sampled at vzero and at vzero + 0.4 V and moved up, then down, while the other bank samples, and the difference of the two levels gives its weight per unit against the 16-unit transfer of its bank, with the switch charge taken out. The row's figure is the worst reading at M = 2, 4, 8 and 16 against M = 1. Both levels lie at or above vzero, as the PGA output does. An earlier version of the bench with its low level 0.2 V below vzero read M = 16 1.0 % low at ff_hot on the schematic (``signoff sim signoff/integrator.toml int_weights --corner ff_hot --schematic``), because the sampling bank's summing-node switches then leak into the summing node during the 5 us transfer. In runs of that version by hand the error halved with 2.5 us transfers and fell to a tenth when the other bank did not sample.
+
+The array is now wired so that a right plate's wiring reaches no left plate but through its own unit (layout/integrator.tcl). Each bottom plate taps straight down to a metal4 track under the left half of its column, and the tracks run down to a bus band below the array. Each top plate drops through the same stack beside its unit to a metal2 track under the right half, and these tracks run up to a band above the array and down its left side to the switch field. A vss metal3 plane lies between the two track layers, vss metal5 strips fill the gaps between units, vss lines separate the two banks' top-plate tracks and buses, and a spare column keeps the left-plate and right-plate switch columns 10 um apart. Cf's top plate runs down between two vss lines under the plane. On the new extraction (``signoff extract signoff/integrator.toml integrator`` at commit 6a5bcb6) the net coupling is 0.81 to 0.89 fF per unit in every group of both banks, almost all of it between each unit's own plates. The summing node couples 1.05 fF to bank A's left plates and 1.09 fF to bank B's. The block measures 45712 um^2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Corner
+     - M = 2
+     - M = 4
+     - M = 8
+     - M = 16
+   * - first layout, commit 7b31a04
+     - tt
+     - -0.505 %
+     - +0.964 %
+     - +0.932 %
+     - +3.364 %
+   * -
+     - ss_cold
+     - -0.475 %
+     - +0.843 %
+     - +0.774 %
+     - +2.918 %
+   * -
+     - ff_hot
+     - -0.505 %
+     - +1.183 %
+     - +1.243 %
+     - +4.120 %
+   * - rewired, commit 6a5bcb6
+     - tt
+     - +0.116 %
+     - +0.147 %
+     - +0.114 %
+     - +0.144 %
+   * -
+     - ss_cold
+     - +0.092 %
+     - +0.114 %
+     - +0.074 %
+     - +0.080 %
+   * -
+     - ff_hot
+     - +0.157 %
+     - +0.207 %
+     - +0.191 %
+     - +0.262 %
+   * - schematic
+     - tt
+     - +0.051 %
+     - +0.065 %
+     - +0.060 %
+     - +0.044 %
+   * -
+     - ss_cold
+     - +0.044 %
+     - +0.057 %
+     - +0.052 %
+     - +0.037 %
+   * -
+     - ff_hot
+     - +0.097 %
+     - +0.124 %
+     - +0.123 %
+     - +0.111 %
+
+The first layout's rows come from ``signoff sim signoff/integrator.toml int_weights --corner tt,ss_cold,ff_hot`` at commit 7b31a04, the rewired rows from ``signoff run signoff/integrator.toml`` at commit 6a5bcb6, and the schematic rows from the same ``signoff sim`` with ``--schematic``. Per unit against the 16-unit transfer at tt, the up weights of groups 4 to 0 went from 0.9934, 1.0146, 1.0161, 1.0473 and 0.9868 in bank A (0.9965, 1.0048, 1.0026, 1.0201 and 0.9640 in bank B) to 1.0011, 1.0014, 1.0010, 1.0011 and 1.0014 (1.0012, 1.0015, 1.0013, 1.0018 and 1.0020). The down weights went from 1.057, 1.058, 1.112, 1.204 and 1.223 in bank A to 1.105, 1.093, 1.185, 1.242 and 1.447, because the new top-plate wiring lies over the vss plane and beside the vss lines.
+
+The row is met at tt and ss_cold and missed at ff_hot by 0.012 %. At every corner the groups now agree within 0.2 % and all of them read above the 16-unit transfer, which settles slowest and carries the largest charge, so the figure is mostly that transfer's own deficit. The schematic shows 0.124 % of it at ff_hot. Three drawn variants of the new wiring were run (``signoff sim signoff/integrator.toml int_weights --corner tt,ss_cold,ff_hot`` for the first two, ``signoff run signoff/integrator.toml`` for the third):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1: Cf's top plate down with the bottom plates, on a metal4 track beside theirs, where it couples 4.5 fF to ar[2], which acts as part of Cf while that group transfers
+     - 0.689 %
+     - 0.607 %
+     - 0.804 %
+   * - 2: Cf's top plate up with the top plates, on a metal2 track beside bank B's, where it couples 32 fF to bank B's left plates and 4.5 fF to bank A's
+     - 0.516 %
+     - 0.369 %
+     - 0.844 %
+   * - 3: Cf's top plate between two vss lines, and the summing rail carried past the first left-plate column, commit 6a5bcb6
+     - 0.147 %
+     - 0.114 %
+     - 0.262 %
+
+Variants 1 and 2 differ from commit 6a5bcb6 only in Cf's top-plate route and the summing rail, and were drawn from copies of layout/integrator.tcl that were not committed. In variant 2 the output switch opens in every blank while the other bank's left plates move, so the unequal coupling to the two banks reads as a charge in every transfer. The extraction also holds a term of every transfer at ff_hot that grows with the transfer time and that the schematic lacks. With 10 us transfers (``--at tt=10u``) the rewired layout reads 0.768 % at ff_hot and the schematic 0.107 %. Its source has not been traced.
+
+The whole circuit has not been run on the rewired integrator.
 
 Where a whole-circuit transient spends its time
 -----------------------------------------------
