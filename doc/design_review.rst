@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. Each line gives the failing case that was shown, its severity, the fix that was taken or the reason for none, and the test or run that covers it. Q1 comes from a second reading of the plan, C1 to C12 from a review of the first circuit, D1 to D4 from a review of the plan's change to the integrator, and E1 to E7 from a review of the switching order that was then chosen.
+The plan was reviewed before design work began. Each line gives the failing case that was shown, its severity, the fix that was taken or the reason for none, and the test or run that covers it. Q1 comes from a second reading of the plan, C1 to C12 from a review of the first circuit, D1 to D4 from a review of the plan's change to the integrator, E1 to E7 from a review of the switching order that was then chosen, and F1 to F4, F12 and F14 from a review of the drawn blocks, the channel model and the controller's flow. The other F items concern the controller, its start-up and the channel model, and are not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,33 @@ The plan was reviewed before design work began. Each line gives the failing case
      - risks offset
      - The budget is taken from runs at each corner (transfer bench, offset bench), not from a sum of terms.
      - transfer and offset benches
+   * - F1
+     - In an up transfer a group delivers its units plus its own plate-to-plate wiring plus the coupling of its right-plate trunk to the other bank's left plates, 0.5 to 7.5 fF per unit and not in proportion to its size, so on the extracted integrator M = 2, 4, 8 and 16 read -0.11, +1.36, +1.31 and +3.72 % against M = 1.
+     - serious, gain error and weights rows on the drawn core
+     - The array was rewired: every right plate drops straight to its own metal4 track, every left plate through the same stack to a metal2 track, with a vss metal3 plane and vss metal5 strips between them and vss lines between the banks' left-plate tracks. The up weights now agree within 0.2 % at every corner (doc/failures.rst, unit-group weights on the extracted integrator).
+     - int_weights bench and its row integrator_unit_weights at every corner (0.25 %); weights_m and gain_error on the whole circuit with the extracted core
+   * - F2
+     - About 0.9 % of the 2.2 % that the whole circuit read at M = 4 and 8 was not explained by the integrator's own group weights.
+     - moderate
+     - None in the PGA. With only the integrator extracted, M = 4 read 2.265 % above M = 1, and with both blocks extracted 2.261 % (weights bench at tt on the old integrator layout), so the PGA's share is under 0.01 %. The excess lies in the integrator in the circuit and went with the rewiring.
+     - weights bench at tt with one and with both blocks extracted; weights_m on the extracted core
+   * - F3
+     - Down transfers put the left plate and its parasitic on the summing node, so an offset term grows with the on-window level less vzero and differs between M.
+     - moderate, offset on the drawn core
+     - The offset bench prints the PGA output less vzero at the end of the on cycles at M = 1 and 16, and the offset row runs on the extracted core at every corner and sample.
+     - offset bench, figures pga_on_m1_mv and pga_on_m16_mv
+   * - F4
+     - The noise estimate left out vzero's noise, which every unit samples, and the integrator's own noise in transfer and in hold.
+     - serious, noise
+     - Every term is now measured with .noise at the corner and printed (cms, exc, ktc, vzero, transfer, hold and store), and vcm reaches the vzero buffer through a 0.5 Mohm and 8 pF low-pass. Counting them showed a larger term, the OTA noise that the offset store freezes at the end of auto-zero, which reaches vout three times. The row is unmet and listed in signoff/pending.
+     - noise bench at every corner on the extracted core
+   * - F12
+     - .ci/run took FLOW_HOME from the environment with no default, and ORFS calls the time command, which was neither installed nor checked.
+     - moderate, CI on a new machine
+     - FLOW_HOME defaults to /opt/orfs/flow in .ci/run and the Makefile, and .ci/run installs and checks /usr/bin/time.
+     - .ci/run in a clean clone with an empty HOME
+   * - F14
+     - With a fixed code at M = 8 the 0 to 5 kohm step read 118.1 mV at ff_hot against 123.2 to 124.0 mV for the other steps, a curvature near zero.
+     - moderate, linearity margin
+     - The PGA's NMOS cascode left saturation with the output at vcm, so the closed-loop gain fell near the reset level. Its gate diode was widened from 0.15 um to 0.3 um, which lowers vbnc by about 70 mV (doc/failures.rst, PGA gain near its reset level at ff_hot).
+     - linearity bench on the extracted core at every corner
