@@ -318,3 +318,95 @@ Miller capacitor switched in while holding
 ------------------------------------------
 
 A scratch copy of the extracted integrator with a second Miller capacitor in parallel with the 2 pF one, through a 2 um NMOS switch held on, lowered the hold term from 17.0 to 14.8, 13.9 and 13.5 uV at tt for 2, 6 and 14 pF more, and from 19.5 to 16.9, 15.7 and 15.3 uV at ff_hot. Switched in during auto-zero as well, it lowered the store from 43.8 to 37.6, 34.7 and 33.5 uV at tt and from 51.0 to 43.5, 40.0 and 38.5 uV at ff_hot. The OTA's white noise falls with the bandwidth, but its flicker noise below 100 kHz and the store's kT/C stay, so no size brings the row within 40 uV.
+
+Integrator changes against the offset store's noise
+---------------------------------------------------
+
+Scratch copies of the integrator schematic were run through the noise bench on a copy of signoff/milcor.toml whose integrator entry names the copy's netlist and has no layout, so the integrator is the schematic and the PGA the extraction (``signoff sim CONFIG noise --corner tt,ss_cold,ff_hot``). The loop was run on a copy of signoff/integrator.toml in the same way (``int_loop``). Settling was read from a plain ngspice transient of the integrator cell with the bias cell, the idle comparator and the housekeeping ADC's load. It holds vout 0.5 V above vzero, a full-scale reading, then enters RESET and compares the store's voltage 5 us into RESET with its value after 45 us. The store's error reaches the input with a weight of about 3/8, so 10 uV at the input is about 26 uV on the store.
+
+The unchanged integrator reads 53.97, 48.12 and 62.60 uV at tt, ss_cold and ff_hot on the schematic, of which the store gives 43.44, 37.25 and 50.55 uV and the hold 16.77, 16.60 and 19.21 uV. After a full-scale hold it already leaves -34, -57 and -14 uV on the store at the end of RESET. A .noise run of the same deck that keeps each device's part of the store's spectrum, weighted as the bench weights the store, gives at tt 23 uV of the input pair's channel noise, 16 uV of its 1/f noise, 17 uV from the NMOS mirror, 12 and 10 uV from M6 and M5, 8 uV from RZ, 10 uV from the gate noise source (igig) of M2, 9 uV from the vzero buffer and 12 uV of kT/C from MAZ, MR1 and MR2. No device dominates.
+
+.. list-table:: Figures at tt / ss_cold / ff_hot, schematic
+   :header-rows: 1
+   :widths: 32 16 16 16 8 12
+
+   * - Integrator
+     - total (uV)
+     - store (uV)
+     - hold (uV)
+     - least margin (deg)
+     - store after 5 us of RESET (uV)
+   * - unchanged
+     - 53.97 / 48.12 / 62.60
+     - 43.44 / 37.25 / 50.55
+     - 16.77 / 16.60 / 19.21
+     - 67.5
+     - -34 / -57 / -14
+   * - M3 and M4 each as two 1/10 um devices in series
+     - 53.31 / 47.57 / 61.55
+     - 42.78 / 36.69 / 49.50
+     - 16.44 / 16.33 / 18.66
+     - 63.9
+     - -25 / +7 / -5
+   * - pair as 8/0.5 um in four fingers (4 um^2 each)
+     - 53.46 / 47.63 / 62.15
+     - 42.89 / 36.60 / 50.06
+     - 16.63 / 16.76 / 19.08
+     - 66.2
+     - -57 / -78 / -48
+   * - A: tail of three 4.8/10 um fingers (0.74 uA), 3 pF Miller capacitor
+     - 50.64 / 45.28 / 58.77
+     - 39.77 / 34.06 / 46.34
+     - 15.68 / 15.63 / 17.97
+     - 66.7
+     - -26 / -76 / +8
+   * - A with the series mirror
+     - 50.17 / 44.88 / 57.64
+     - 39.29 / 33.65 / 45.21
+     - 15.43 / 15.44 / 17.32
+     - 65.1
+     - +16 / +6 / +191
+   * - 8 pF store
+     - 47.81 / 42.37 / 55.60
+     - 35.44 / 29.41 / 41.51
+     - 16.75 / 16.60 / 19.18
+     - 59.0
+     - +629 / -5951 / +3307
+   * - 8 pF store, 2 um auto-zero switch
+     - 47.71 / 42.23 / 55.51
+     - 35.32 / 29.23 / 41.40
+     - 16.75 / 16.60 / 19.18
+     - 60.0
+     - +798 / -3481 / +3103
+   * - 8 pF store, 0.15/2 um auto-zero switch
+     - 48.65 / 42.88 / 56.74
+     - 36.57 / 30.15 / 43.03
+     - 16.75 / 16.60 / 19.18
+     - 43.9
+     - -15366 / -31608 / -7252
+   * - A with the series mirror, 4 pF store, 1 um auto-zero switch
+     - 46.84 / 41.90 / 53.84
+     - 34.94 / 29.55 / 40.24
+     - 15.42 / 15.44 / 17.30
+     - 62.6
+     - +1001 / +214 / +1901
+   * - 6 pF more Miller capacitance in HOLD
+     - 53.04 / 46.90 / 61.49
+     - 43.29 / 37.13 / 50.37
+     - 13.93 / 13.00 / 15.79
+     - 67.4
+     - -34 / -57 / -15
+   * - 14 pF more Miller capacitance in auto-zero and HOLD
+     - 45.36 / 40.63 / 52.26
+     - 33.58 / 29.03 / 38.70
+     - 13.69 / 12.54 / 15.52
+     - 69.5
+     - 0.20 to 0.36 V
+
+The auto-zero's settling sets the limit. When RESET starts, the held output is shared onto the store through MAZ, the drop of vout couples through the Miller capacitor and turns M5 off, and the OTA then slews at its tail current over the Miller capacitance, which takes about 2.5 us of the 5 us cycle. A larger store takes a larger share and a larger Miller capacitance slews more slowly, so every variant that narrowed the frozen bandwidth or enlarged the store missed by hundreds of microvolts or more. A resistive auto-zero switch puts its pole inside the follower's loop, which cost 15 to 19 degrees in auto-zero against the same store behind the plain switch and raised the store term instead of lowering it. With the 8 pF store and the 2 um switch the store settles to 23, 8.5 and 30 uV after 10 us, so that store would need an auto-zero through RESET, SETTLE_ON and ON[0], in which the integrator is idle, and the bench would still read about 47.7, 42.2 and 55.5 uV. Such a store would also cut the ramp from the pair's gate current fourfold, which leaves room for 16 um^2 input gates against their 1/f noise.
+
+The switched capacitors were gated by a standard-cell decode that is high while no summing-node switch of either bank is on, and a transmission gate shorted the extra capacitor while it was out. Switching 6 pF in at the start of HOLD pushed enough charge onto x that vout fell by 0.38 V at ff_hot before it recovered, and the held output settled 60 mV low (within 0.1 mV at tt and ss_cold). With both plates left floating while out, the hold was kept, but the noise bench's operating point failed at ss_cold.
+
+No reordering of the transfers lowers the store's count of three. A unit that reaches the summing node from a sample taken against vzero leaves with its capacitance times v(sum) - v(vzero), with the same sign in up and down transfers, and the hold reads v(sum) - v(vzero) once more. Only a fresh auto-zero before each part of the frame lowers it. The integrator is idle in OFF[0] and in HOLD, so auto-zeros there cost no cycle, but MR1 must then be switched apart from MR2 so that Cf keeps its charge. The bench's store spectra, weighted for auto-zeros that end with RESET, OFF[0] and HOLD[0], give sqrt(3) rather than three times the frozen error, which makes totals of 40.53, 37.14 and 46.91 uV for the unchanged integrator and 38.70, 35.58 and 44.82 uV for A, with the other terms as the bench prints them. A transient at tt of a copy with MR2 on its own gate kept the integral through a mid-frame auto-zero within 0.26 mV at vout for held levels of 0.05 and 0.25 V. At 0.5 V, closing MON pulled cfo from the held level to the auto-zero level, the floating summing node followed to -0.22 V, and 8.2 mV of the held output was lost, so this sequence also needs vout brought back near its held level before MON closes.
+
+Variant A has the lowest figures of the variants whose store settles to within 80 uV after a full-scale hold, as the unchanged cell's does. M0 becomes three 4.8/10 um fingers (0.74 uA instead of 0.50 uA) and CC a 44.7 um square of cap_cmim (3 pF) in place of the 36.5 um one, with the pair, store and switches unchanged, so the store's ramp from gate current is unchanged. It costs 0.25 uA at tt (operating point of the noise bench in HOLD), 48 um^2 of gate and 666 um^2 of MIM. Its loop keeps 72.2, 74.9 and 69.2 degrees in transfer, 71.2, 74.3 and 68.0 degrees in hold and 69.8, 71.4 and 66.7 degrees in auto-zero at tt, ss_cold and ff_hot, and it leaves -26, -76 and +8 uV on the store after a full-scale hold. It reads 50.64, 45.28 and 58.77 uV, so no variant reaches 40 uV at any corner on the bench as it stands. At ff_hot the terms outside the store and the hold already give 31.5 uV, which leaves 24.6 uV for the two together, while the store's own kT/C gives 20 uV there. The row needs a sequence that lets the store settle over more than one cycle with a narrow final bandwidth, or that auto-zeros before each part of the frame, and the hold needs its own narrower bandwidth.
