@@ -44,9 +44,9 @@ cadc2 adc2 0 2p
 cready ready 0 10f
 
 .control
-* from zero volts, as at power-up
-save v(vout) v(vzero) v(ready)
-tran 200n 345u uic
+* from zero volts, as at power-up; the m = 16 reading ends 330 us in
+save v(vout) v(vzero) v(ready) v(xdut.xcore.pout)
+tran 200n 331u uic
 meas tran t1 when v(ready)=0.6 rise=1
 meas tran t2 when v(ready)=0.6 rise=2
 let rd = v(vout)-v(vzero)
@@ -54,6 +54,28 @@ meas tran r1 avg rd from={t1+10u} to={t1+30u}
 meas tran r16 avg rd from={t2+10u} to={t2+30u}
 let offset_m1_uv = r1/8*1e6
 let offset_m16_uv = r16/8*1e6
+
+* pga output less vzero at the end of each on cycle, where the sampling bank lets go of it;
+* the on cycles of an m frame end 10 us + 5m us before its hold
+let pd = v(xdut.xcore.pout)-v(vzero)
+let on_m1 = 0
+let on_m16 = 0
+let k = 0
+while k < 16
+  if k < 1
+    let at_m1 = t1 - 15.1e-6
+    meas tran level find pd at=$&at_m1
+    let on_m1 = level
+  end
+  let at_m16 = t2 - 90.1e-6 - k*5e-6
+  meas tran level find pd at=$&at_m16
+  let on_m16 = on_m16 + level/16
+  let k = k + 1
+end
+let pga_on_m1_mv = on_m1*1000
+let pga_on_m16_mv = on_m16*1000
+echo "pga_on_m1_mv = $&pga_on_m1_mv"
+echo "pga_on_m16_mv = $&pga_on_m16_mv"
 let both = vector(2)
 let both[0] = abs(offset_m1_uv)
 let both[1] = abs(offset_m16_uv)
