@@ -50,9 +50,9 @@ radc2 vzero adc2 1k
 cadc2 adc2 0 2p
 cready ready 0 10f
 
-* the second frame holds from 140 us + 10 us per m, 5 us later after a bw change, and is read
-* for 30 us from then
-.tran 200n {171u+pwr(2,mk)*10u+(1-bwk)*5u} uic
+* the second frame holds from 140 us + 10 us per m, also after a bw change, and is read for
+* 30 us from then
+.tran 200n {171u+pwr(2,mk)*10u} uic
 
 .control
 * from zero volts, as at power-up
