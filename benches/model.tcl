@@ -226,7 +226,7 @@ set pga_deck {
 
 xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xexc lo hi hi hi hi hi hi lo lo lo lo lo hi lo hi hi lo lo sense refr iref vbpc vdd 0 exc
-xpga sense refr hi lo lo lo bwlo vcm pout pout vbp vbpc vbn vbnc vdd 0 pga
+xpga sense refr hi lo lo lo bwlo vzero pout pout vbp vbpc vbn vbnc vdd 0 pga
 vbank pout pbank dc 0
 xint pbank vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo hi
 + hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo vbp vdd 0 integrator
@@ -248,14 +248,15 @@ rref refr_b 0 20k
 
 * the output is held 250 mV above vcm by a dc loop through 1 gohm and 1e12 h, which is open from
 * 0.1 hz up, so that the spectrum keeps the pga's own noise gain down to 1 hz
-rinp vcm xpga.inp 1g noisy=0
+rinp vzero xpga.inp 1g noisy=0
 bdc dcfb 0 v=v(pout)-0.25
 rdc dcfb dcl 1g noisy=0
 ldc dcl xpga.inn 1e12
 
 .control
 op
-let vcm_level = v(vcm)
+* the pga's reference, and so its on-window level, is vzero
+let vcm_level = v(vzero)
 let vzero_level = v(vzero)
 let out_mv = (v(pout)-v(vcm))*1000
 echo "figure vcm $&vcm_level"

@@ -5,7 +5,7 @@ milcor noise: pga output with the excitation on the pin and on the dump, vzero, 
 
 xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xexc lo hi hi hi hi hi hi lo lo lo lo lo hi lo ssb srb sdb lo sense refr iref vbpc vdd 0 exc
-xpga sense refr hi lo lo lo bwlo vcm pout pout vbp vbpc vbn vbnc vdd 0 pga
+xpga sense refr hi lo lo lo bwlo vzero pout pout vbp vbpc vbn vbnc vdd 0 pga
 
 * vbank reads the current into the sampling bank, from which its capacitance at the corner is taken
 vbank pout pbank dc 0
@@ -73,10 +73,10 @@ rwr refr refr_b 1
 cwr refr_b 0 10p
 rref refr_b 0 20k
 
-* inp held at vcm as after reset, and the output at mid-scale, 250 mV above vcm, by a level
+* inp held at vzero as after reset, and the output at mid-scale, 250 mV above vcm, by a level
 * shift in the dc loop. both paths are equal noiseless resistors so that the gate leakage of the
 * pair moves the two inputs alike, and far above the capacitor impedances from 1 Hz up.
-rinp vcm xpga.inp 1g noisy=0
+rinp vzero xpga.inp 1g noisy=0
 bdc dcfb 0 v=v(pout)-0.25
 rdc dcfb xpga.inn 1g noisy=0
 

@@ -3,7 +3,7 @@ milcor pga loop gain, opened between the ota output and its feedback capacitor, 
 .param bw=1
 
 xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
-xpga sense refr ms mr rst lo bwlo vcm pout pfb vbp vbpc vbn vbnc vdd 0 pga
+xpga sense refr ms mr rst lo bwlo vzero pout pfb vbp vbpc vbn vbnc vdd 0 pga
 vt pout pfb dc 0 ac 1
 
 * next stage: bank a sampling, bank b dumping, integrator zeroing so that its dc point is defined
@@ -30,10 +30,10 @@ vmr mr_src 0 0
 rmr mr_src mr 1k
 vrst rst_src 0 0
 rrst rst_src rst 1k
-* inp held at vcm as after reset, and the output at mid-scale, 250 mV above vcm, by a level
+* inp held at vzero as after reset, and the output at mid-scale, 250 mV above vcm, by a level
 * shift in the dc loop. both paths are 1 gohm so that the gate leakage of the pair moves the
 * two inputs alike, and far above the feedback capacitor's impedance near crossover.
-rinp vcm xpga.inp 1g
+rinp vzero xpga.inp 1g
 bdc dcfb 0 v=v(pout)-0.25
 rdc dcfb xpga.inn 1g
 vbw bw_src 0 {(1-bw)*vdd}

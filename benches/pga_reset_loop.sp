@@ -4,7 +4,7 @@ milcor pga loop gain in reset, opened at the ota output, closed to inn by the re
 .param bank=0
 
 xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
-xpga sense refr hi lo lo hi bwlo vcm pout pfb vbp vbpc vbn vbnc vdd 0 pga
+xpga sense refr hi lo lo hi bwlo vzero pout pfb vbp vbpc vbn vbnc vdd 0 pga
 vt pout pfb dc 0 ac 1
 iinj 0 pfb dc 0 ac 0
 

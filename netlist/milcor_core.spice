@@ -14,7 +14,9 @@ xbias iref en vbpc vbn vbnc vcm vzero vbp avdd avss bias
 xexc trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] trim_b[5] trim_b[4] trim_b[3] trim_b[2]
 + trim_b[1] trim_b[0] half half_b exc_sense_b exc_refr_b exc_dump_b dis sense refr iref vbpc avdd
 + avss exc
-xpga sense refr mux_sense mux_refr pga_rst pga_rst bw_lo vcm pout pout vbp vbpc vbn vbnc avdd avss pga
+* the pga samples vzero as its reference in reset, so that its on-window level sits on vzero and the
+* left plates' parasitic carries no buffer offset into the down transfers
+xpga sense refr mux_sense mux_refr pga_rst pga_rst bw_lo vzero pout pout vbp vbpc vbn vbnc avdd avss pga
 xint pout vzero vout vout a_lp a_lp_b a_lz[4] a_lz[3] a_lz[2] a_lz[1] a_lz[0] a_ls[4] a_ls[3]
 + a_ls[2] a_ls[1] a_ls[0] a_rz[4] a_rz[3]
 + a_rz[2] a_rz[1] a_rz[0] a_rs[4] a_rs[3] a_rs[2] a_rs[1] a_rs[0]
