@@ -195,7 +195,7 @@ The plan was reviewed before design work began. Each line gives the failing case
    * - F3
      - Down transfers put the left plate and its parasitic on the summing node, so an offset term grows with the on-window level less vzero and differs between M.
      - moderate, offset on the drawn core
-     - The offset bench prints the PGA output less vzero at the end of the on cycles at M = 1 and 16, and the offset row runs on the extracted core at every corner and sample.
+     - The offset bench prints the PGA output less vzero at the end of the on cycles at M = 1 and 16. On the rewired array that level, the vzero buffer's offset, moved the offset beyond 250 uV in some samples, so the PGA now samples vzero as its reference in reset, which leaves only its own reset error (doc/failures.rst, offset on the drawn core).
      - offset bench, figures pga_on_m1_mv and pga_on_m16_mv
    * - F4
      - The noise estimate left out vzero's noise, which every unit samples, and the integrator's own noise in transfer and in hold.

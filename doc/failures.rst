@@ -279,6 +279,13 @@ On the extracted core the linearity bench at ff_hot read 0.484 % FS, and with a 
 
 The cascode gate diode M11 in the bias cell was widened from 0.15 um to 0.3 um, which lowers vbnc from 0.424 V to 0.352 V at ff_hot and the fold node to 0.164 V. Linearity at ff_hot on the extracted core then read 0.230 % FS (0.250 % FS at 0.25 um and 0.218 % FS at 0.4 um, ``signoff sim`` of the linearity bench with the diode width as a parameter). A wider diode pushes the fold sinks toward their own triode edge and slows the loop, so pga_settling at ff_hot and bw = 0 fell from 7.20 to 6.69 at 0.3 um and to 6.00 at 0.4 um, and 0.3 um was taken.
 
+Offset on the drawn core moved with the vzero buffer's offset
+-------------------------------------------------------------
+
+With the whole circuit on the rewired integrator, the offset bench read 253 to 310 uV in three of its five samples at tt and 183 to 414 uV at ff_hot, against the specification's 250 uV (``signoff run signoff/milcor.toml`` in a clean clone of commit 346c1b0). The figure at M = 16 followed the PGA output less vzero at the end of the on cycles (figure pga_on_m16_mv), by about 30 uV at the input for each mV at tt. The down transfers carry each left plate's parasitic onto the summing node, 0.10 to 0.45 of a unit on the rewired array (int_weights bench), times the on-window level less vzero. The PGA was reset to vcm and vzero is vcm through the buffer, so that level was the buffer's offset, up to 9.7 mV at tt and 13.9 mV at ff_hot over the samples.
+
+The PGA now samples vzero as its reference in reset, a change of one net at the top level. Its on-window level then differs from vzero only by the PGA's own reset error, 2.1 to 3.2 mV at tt, and the offset bench read 75 to 124 uV over the five samples at tt (``signoff sim`` of the offset bench on that netlist).
+
 Where a whole-circuit transient spends its time
 -----------------------------------------------
 
