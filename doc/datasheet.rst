@@ -5,7 +5,7 @@ milcor is a resistive-sensor front end for the battery-thermistor input of a PMI
 
 ::
 
-   iref -->[bias]--> mirror gates, vcm (PGA reference), vzero (integrator reference, buffered)
+   iref -->[bias]--> mirror gates, vcm --> low-pass --> vzero (buffered reference of the integrator and the PGA)
    vdd  -->[exc: cascode mirror, 6-bit trim + half step]--steer--> sense | refr | dump
                                                          (pin discharge switch to vss)
    sense/refr -->[mux]--Cin--[PGA x8]--+--[banks A/B, 2 x 16 units]--[integrator]--+--> vout, vzero
