@@ -152,7 +152,7 @@ An open ``sense`` pin charges towards vdd while the excitation is on. The discha
 Electrical characteristics
 --------------------------
 
-The view column says what was simulated. Schematic means the leaf cells as netlisted from xschem with estimated wire loads between the blocks, extracted means the drawn PGA and integrator from their Magic layouts with the other blocks on schematics, and model means the real-number channel model. A blank cell is a corner that the row does not cover or that no run here reached. The runs are:
+The view column says what was simulated. Extracted core means the drawn PGA and integrator from their Magic layouts, with the bias, excitation, comparator and clock generator cells as netlisted from xschem and estimated wire loads between the blocks. Schematic means a bench of cells that are not drawn, extracted a drawn block alone, and model the real-number channel model. A blank cell is a corner that the row does not cover or that no run here reached. The runs are:
 
 .. list-table::
    :header-rows: 1
@@ -160,11 +160,11 @@ The view column says what was simulated. Schematic means the leaf cells as netli
    * - Run
      - What was run
    * - A
-     - ``signoff run signoff/milcor.toml`` of ``.ci/run`` in a clean clone of commit 787fa99 with an empty HOME (build/signoff/milcor/spec/table.md and values.csv)
+     - ``signoff run signoff/milcor.toml`` of ``.ci/run`` in a clean clone of commit bbdab97 with an empty HOME (build/signoff/milcor/spec/table.md and values.csv)
    * - B
-     - ``signoff sim signoff/milcor.toml BENCH --corner C`` (``--samples 0`` for exc) on the sources of commit 1208028, for the exc, pga_loop, pga_reset_loop, vzero_loop, int_loop, noise and logic benches
+     - ``signoff sim`` runs, named where they are quoted
    * - C
-     - ``signoff run signoff/pga.toml`` and ``signoff run signoff/integrator.toml`` on the sources of commit 7f522bc (current sources in 4.8 um fingers, 0.37 pF bandwidth load), with zero DRC errors and an LVS match on both blocks, and ``signoff run signoff/core.toml`` on the sources of commit 1208028 for the noise on the extracted blocks
+     - ``signoff run signoff/pga.toml`` and ``signoff run signoff/integrator.toml`` in the same CI run of commit bbdab97, with zero DRC errors and an LVS match on both blocks
    * - D
      - ``signoff sim signoff/milcor.toml flow``, from the README's flow paragraph
    * - E
@@ -184,79 +184,72 @@ Rows of the specification:
      - Run
    * - function_typical, 10 kOhm at M = 8 after trim
      - at most 2 % FS
-     - 0.329 % FS
+     - 0.091 % FS
      -
      -
-     - schematic
+     - extracted core
      - A
    * - function, the same at every corner
      - at most 2 % FS
-     - 0.329 % FS
-     - 0.182 % FS
-     - 0.408 % FS
-     - schematic
+     - 0.091 % FS
+     - 0.112 % FS
+     - 0.700 % FS
+     - extracted core
      - A
    * - gain_error, 20 kOhm after trim, M = 8
      - at most 2 %
-     - 0.644 %
-     - 0.578 %
-     - 0.108 %
-     - schematic
+     - 0.022 %
+     - 0.418 %
+     - 1.009 %
+     - extracted core
      - A
    * - gain_error_mismatch, 5 samples
      - at most 2 %
-     - 0.130 to 0.546 %
+     - 0.088 to 1.072 %
      -
      -
-     - schematic
+     - extracted core
      - A
    * - gain_error_stretch (stretch)
      - at most 1 %
-     - 0.644 %
-     - 0.578 %
-     - 0.108 %
-     - schematic
+     - 0.022 %
+     - 0.418 %
+     - 1.009 %, missed
+     - extracted core
      - A
    * - supply_current while converting, bench current excluded
      - at most 18 uA
-     - 15.42 uA
+     - 15.27 uA
      -
      -
-     - schematic
+     - extracted core
      - A
    * - offset, sense shorted, worst of M = 1 and 16, 5 samples
      - at most 250 uV
-     - 90.6 to 110.0 uV
-     - 40.8 to 51.9 uV
-     - 153.5 to 199.5 uV
-     - schematic
+     - 74.7 to 123.9 uV
+     - 122.0 to 162.9 uV
+     - 62.0 to 116.9 uV
+     - extracted core
      - A
    * - linearity, 0 to 20 kOhm in 5 kOhm steps, M = 8
      - at most 0.5 % FS
-     - 0.123 % FS
-     - 0.079 % FS
-     - 0.462 % FS
-     - schematic
+     - 0.109 % FS
+     - 0.163 % FS
+     - 0.261 % FS
+     - extracted core
      - A
    * - noise, M = 8, high bandwidth, 20 kOhm
      - at most 40 uV
-     - 27.30 uV
-     - 24.86 uV
-     - 31.79 uV
-     - extracted
-     - C
-   * - noise, the same on schematics
-     - at most 40 uV
-     - 27.94 uV
-     - 25.30 uV
-     - 32.92 uV
-     - schematic
+     - 55.2 uV, unmet
+     - 49.0 uV, unmet
+     - 64.4 uV, unmet
+     - extracted core
      - A
    * - noise_best_m (stretch), best M and bandwidth, each corner's own fit
      - at most 30 uV
-     - 23.7 uV at M = 16, bw = 0
-     - 20.9 uV at M = 16, bw = 0
-     - 27.0 uV at M = 16, bw = 0
+     - 51.3 uV at M = 8, bw = 0
+     - 45.5 uV at M = 8, bw = 0
+     - 58.7 uV at M = 8, bw = 0
      - model
      - A
    * - noise_best_m (stretch), with tests/cases/model/tt.params
@@ -275,31 +268,31 @@ Rows of the specification:
      - C
    * - pga_phase_margin, whole-circuit bench, bw = 0 / 1
      - at least 55 deg
-     - 92.8 / 93.1 deg
-     - 101.3 / 103.7 deg
-     - 92.4 / 93.0 deg
-     - schematic
+     - 92.3 / 92.5 deg
+     - 100.6 / 102.8 deg
+     - 92.2 / 92.7 deg
+     - extracted core
      - A
    * - integrator_phase_margin, worst of transfer at M = 16, hold and auto-zero
      - at least 55 deg
-     - 69.0 deg
-     - 70.0 deg
-     - 66.3 deg
+     - 69.1 deg
+     - 70.1 deg
+     - 66.5 deg
      - extracted
      - C
    * - integrator_phase_margin, whole-circuit bench
      - at least 55 deg
-     - 70.1 deg
-     - 71.1 deg
-     - 67.4 deg
-     - schematic
+     - 67.7 deg
+     - 68.3 deg
+     - 65.5 deg
+     - extracted core
      - A
    * - model_agreement, calibrated mid-scale reading
      - at most 1 % FS
-     - 0.273 % FS
-     - 0.054 % FS
-     - 0.360 % FS
-     - model against schematic
+     - 0.412 % FS
+     - 0.194 % FS
+     - 0.323 % FS
+     - model against extracted core
      - A
    * - logic_bench, failures
      - at most 0
@@ -307,30 +300,30 @@ Rows of the specification:
      -
      -
      - RTL and model
-     - B
+     - A
    * - logic_reset, unknown outputs
      - at most 0
      - 0
      -
      -
      - RTL
-     - B
+     - A
    * - flow_slack, slow and fast library corners
      - at least 0 ns
      - 0.117 ns
      -
      -
      - routed controller
-     - D
+     - A
    * - flow_violations
      - at most 0
      - 0
      -
      -
      - routed controller
-     - D
+     - A
 
-The specification asks for linearity on the extracted core. Every figure of the whole circuit (function, gain error, supply current, offset and linearity) comes from the schematics, because on the extracted integrator the unit groups' weights differ by over 2 % (their plate wiring does not scale with the number of units), which the integrator's layout must first correct. signoff/pending lists this. The noise row is taken on the extracted PGA and integrator with the bias and excitation cells on schematics, which are not drawn.
+Every figure of the whole circuit comes from the extracted core. The noise row is unmet and listed in signoff/pending, with its terms given under Noise below. The stretch rows noise_best_m and gain_error_stretch (at ff_hot) miss their limits, which gates nothing. The cell-only int_weights bench reads every M within 0.147 %, 0.114 % and 0.262 % of M = 1 at tt, ss_cold and ff_hot on the extracted integrator (run A), against the 0.25 % aimed at, and its row is listed at ff_hot.
 
 Rows of the project:
 
@@ -346,16 +339,16 @@ Rows of the project:
      - Run
    * - open_sense, reading with sense open
      - above 500 mV
-     - 909.7 mV
+     - 907.2 mV
      -
      -
-     - schematic
+     - extracted core
      - A
    * - model_midscale, the model's calibrated 10 kOhm reading
      - at most 2 % FS
-     - 0.601 % FS
-     - 0.127 % FS
-     - 0.767 % FS
+     - 0.320 % FS
+     - 0.083 % FS
+     - 0.375 % FS
      - model
      - A
    * - exc_span_low, code 0 against 3.125 uA
@@ -388,45 +381,45 @@ Rows of the project:
      - A
    * - exc_step_max_mismatch, 5 samples
      - at most 0.5 %
-     - 0.511 to 0.629 %, unmet
+     - 0.525 to 0.593 %, unmet
      -
      -
      - schematic
      - A
    * - pga_settling, 2 pi fC T_CMS at bw = 0 / 1
      - at least 6
-     - 8.47 / 9.63
-     - 9.65 / 11.24
-     - 7.87 / 8.95
-     - schematic
+     - 7.27 / 8.16
+     - 8.42 / 9.66
+     - 6.55 / 7.33
+     - extracted core
      - A
    * - pga_reset_phase_margin, worst of no bank and a bank, worse bw
      - at least 55 deg
-     - 63.9 deg
-     - 59.0 deg
-     - 65.4 deg
-     - schematic
+     - 59.4 deg
+     - 55.2 deg
+     - 60.3 deg
+     - extracted core
      - A
    * - vzero_phase_margin
      - at least 55 deg
-     - 90.7 deg
-     - 91.3 deg
-     - 90.7 deg
-     - schematic
+     - 91.2 deg
+     - 91.6 deg
+     - 91.2 deg
+     - extracted core
      - A
    * - weights_m, M = 2 to 16 against M = 1
      - at most 1 %
-     - 0.014 to 0.147 %
+     - 0.163 to 0.383 %
      -
      -
-     - schematic
+     - extracted core
      - A
    * - weights_bw, M = 8 at bw = 0 against M = 1
      - at most 1 %
-     - 0.006 %
+     - 0.168 %
      -
      -
-     - schematic
+     - extracted core
      - A
    * - flow_electrical, slew, capacitance and fanout
      - at most 0
@@ -434,14 +427,14 @@ Rows of the project:
      -
      -
      - routed controller
-     - D
+     - A
 
-The largest trim step over mismatch is unmet and listed in signoff/pending. Holding every step of a 6-bit binary trim under 0.5 % needs the 31 to 32 carry matched to about 0.1 %, and the gain error after trim, which the trim serves, stays within its limit in every run above. The extracted PGA alone (run C) gives 2 pi fC T_CMS of 7.90 / 8.88 at tt, 8.63 / 9.81 at ss_cold and 7.42 / 8.33 at ff_hot for bw = 0 / 1. The vzero buffer holds vzero at 274, 301 and 247 mV at tt, ss_cold and ff_hot (vzero_loop, run B).
+The largest trim step over mismatch is unmet and listed in signoff/pending. Holding every step of a 6-bit binary trim under 0.5 % needs the 31 to 32 carry matched to about 0.1 %, and the gain error after trim, which the trim serves, stays within its limit in every run above. The vzero buffer holds vzero at 274, 301 and 247 mV at tt, ss_cold and ff_hot (vzero_loop, run A).
 
 Noise
 -----
 
-The channel model gives the input-referred noise of a 20 kOhm reading as the rms of 1000 frame readings at each M and bandwidth, and the noise integrator (``python3 -m noise``) estimates the same figure from the model's own spectrum through the CMS transfer function with the model's kT/C. Both use tests/cases/model/tt.params, whose PGA noise terms are the fit that the noise bench prints at tt (run B printed the same K_TH, K_1/f and E). Each model figure carries a statistical uncertainty of about 2.2 %.
+The channel model gives the input-referred noise of a 20 kOhm reading as the rms of 1000 frame readings at each M and bandwidth, and the noise integrator (``python3 -m noise``) estimates the same figure from the model's own spectrum through the CMS transfer function with the model's kT/C. Both use tests/cases/model/tt.params, whose PGA noise terms are the fit that the noise bench prints at tt (the noise bench printed the same K_TH, K_1/f and E on the schematics of commit 1208028). Each model figure carries a statistical uncertainty of about 2.2 %.
 
 .. list-table::
    :header-rows: 1
@@ -479,7 +472,49 @@ The channel model gives the input-referred noise of a 20 kOhm reading as the rms
 
 The noise falls with M up to 16 at both bandwidths, so these parameters show no optimum below M = 16. Low bandwidth is 1 to 5 % quieter than high bandwidth, since the PGA's lower corner passes less of its white noise. doc/noise.png plots the table.
 
-The transistor-level figure is the noise bench. It runs .noise on the PGA output with the excitation on the pin and on the dump, weights the dump spectrum by ``|G_CMS(f)|^2`` and the excitation's share by the average of the M on-samples, and adds the kT/C of the bank, the integrator's Cf and the offset store at the corner. It is an estimate, since ngspice has no periodic noise analysis. At M = 8 and high bandwidth it gives 27.30 / 24.86 / 31.79 uV at tt / ss_cold / ff_hot on the extracted PGA and integrator (run C), and 27.87 / 25.22 / 32.91 uV on schematics (run B). At tt the schematic figure is the root-sum-square of 19.8 uV from the CMS-weighted spectrum, 7.3 uV from the excitation and 18.2 uV of kT/C. The model's 29.16 uV at the same setting lies 4.6 % above the schematic bench at tt. Note that the model holds no noise of the excitation or the references.
+The transistor-level figure is the noise bench. It runs .noise on the extracted core at the corner and counts every source that the reading samples, each printed as its own term: the PGA's spectrum through ``|G_CMS(f)|^2`` with the excitation on the dump, the excitation's share weighted by the average of the M on-samples, the kT/C of the sampling bank, vzero's noise as every unit samples it, the integrator's noise across the moving units at the end of each transfer, its noise at the ADC in hold (1 kOhm and 2 pF), and the OTA noise that the offset store freezes at the end of auto-zero, which reaches vout three times. It is an estimate, since ngspice has no periodic noise analysis. At M = 8 and high bandwidth it gives, in uV at the input (run A):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cms
+     - exc
+     - ktc
+     - vzero
+     - transfer
+     - hold
+     - store
+     - total
+   * - tt
+     - 18.9
+     - 7.8
+     - 10.3
+     - 7.6
+     - 10.3
+     - 17.3
+     - 45.3
+     - 55.2
+   * - ss_cold
+     - 17.4
+     - 7.9
+     - 9.1
+     - 7.3
+     - 9.7
+     - 17.6
+     - 38.7
+     - 49.0
+   * - ff_hot
+     - 22.8
+     - 7.7
+     - 11.9
+     - 7.9
+     - 11.8
+     - 19.9
+     - 53.1
+     - 64.4
+
+The store's term keeps the row above the specification's 40 uV. doc/failures.rst records the changes tried against it. The model table above still comes from tests/cases/model/tt.params without the integrator's and vzero's terms, and is no longer comparable with the bench.
 
 Flicker exponent
 ~~~~~~~~~~~~~~~~
@@ -490,32 +525,22 @@ The model bench fits ``K_TH + K_1/f / f^E`` through the loop's first-order roll-
    :header-rows: 1
 
    * - Corner
-     - D
-     - fit band
-     - rms misfit
+     - E
    * - tt
-     - 0.975 +- 0.007
-     - 224 Hz to 70.8 kHz
-     - 0.007 dB
+     - 0.942 +- 0.004
    * - ss_cold
-     - 0.964 +- 0.002
-     - 501 Hz to 70.8 kHz
-     - 0.011 dB
+     - 0.925 +- 0.006
    * - ff_hot
-     - 1.011 +- 0.002
-     - 501 Hz to 63.1 kHz
-     - 0.004 dB
+     - 0.965 +- 0.003
 
-These figures were printed by ``signoff sim signoff/milcor.toml model --corner C`` on the schematics. E exceeds 1 only at ff_hot, and there by 0.011, so on this process the PGA's 1/f noise follows the plain 1/f law within about 4 % of its exponent at every corner. The kit's PSP models set the flicker exponent (EFO) to 1.0, so the simulation cannot show more than that, and a larger E on silicon would need a measured spectrum.
-
-An earlier fit over the whole spectrum from 1 Hz to 100 MHz gave E of 0.68, 0.76 and 0.64 at tt, ss_cold and ff_hot with an rms misfit of 1.6 to 2.4 dB, because one term cannot follow both the 1/f^2 walk at low frequency and the bend above fC/4. The noise table above still uses that fit's E of 0.679 at tt (tests/cases/model/tt.params), while the model rows of the signoff run use the fit of their own corner.
+These figures were printed by the model bench in run A, on the extracted PGA with its cascode gate lowered (doc/failures.rst, PGA gain near its reset level at ff_hot). E does not exceed 1 at any corner. The kit's PSP models set the flicker exponent (EFO) to 1.0, so the simulation cannot show more than that, and a larger E on silicon would need a measured spectrum.
 
 Supply current
 --------------
 
-The supply current while converting at tt, with the 1 uA bench reference current subtracted, is 15.42 uA on schematics (run A, system bench, averaged over 140 us around the second reading), of which about 0.49 uA feeds the 4.8 um finger diode of the bias cell, against the specification's 18 uA. The whole trim array always flows, to the pin or to the dump.
+The supply current while converting at tt, with the 1 uA bench reference current subtracted, is 15.27 uA on the extracted core (run A, system bench, averaged over 140 us around the second reading), of which about 0.49 uA feeds the 4.8 um finger diode of the bias cell, against the specification's 18 uA. The whole trim array always flows, to the pin or to the dump.
 
-That figure leaves out the controller, which runs in d_cosim and draws no simulated current. The flow's power report for the routed controller, at the flow's default switching activity, gives 1.98 uW at the slow library corner (1.08 V, 125 C) and 2.61 uW at the fast corner (1.32 V, -40 C), which is 1.8 and 2.0 uA from the supply (run D). These are the power tool's estimates at an assumed activity and not a simulation of the controller's own switching. Added to the analog figure at tt, the larger of them gives 17.4 uA.
+That figure leaves out the controller, which runs in d_cosim and draws no simulated current. The flow's power report for the routed controller, at the flow's default switching activity, gives 1.98 uW at the slow library corner (1.08 V, 125 C) and 2.61 uW at the fast corner (1.32 V, -40 C), which is 1.8 and 2.0 uA from the supply (run D). These are the power tool's estimates at an assumed activity and not a simulation of the controller's own switching. Added to the analog figure at tt, the larger of them gives 17.3 uA.
 
 Layout
 ------
@@ -532,7 +557,7 @@ The PGA and the integrator with their capacitors are drawn by Magic Tcl scripts 
      - 34615 um^2
      - doc/pga_layout.png
    * - integrator
-     - 46705 um^2
+     - 45712 um^2
      - doc/integrator_layout.png
 
 .. image:: pga_layout.png
@@ -541,7 +566,7 @@ The PGA and the integrator with their capacitors are drawn by Magic Tcl scripts 
 .. image:: integrator_layout.png
    :width: 700
 
-The PGA's input pair is one row of 18 fingers in the order dummy, 4 A, 8 B, 4 A, dummy, a common-centroid pair that shares its sources. Cin and Cf are a 5 x 5 array of 11.6 um cap_cmim units with Cf in the centre, the 8 Cin units around it and a ring of 16 dummies tied to vss. The integrator's two banks and its Cf are 48 units of 8.2 um in an 8 x 6 array inside a ring of 32 dummy units. Every unit group but the one-unit groups is point-symmetric about the array centre, bank B takes the mirror image of bank A, and the one-unit groups sit as mirrored pairs next to the centre. The integrator's input pair interleaves its two devices' fingers with the sources between them. The pictures are made by ``make doc/pga_layout.png doc/integrator_layout.png``.
+The PGA's input pair is one row of 18 fingers in the order dummy, 4 A, 8 B, 4 A, dummy, a common-centroid pair that shares its sources. Cin and Cf are a 5 x 5 array of 11.6 um cap_cmim units with Cf in the centre, the 8 Cin units around it and a ring of 16 dummies tied to vss. The integrator's two banks and its Cf are 48 units of 8.2 um in an 8 x 6 array inside a ring of 32 dummy units. Every unit is wired alike: each right plate drops to a metal4 track under its column, each left plate through the same via stack to a metal2 track, with vss shields between the groups' plates. Every unit group but the one-unit groups is point-symmetric about the array centre, bank B takes the mirror image of bank A, and the one-unit groups sit as mirrored pairs next to the centre. The integrator's input pair interleaves its two devices' fingers with the sources between them. The pictures are made by ``make doc/pga_layout.png doc/integrator_layout.png``.
 
 Plots
 -----
@@ -550,7 +575,7 @@ Plots
 
 .. image:: transfer.png
 
-doc/transfer.png shows the reading against the sensor resistance at M = 8 and high bandwidth, with each curve's deviation from its own best-fit line. The model's 21 readings (``make model-transfer``, each after its own calibration to code 33) lie on a line of 24.988 mV/kOhm within 0.0001 % FS, because the model holds no nonlinearity within range. The five transistor points are the linearity bench at tt in run A, at a fixed trim code on schematics, whose largest deviation is 0.118 % FS and whose line reaches 493.8 mV at 20 kOhm. ``make doc/transfer.png`` reads the linearity log of the last ``signoff run`` of signoff/milcor.toml, or the log given as ``LINEARITY_LOG`` with its name in ``LINEARITY_RUN``.
+doc/transfer.png shows the reading against the sensor resistance at M = 8 and high bandwidth, with each curve's deviation from its own best-fit line. The model's 21 readings (``make model-transfer``, each after its own calibration to code 33) lie on a line of 24.988 mV/kOhm within 0.0001 % FS, because the model holds no nonlinearity within range. The five transistor points are the linearity bench at tt in the clean-clone CI run of commit 787fa99, at a fixed trim code on schematics, whose largest deviation is 0.118 % FS (0.109 % FS on the extracted core in run A) and whose line reaches 493.8 mV at 20 kOhm. ``make doc/transfer.png`` reads the linearity log of the last ``signoff run`` of signoff/milcor.toml, or the log given as ``LINEARITY_LOG`` with its name in ``LINEARITY_RUN``.
 
 .. image:: noise.png
 
