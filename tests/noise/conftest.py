@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -6,6 +7,20 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+
+
+def run_cli(root, *arguments):
+    return subprocess.run([sys.executable, "-m", "noise", *map(str, arguments)],
+                          cwd=root, capture_output=True, text=True, check=False)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unparsed line {line!r}"
+        result[name] = float(value)
+    return result
 
 
 def write_wrdata(path, frequency, density):

@@ -1,25 +1,14 @@
 import math
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from conftest import figures, run_cli
 from noise import SpectrumError, model_power, read_figures
 
 CASE = "tests/cases/noise/circuit.txt"
 FC = 480e3
 K_TH = (20e-9) ** 2
-
-
-def run_cli(root, *arguments):
-    return subprocess.run([sys.executable, "-m", "noise", *map(str, arguments)],
-                          cwd=root, capture_output=True, text=True, check=False)
-
-
-def figures(stdout):
-    return {name: float(value) for name, _, value in
-            (line.partition(" = ") for line in stdout.splitlines())}
 
 
 @pytest.fixture

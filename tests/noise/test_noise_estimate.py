@@ -1,10 +1,9 @@
 import math
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from conftest import figures, run_cli
 from noise import (Spectrum, SpectrumError, average_variance, cms_variance, estimate,
                    ktc_variance, model_power)
 
@@ -25,20 +24,6 @@ def excitation(frequency):
 
 def pin_density(frequency):
     return np.sqrt(dump_density(frequency) ** 2 + excitation(frequency))
-
-
-def run_cli(root, *arguments):
-    return subprocess.run([sys.executable, "-m", "noise", *map(str, arguments)],
-                          cwd=root, capture_output=True, text=True, check=False)
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unparsed line {line!r}"
-        result[name] = float(value)
-    return result
 
 
 def test_cms_of_measured_spectrum_matches_model(sweep):

@@ -1,10 +1,9 @@
 import math
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from conftest import figures, run_cli
 from noise import Spectrum, SpectrumError, estimate, model_power, sampled_power
 
 T_CMS = 5e-6
@@ -129,16 +128,6 @@ def test_spectrum_that_does_not_roll_off_fails(wide):
     flat = Spectrum(wide, np.full(wide.size, 100e-9), "flat.txt")
     with pytest.raises(SpectrumError, match="does not fall"):
         sampled_power(flat)
-
-
-def run_cli(root, *arguments):
-    return subprocess.run([sys.executable, "-m", "noise", *map(str, arguments)],
-                          cwd=root, capture_output=True, text=True, check=False)
-
-
-def figures(stdout):
-    return {name: float(value) for name, _, value in
-            (line.partition(" = ") for line in stdout.splitlines())}
 
 
 @pytest.fixture
