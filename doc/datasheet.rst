@@ -53,7 +53,7 @@ The supply range is 1.08 to 1.32 V and the temperature range -20 to 85 C. The co
      - 1 kOhm source, 1 ns edges
    * - en
      - digital input
-     - high enables, low powers the analog down and resets the controller
+     - high enables, low powers the analog down and resets the controller. en must be held low until vdd is within its range and clk is running, because the controller has no power-on reset.
      - 1 kOhm source, 1 ns edges
    * - msel[2:0]
      - digital input
