@@ -110,12 +110,12 @@ xb2 blz2 bls2 brz2 brs2 sb xbd xbu g2 zo so plates
 xb1 blz1 bls1 brz1 brs1 sb xbd xbu g1 zo so plates
 xb0 blz0 bls0 brz0 brs0 sb xbd xbu g0 zo so plates
 
-* integrator reset with its ota zeroed
+* integrator reset with its ota zeroed; the output switch follows the reset alone, unblanked
 brst rst_s 0 v={vdd}*v(reset)*v(so)
 rrst rst_s rst 1k
 baz az_s 0 v={vdd}*v(reset)*v(zo)
 raz az_s az 1k
-bo o_s 0 v={vdd}*(1-v(reset))*v(zo)
+bo o_s 0 v={vdd}*(1-v(reset))
 ro o_s o 1k
 
 .csparam t0={t0} ts={ts} tc={tc}

@@ -44,9 +44,9 @@ cadc2 adc2 0 2p
 cready ready 0 10f
 
 .control
-* from zero volts, as at power-up; the fifth reading ends 740 us in
+* from zero volts, as at power-up; the fifth reading ends 745 us in
 save v(vout) v(vzero) v(ready)
-tran 200n 741u uic
+tran 200n 746u uic
 let rd = v(vout)-v(vzero)
 let x = vector(5)*5e3
 let y = vector(5)

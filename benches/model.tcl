@@ -617,9 +617,9 @@ if {$options eq ""} {
 set options [lindex $options 0]
 
 # whole circuit first, in the background, since it takes far longer than the rest. It stops just
-# after the reading, which ends 30 us after ready rises at 360 us; the whole search, with its first
+# after the reading, which ends 30 us after ready rises at 365 us; the whole search, with its first
 # trial of code 32 on refr, stays in the run
-set stop 391e-6
+set stop 396e-6
 if {$full} {
     start_simulation whole [deck_text "milcor model bench: whole circuit, 10 kohm at m = 8" \
         [string map [list @rsense@ $rsense @stop@ $stop @options@ $options] $whole_deck]]

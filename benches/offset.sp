@@ -44,30 +44,44 @@ cadc2 adc2 0 2p
 cready ready 0 10f
 
 .control
-* from zero volts, as at power-up; the m = 16 reading ends 330 us in
+* from zero volts, as at power-up; ready falls after the m = 16 reading 340 us in
 save v(vout) v(vzero) v(ready) v(xdut.xcore.pout)
-tran 200n 331u uic
+tran 200n 342u uic
 meas tran t1 when v(ready)=0.6 rise=1
+meas tran t1_end when v(ready)=0.6 fall=1
 meas tran t2 when v(ready)=0.6 rise=2
+meas tran t2_end when v(ready)=0.6 fall=2
 let rd = v(vout)-v(vzero)
-meas tran r1 avg rd from={t1+10u} to={t1+30u}
-meas tran r16 avg rd from={t2+10u} to={t2+30u}
+
+* worst single instant while ready is high, since the adc may sample at any of them
+meas tran r1_min min rd from={t1} to={t1_end}
+meas tran r1_max max rd from={t1} to={t1_end}
+meas tran r16_min min rd from={t2} to={t2_end}
+meas tran r16_max max rd from={t2} to={t2_end}
+let r1 = r1_max
+if abs(r1_min) > abs(r1_max)
+  let r1 = r1_min
+end
+let r16 = r16_max
+if abs(r16_min) > abs(r16_max)
+  let r16 = r16_min
+end
 let offset_m1_uv = r1/8*1e6
 let offset_m16_uv = r16/8*1e6
 
 * pga output less vzero at the end of each on cycle, where the sampling bank lets go of it;
-* the on cycles of an m frame end 10 us + 5m us before its hold
+* the on cycles of an m frame end 10 us + 5m us before its hold, and ready rises a cycle into the hold
 let pd = v(xdut.xcore.pout)-v(vzero)
 let on_m1 = 0
 let on_m16 = 0
 let k = 0
 while k < 16
   if k < 1
-    let at_m1 = t1 - 15.1e-6
+    let at_m1 = t1 - 20.1e-6
     meas tran level find pd at=$&at_m1
     let on_m1 = level
   end
-  let at_m16 = t2 - 90.1e-6 - k*5e-6
+  let at_m16 = t2 - 95.1e-6 - k*5e-6
   meas tran level find pd at=$&at_m16
   let on_m16 = on_m16 + level/16
   let k = k + 1

@@ -43,7 +43,7 @@ cready ready 0 10f
 
 .control
 save v(vout) v(vzero) v(ready)
-tran 200n 181u uic
+tran 200n 186u uic
 meas tran t1 when v(ready)=0.6 rise=1
 let rd = v(vout)-v(vzero)
 meas tran ropen avg rd from={t1+10u} to={t1+30u}

@@ -1,14 +1,21 @@
 milcor pga loop gain, opened between the ota output and its feedback capacitor, into a sampling bank
 
 .param bw=1
+.param bank=1
 
 xbias iref en vbpc vbn vbnc vcm vzero vbp vdd 0 bias
 xpga sense refr ms mr rst lo bwlo vzero pout pfb vbp vbpc vbn vbnc vdd 0 pga
 vt pout pfb dc 0 ac 1
 
-* next stage: bank a sampling, bank b dumping, integrator zeroing so that its dc point is defined
-xint pout vzero vout vout hi lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo lo hi hi
-+ hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo vbp vdd 0 integrator
+* next stage: bank a sampling (bank=1) or dumped as in LAST and HOLD (bank=0), bank b dumped,
+* integrator zeroing so that its dc point is defined
+xint pout vzero vout vout alp alpb alz alz alz alz alz lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo
++ lo hi hi hi hi hi hi lo lo lo lo lo hi hi hi hi hi lo lo lo lo lo hi hi lo vbp vdd 0 integrator
+valp alp_src 0 {bank*vdd}
+ralp alp_src alp 1k
+valpb alpb_src 0 {(1-bank)*vdd}
+ralpb alpb_src alpb 1k
+ralz alpb_src alz 1k
 
 * housekeeping adc inputs
 radc1 vout adc1 1k

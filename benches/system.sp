@@ -51,9 +51,11 @@ cready ready 0 10f
 * the run starts from zero volts, as at power-up, because the operating point of the
 * switched-capacitor nodes is undefined until the first reset
 save v(vout) v(vzero) v(ready) i(vdd) i(vibench) v(xdut.trim_n5) v(xdut.trim_n4) v(xdut.trim_n3) v(xdut.trim_n2) v(xdut.trim_n1) v(xdut.trim_n0)
-tran 200n 540u uic
+tran 200n 542u uic
 meas tran t1 when v(ready)=0.6 rise=1
+meas tran t1_end when v(ready)=0.6 fall=1
 meas tran t2 when v(ready)=0.6 rise=2
+meas tran t2_end when v(ready)=0.6 fall=2
 let rd = v(vout)-v(vzero)
 meas tran r10 avg rd from={t1+10u} to={t1+30u}
 meas tran r20 avg rd from={t2+10u} to={t2+30u}
@@ -70,6 +72,29 @@ echo "gain_error_pct = $&gain_error_pct"
 echo "idd_ua = $&idd_ua"
 echo "reading_10k_mv = $&reading_10k_mv"
 echo "reading_20k_mv = $&reading_20k_mv"
+
+* worst single instant while ready is high, since the adc may sample at any of them
+meas tran r10_min min rd from={t1} to={t1_end}
+meas tran r10_max max rd from={t1} to={t1_end}
+meas tran r20_min min rd from={t2} to={t2_end}
+meas tran r20_max max rd from={t2} to={t2_end}
+let worst = vector(2)
+let worst[0] = abs(r10_min-0.25)
+let worst[1] = abs(r10_max-0.25)
+let held_midscale_error_pct = vecmax(worst)/0.5*100
+let worst[0] = abs(r20_min/0.5-1)
+let worst[1] = abs(r20_max/0.5-1)
+let held_gain_error_pct = vecmax(worst)*100
+let held_10k_min_mv = r10_min*1000
+let held_10k_max_mv = r10_max*1000
+let held_20k_min_mv = r20_min*1000
+let held_20k_max_mv = r20_max*1000
+echo "held_midscale_error_pct = $&held_midscale_error_pct"
+echo "held_gain_error_pct = $&held_gain_error_pct"
+echo "held_10k_min_mv = $&held_10k_min_mv"
+echo "held_10k_max_mv = $&held_10k_max_mv"
+echo "held_20k_min_mv = $&held_20k_min_mv"
+echo "held_20k_max_mv = $&held_20k_max_mv"
 let code = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0

@@ -52,7 +52,7 @@ cready ready 0 10f
 
 * the second frame holds from 140 us + 10 us per m, also after a bw change, and is read for
 * 30 us from then
-.tran 200n {171u+pwr(2,mk)*10u} uic
+.tran 200n {176u+pwr(2,mk)*10u} uic
 
 .control
 * from zero volts, as at power-up

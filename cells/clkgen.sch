@@ -259,7 +259,7 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 400 0 0 {name=xbrs[4:0] VDD=vdd VSS=v
 C {lab_pin.sym} 1140 380 0 0 {name=l89 lab=b_rs_n[4:0]}
 C {lab_pin.sym} 1140 420 0 0 {name=l90 lab=blank2*5}
 C {lab_pin.sym} 1260 400 0 0 {name=l91 lab=b_rs[4:0]}
-T {zeroing switch opens first, output switch closes last} -80 520 0 0 0.2 0.2 {}
+T {zeroing switch opens first. The output switch follows the reset alone, so that the loop holds vout through every blank} -80 520 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 600 0 0 {name=xpr VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -60 580 0 0 {name=l94 lab=pga_rst_n}
 C {lab_pin.sym} -60 620 0 0 {name=l95 lab=blank3}
@@ -275,10 +275,9 @@ C {lab_pin.sym} 460 600 0 0 {name=l102 lab=int_az}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 600 0 0 {name=xit VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 560 600 0 0 {name=l103 lab=int_rst_n}
 C {lab_pin.sym} 640 600 0 0 {name=l104 lab=int_rst_t}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 800 600 0 0 {name=xio VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 580 0 0 {name=l105 lab=int_rst_t}
-C {lab_pin.sym} 740 620 0 0 {name=l106 lab=blank1}
-C {lab_pin.sym} 860 600 0 0 {name=l107 lab=int_o}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 600 0 0 {name=xio VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 760 600 0 0 {name=l105 lab=int_rst_t}
+C {lab_pin.sym} 840 600 0 0 {name=l107 lab=int_o}
 T {comparator evaluates while clk is low} 980 520 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1100 600 0 0 {name=xcc VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1040 580 0 0 {name=l108 lab=strobe_n}

@@ -78,7 +78,9 @@ Operation
 Conversion frame
 ~~~~~~~~~~~~~~~~
 
-The controller advances one state per rising edge of ``clk``, and the clock generator splits each cycle into non-overlapping phases for the switches. The sampling array has two banks of 16 units. One bank samples the PGA output for a whole cycle while the other transfers its previous sample to the integrator, so the PGA always drives one bank and has nearly a whole cycle to settle the charge kick of a fresh bank. Every sample uses all 16 units of a bank. The M setting decides how many of them transfer (16/M), and the rest are dumped to vzero. Samples taken in RESET and the settling cycles are dumped whole.
+The controller advances one state per rising edge of ``clk``, and the clock generator splits each cycle into non-overlapping phases for the switches. The sampling array has two banks of 16 units. From RESET to the last OFF cycle one bank samples the PGA output for a whole cycle while the other transfers its previous sample to the integrator, so the PGA drives one bank at a time and has nearly a whole cycle to settle the charge kick of a fresh bank. Every sample uses all 16 units of a bank. The M setting decides how many of them transfer (16/M), and the rest are dumped to vzero. Samples taken in RESET and the settling cycles are dumped whole.
+
+No bank samples in LAST and HOLD, because a bank that starts to sample draws its charge through vzero and would move the held reading. Both banks stay dumped until the next RESET, and the integrator's output switch opens only for the integrator reset, so the integrator holds vout against vzero through every clock edge of HOLD.
 
 .. list-table::
    :header-rows: 1
@@ -110,13 +112,13 @@ The controller advances one state per rising edge of ``clk``, and the clock gene
    * - LAST
      - 1
      - off
-     - last off transfer
+     - last off transfer, the other bank stays dumped
    * - HOLD
      - 8
      - off
-     - integrator holds, ``ready`` high
+     - both banks dumped, integrator holds, ``ready`` high from the second HOLD cycle
 
-A frame lasts 2M + 12 cycles, which is 70 us at M = 1 and 140 us at M = 8. The PGA is reset with the excitation on and inverts, so the on window is transferred down and the off window up, and ``vout - vzero`` rises with R. ``ready`` is asserted at the clock edge that enters HOLD and released at the edge that leaves it, so it is high for 40 us of every frame once the trim has passed. The reading should be taken while ``ready`` is high. The system bench reads it 10 to 30 us after the rising edge.
+A frame lasts 2M + 12 cycles, which is 70 us at M = 1 and 140 us at M = 8. The PGA is reset with the excitation on and inverts, so the on window is transferred down and the off window up, and ``vout - vzero`` rises with R. The edge that enters HOLD ends the last transfer, and the reading settles from it within about 1 us. ``ready`` is therefore asserted one cycle later, at the second HOLD edge, and released at the edge that leaves HOLD, so it is high for 35 us of every frame once the trim has passed. The reading can be taken at any instant while ``ready`` is high. The system bench gives both the mean over 10 to 30 us after the rising edge and the worst single instant over the whole time that ``ready`` is high. These figures hold into the specified load, 2 pF through 1 kOhm on each output. An ADC whose sampling capacitor arrives precharged to another level draws its charge from vzero's 10 pF store, and its acquisition time must then cover the recovery, which has not been measured.
 
 Start-up calibration
 ~~~~~~~~~~~~~~~~~~~~
@@ -125,7 +127,7 @@ Start-up calibration
 
 A result of 0 or 63 gets a seventh M = 1 frame at that code. If the comparator is still on the wrong side (above vcal at code 0, below it at code 63) the trim has failed, the controller keeps converting on ``sense`` and ``ready`` stays low until ``en`` or ``bw`` starts a new calibration. An unknown comparator output at a strobe also fails the trim in simulation.
 
-After a good trim the normal frames on ``sense`` begin and ``ready`` rises at the first HOLD. Counted from the rising edge of ``en``, that is rising clock edge number 2M + 56, 360 us at M = 8, and a rail check adds 7 cycles. In run A the system bench at tt, with ``en`` rising at 3 us, saw ``ready`` rise at 360.0 us and again 140 us later.
+After a good trim the normal frames on ``sense`` begin and ``ready`` rises at the second HOLD edge of the first of them. Counted from the rising edge of ``en``, that is rising clock edge number 2M + 57, 365 us at M = 8, and a rail check adds 7 cycles. In run A the system bench at tt, with ``en`` rising at 3 us, saw ``ready`` rise at 360.0 us and again 140 us later.
 
 Mode changes
 ~~~~~~~~~~~~

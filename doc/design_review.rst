@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. Each line gives the failing case that was shown, its severity, the fix that was taken or the reason for none, and the test or run that covers it. Q1 comes from a second reading of the plan, C1 to C12 from a review of the first circuit, D1 to D4 from a review of the plan's change to the integrator, E1 to E7 from a review of the switching order that was then chosen, and F1 to F4, F12 and F14 from a review of the drawn blocks, the channel model and the controller's flow. The other F items concern the controller, its start-up and the channel model, and are not yet built.
+The plan was reviewed before design work began. Each line gives the failing case that was shown, its severity, the fix that was taken or the reason for none, and the test or run that covers it. Q1 comes from a second reading of the plan, C1 to C12 from a review of the first circuit, D1 to D4 from a review of the plan's change to the integrator, E1 to E7 from a review of the switching order that was then chosen, F1 to F4, F12 and F14 from a review of the drawn blocks, the channel model and the controller's flow, G1 from a measurement of the held output at single instants, and G2 to G6 from a review of the change that mended it. The other F items concern the controller, its start-up and the channel model, and are not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,33 @@ The plan was reviewed before design work began. Each line gives the failing case
      - moderate, linearity margin
      - The PGA's NMOS cascode left saturation with the output at vcm, so the closed-loop gain fell near the reset level. Its gate diode was widened from 0.15 um to 0.3 um, which lowers vbnc by about 70 mV (doc/failures.rst, PGA gain near its reset level at ff_hot).
      - linearity bench on the extracted core at every corner
+   * - G1
+     - Each HOLD edge started a bank sampling through vzero, and single-instant readings erred by 7 %.
+     - breaks gain error
+     - LAST and HOLD sample nothing, the output switch is unblanked, and ready rises a cycle into HOLD.
+     - held rows, offset bench
+   * - G2
+     - ready rose at the edge that ends the last transfer, which moves vout - vzero by about 1 mV while it settles, and the blanks still open the dumped banks' zero switches at every later HOLD edge.
+     - serious, offset at single instants
+     - ready rises at the second HOLD edge. The later blanks move vout - vzero by under 0.2 mV for some nanoseconds, which the single-instant figures contain.
+     - offset bench and the held rows at every corner
+   * - G3
+     - An ADC whose 2 pF arrives precharged to another level takes up to 0.8 pC from vzero's 10 pF store, the kick that G1 removed.
+     - serious for such an ADC
+     - None in the circuit. The specification's next stage is a static 2 pF through 1 kOhm, which the benches load. The datasheet states that load and that a precharged sampling capacitor needs its own acquisition time, which was not measured.
+     - not covered
+   * - G4
+     - With no blank, the output switch follows any glitch or early change of the integrator reset control.
+     - moderate
+     - None needed. int_rst is a flip-flop output of the sequencer, and clkgen_control_margin bounds every control change inside the shortest blank from both sides.
+     - clkgen_control_margin at every corner
+   * - G5
+     - If en cleared ready only at the next clock edge, ready would stay high while the analog powers down.
+     - moderate
+     - None needed. en resets the controller asynchronously, so ready falls with en.
+     - controller test en_low_mid_frame
+   * - G6
+     - Calibration frames have an odd length, so successive search bits at M = 1 use alternate banks.
+     - minor
+     - None. This predates the change, and the bank term of the gain budget (0.2 %) covers it.
+     - gain_error and gain_error_mismatch

@@ -176,7 +176,7 @@ With the wide-finger current sources, signoff/milcor.toml was given both layouts
 
 The cause is the coupling of each group's right-plate wiring to nodes that move while it transfers. In an up transfer every left plate of the bank is driven from pout to vzero and the group's right plate joins the summing node, so the group delivers n Cu plus its wiring's capacitance to its own left plate and to the other left plates of its bank, which fall with it, less its capacitance to the other bank's left plates, which rise as that bank samples. The left plates' capacitance to the substrate is charged from vzero and does not enter. On the extraction of the first layout (``signoff extract signoff/integrator.toml integrator`` at commit 7b31a04) this net coupling is 2.40, 4.45, 4.30, 6.90 and 0.53 fF per unit for bank A's groups of 8, 4, 2, 1 and 1 units and 3.91, 4.93, 5.00, 7.41 and 1.45 fF for bank B's, against a unit of 107 fF, and ar[4] alone couples 8.6 fF to bl[0]. The summing node's own wiring couples 12.6 fF to bank A's left plates and 11.4 fF to bank B's, which every transfer delivers once whatever the number of its units. A down transfer puts the left plate on the summing node and so carries its whole parasitic, which is an offset term.
 
-The integrator cell alone is measured by benches/int_weights.sp, row integrator_unit_weights of signoff/integrator.toml (at most 0.25 % at every corner). Each group of each bank is sampled at vzero and at vzero + 0.4 V and moved up, then down, while the other bank samples, and the difference of the two levels gives its weight per unit against the 16-unit transfer of its bank, with the switch charge taken out. The row's figure is the worst reading at M = 2, 4, 8 and 16 against M = 1. Both levels lie at or above vzero, as the PGA output does. An earlier version of the bench with its low level 0.2 V below vzero read M = 16 1.0 % low at ff_hot on the schematic (``signoff sim signoff/integrator.toml int_weights --corner ff_hot --schematic``), because the sampling bank's summing-node switches then leak into the summing node during the 5 us transfer. In runs of that version by hand the error halved with 2.5 us transfers and fell to a tenth when the other bank did not sample.
+The integrator cell alone is measured by benches/int_weights.sp, project row integrator_unit_weights of signoff/milcor.toml (at most 0.25 % at every corner). Each group of each bank is sampled at vzero and at vzero + 0.4 V and moved up, then down, while the other bank samples, and the difference of the two levels gives its weight per unit against the 16-unit transfer of its bank, with the switch charge taken out. The row's figure is the worst reading at M = 2, 4, 8 and 16 against M = 1. Both levels lie at or above vzero, as the PGA output does. An earlier version of the bench with its low level 0.2 V below vzero read M = 16 1.0 % low at ff_hot on the schematic (``signoff sim signoff/integrator.toml int_weights --corner ff_hot --schematic``), because the sampling bank's summing-node switches then leak into the summing node during the 5 us transfer. In runs of that version by hand the error halved with 2.5 us transfers and fell to a tenth when the other bank did not sample.
 
 The array is now wired so that a right plate's wiring reaches no left plate but through its own unit (layout/integrator.tcl). Each bottom plate taps straight down to a metal4 track under the left half of its column, and the tracks run down to a bus band below the array. Each top plate drops through the same stack beside its unit to a metal2 track under the right half, and these tracks run up to a band above the array and down its left side to the switch field. A vss metal3 plane lies between the two track layers, vss metal5 strips fill the gaps between units, vss lines separate the two banks' top-plate tracks and buses, and a spare column keeps the left-plate and right-plate switch columns 10 um apart. Cf's top plate runs down between two vss lines under the plane. On the new extraction (``signoff extract signoff/integrator.toml integrator`` at commit 6a5bcb6) the net coupling is 0.81 to 0.89 fF per unit in every group of both banks, almost all of it between each unit's own plates. The summing node couples 1.05 fF to bank A's left plates and 1.09 fF to bank B's. The block measures 45712 um^2.
 
@@ -270,7 +270,7 @@ The row is met at tt and ss_cold and missed at ff_hot by 0.012 %. At every corne
 
 Variants 1 and 2 differ from commit 6a5bcb6 only in Cf's top-plate route and the summing rail, and were drawn from copies of layout/integrator.tcl that were not committed. In variant 2 the output switch opens in every blank while the other bank's left plates move, so the unequal coupling to the two banks reads as a charge in every transfer. The extraction also holds a term of every transfer at ff_hot that grows with the transfer time and that the schematic lacks. With 10 us transfers (``--at tt=10u``) the rewired layout reads 0.768 % at ff_hot and the schematic 0.107 %. Its source has not been traced.
 
-The whole circuit has not been run on the rewired integrator.
+The integrator's output switch now stays closed through every blank (Held reading moved at every clock edge in HOLD), and the bench's clock follows the clock generator. The rewired layout then reads 0.137 %, 0.109 % and 0.191 % at tt, ss_cold and ff_hot (``signoff sim`` of int_weights at each corner), so the row holds at every corner.
 
 PGA gain near its reset level at ff_hot
 ---------------------------------------
@@ -285,6 +285,13 @@ Offset on the drawn core moved with the vzero buffer's offset
 With the whole circuit on the rewired integrator, the offset bench read 253 to 310 uV in three of its five samples at tt and 183 to 414 uV at ff_hot, against the specification's 250 uV (``signoff run signoff/milcor.toml`` in a clean clone of commit 346c1b0). The figure at M = 16 followed the PGA output less vzero at the end of the on cycles (figure pga_on_m16_mv), by about 30 uV at the input for each mV at tt. The down transfers carry each left plate's parasitic onto the summing node, 0.10 to 0.45 of a unit on the rewired array (int_weights bench), times the on-window level less vzero. The PGA was reset to vcm and vzero is vcm through the buffer, so that level was the buffer's offset, up to 9.7 mV at tt and 13.9 mV at ff_hot over the samples.
 
 The PGA now samples vzero as its reference in reset, a change of one net at the top level. Its on-window level then differs from vzero only by the PGA's own reset error, 2.1 to 3.2 mV at tt, and the offset bench read 75 to 124 uV over the five samples at tt (``signoff sim`` of the offset bench on that netlist).
+
+Held reading moved at every clock edge in HOLD
+----------------------------------------------
+
+The banks kept alternating through LAST and HOLD, so at every clock edge a dumped bank began to sample the PGA output against vzero, and its charge, about 0.8 pC at 20 kOhm, was drawn through vzero. The vzero buffer stepped by up to 34 mV, and the integrator, which holds vout against vzero, followed over a few microseconds. The clock generator also opened the integrator's output switch in every blank, which left vout without feedback for a few nanoseconds at every edge. The system and offset benches averaged vout - vzero over 10 to 30 us after ready rose, where the dip and the overshoot largely cancel, so neither showed it. Taken at single instants while ready is high, the 20 kOhm reading ran from 465.2 to 507.8 mV at tt (6.97 % of gain error), the 10 kOhm reading from 232.7 to 255.0 mV (3.47 % FS), and with the sense pin shorted the offset reached 343 uV at M = 1 and 364 uV at M = 16 (``signoff sim`` of the system and offset benches at tt on commit 84f2fd7, with the benches' single-instant figures added).
+
+No bank now samples in LAST and HOLD, so both banks stay dumped until the next RESET. With that change alone the readings held within 0.51 % and 0.44 % FS at tt, but the output switch's spikes of about 2 mV at every edge left the offset at 309 uV. The output switch now follows the integrator reset alone, with no blank, and with both changes the readings held within 0.17 % and 0.14 % FS and the offset within 69 uV at tt. The edge that enters HOLD still ends the last transfer, and vout - vzero settles from it within about 1 us, from a dip of 1.2 mV at ff_hot with the pin shorted, so ready now rises one cycle into HOLD. The system bench prints the worst single instant while ready is high (rows held_function and held_gain_error), and the offset bench takes its figure the same way.
 
 Where a whole-circuit transient spends its time
 -----------------------------------------------

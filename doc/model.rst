@@ -245,7 +245,7 @@ The error over all 31 spreads lies between -0.203 % (12 %) and +0.285 % (-15 %),
 Limits of the model
 -------------------
 
-The model holds no nonlinearity of the PGA or the integrator within their ranges, no noise of the excitation or the references, no comparator noise or hysteresis, no leakage during HOLD and no charge injection beyond ``int_zero``. The reading of an open pin lies above full scale, but its level depends on the clipping levels, which are typical values and not taken from a bench.
+The model holds no nonlinearity of the PGA or the integrator within their ranges, no noise of the excitation or the references, no comparator noise or hysteresis, no leakage during HOLD and no charge injection beyond ``int_zero``. vout changes only at clock edges, which matches HOLD, where no bank samples and the integrator holds its output, but not the settling that follows each transfer. The reading of an open pin lies above full scale, but its level depends on the clipping levels, which are typical values and not taken from a bench.
 
 Model bench
 -----------

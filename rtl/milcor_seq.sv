@@ -133,6 +133,7 @@ module milcor_seq #(
   logic       refsel_next;
   logic       bw_next;
   logic       a_samples, a_samples_next;
+  logic       sampling;
   logic       new_frame;
   logic [3:0] last_sample;
   logic [3:0] last_hold;
@@ -177,9 +178,12 @@ module milcor_seq #(
     end
   end
 
-  // bank roles, each sample is transferred in the cycle after it was taken
+  // bank roles, each sample is transferred in the cycle after it was taken.
+  // No bank samples from LAST on, because a bank that starts to sample draws
+  // its charge through vzero and would move the held reading under the ADC.
   assign a_samples_next = state_next != IDLE && !a_samples;
   assign groups = transfer_groups(order_next);
+  assign sampling = state_next != IDLE && state_next != LAST && state_next != HOLD;
 
   always_comb
     if (state_next == IDLE || state_next == RESET)
@@ -214,7 +218,8 @@ module milcor_seq #(
       a_samples <= a_samples_next;
       refsel    <= refsel_next;
       bw_q      <= bw_next;
-      ready     <= state_next == HOLD && !refsel_next && trim_ok;
+      // ready waits out the first hold cycle, in which the last transfer's end settles
+      ready     <= state_next == HOLD && count_next != 4'd0 && !refsel_next && trim_ok;
       strobe    <= state_next == HOLD && refsel_next;
       exc_on    <= state_next == RESET || state_next == SETTLE_ON || state_next == ON;
       dis       <= state_next == SETTLE_OFF;
@@ -225,11 +230,11 @@ module milcor_seq #(
         {a_lp, a_lz, a_ls, a_rz, a_rs} <= DUMPED;
         {b_lp, b_lz, b_ls, b_rz, b_rs} <= DUMPED;
       end else if (a_samples_next) begin
-        {a_lp, a_lz, a_ls, a_rz, a_rs} <= bank(SAMPLE, groups);
+        {a_lp, a_lz, a_ls, a_rz, a_rs} <= sampling ? bank(SAMPLE, groups) : DUMPED;
         {b_lp, b_lz, b_ls, b_rz, b_rs} <= bank(transfer, groups);
       end else begin
         {a_lp, a_lz, a_ls, a_rz, a_rs} <= bank(transfer, groups);
-        {b_lp, b_lz, b_ls, b_rz, b_rs} <= bank(SAMPLE, groups);
+        {b_lp, b_lz, b_ls, b_rz, b_rs} <= sampling ? bank(SAMPLE, groups) : DUMPED;
       end
     end
 endmodule

@@ -18,6 +18,7 @@ logic       frame_refsel [0:FRAME_MAX-1];
 logic       frame_bw     [0:FRAME_MAX-1];
 logic [5:0] frame_trim   [0:FRAME_MAX-1];
 logic       frame_half   [0:FRAME_MAX-1];
+logic       frame_sample [0:FRAME_MAX-1];
 
 wire [20:0] bank_a = {a_lp, a_lz, a_ls, a_rz, a_rs};
 wire [20:0] bank_b = {b_lp, b_lz, b_ls, b_rz, b_rs};
@@ -71,23 +72,27 @@ endfunction
 
 // bank rules, every cycle
 logic last_a_lp = 1'b0;
-logic last_running = 1'b0;
+logic last_sampled = 1'b0;
 
 always @(negedge clk) begin : shape
   string fault;
   logic  running;
+  logic  sampled;
   fault = "";
-  running = 1'b0;
+  sampled = 1'b0;
   if (unknown_bits(outputs) == 0) begin
     running = !(pga_rst && !exc_on);
+    sampled = a_lp || b_lp;
     fault = bank_fault(bank_a, "bank A");
     if (fault == "")
       fault = bank_fault(bank_b, "bank B");
     if (fault == "" && !running && (bank_a != BANK_DUMPED || bank_b != BANK_DUMPED))
       fault = "a bank is not dumped while idle";
-    if (fault == "" && running && a_lp == b_lp)
-      fault = "not exactly one bank samples";
-    if (fault == "" && running && last_running && a_lp == last_a_lp)
+    if (fault == "" && a_lp && b_lp)
+      fault = "both banks sample";
+    if (fault == "" && (a_ls | a_rs) != 0 && (b_ls | b_rs) != 0)
+      fault = "both banks transfer";
+    if (fault == "" && sampled && last_sampled && a_lp == last_a_lp)
       fault = "banks did not alternate";
     if (fault != "") begin
       if (shape_errors == 0)
@@ -95,7 +100,7 @@ always @(negedge clk) begin : shape
       shape_errors++;
     end
   end
-  last_running = running;
+  last_sampled = sampled;
   last_a_lp = a_lp;
 end
 
@@ -119,8 +124,9 @@ task automatic read_frame();
   int i;
   i = 0;
   do begin
-    frame_down[i]   = a_lp ? b_ls : a_ls;
-    frame_up[i]     = a_lp ? b_rs : a_rs;
+    frame_down[i]   = a_ls | b_ls;
+    frame_up[i]     = a_rs | b_rs;
+    frame_sample[i] = a_lp || b_lp;
     frame_exc[i]    = exc_on;
     frame_dis[i]    = dis;
     frame_rst[i]    = pga_rst && int_rst;
@@ -165,6 +171,8 @@ function automatic string frame_fault(input int m, input bit cal, input bit ok);
       return $sformatf("cycle %0d down groups %b, expected %b", i, frame_down[i], down);
     if (frame_up[i] !== up)
       return $sformatf("cycle %0d up groups %b, expected %b", i, frame_up[i], up);
+    if (frame_sample[i] !== (i <= 2 * m + 2))
+      return $sformatf("cycle %0d samples %b", i, frame_sample[i]);
     if (frame_exc[i] !== (i <= m + 1))
       return $sformatf("cycle %0d exc_on %b", i, frame_exc[i]);
     if (frame_dis[i] !== (i == m + 2))
@@ -173,7 +181,7 @@ function automatic string frame_fault(input int m, input bit cal, input bit ok);
       return $sformatf("cycle %0d resets %b", i, frame_rst[i]);
     if (frame_strobe[i] !== (cal && hold))
       return $sformatf("cycle %0d strobe %b", i, frame_strobe[i]);
-    if (frame_ready[i] !== (!cal && ok && hold))
+    if (frame_ready[i] !== (!cal && ok && i >= 2 * m + 5))
       return $sformatf("cycle %0d ready %b", i, frame_ready[i]);
     if (frame_refsel[i] !== cal)
       return $sformatf("cycle %0d refsel %b", i, frame_refsel[i]);
