@@ -80,7 +80,7 @@ Conversion frame
 
 The controller advances one state per rising edge of ``clk``, and the clock generator splits each cycle into non-overlapping phases for the switches. The sampling array has two banks of 16 units. From RESET to the last OFF cycle one bank samples the PGA output for a whole cycle while the other transfers its previous sample to the integrator, so the PGA drives one bank at a time and has nearly a whole cycle to settle the charge kick of a fresh bank. Every sample uses all 16 units of a bank. The M setting decides how many of them transfer (16/M), and the rest are dumped to vzero. Samples taken in RESET and the settling cycles are dumped whole.
 
-No bank samples in LAST and HOLD, because a bank that starts to sample draws its charge through vzero and would move the held reading. Both banks stay dumped until the next RESET, and the integrator's output switch opens only for the integrator reset, so the integrator holds vout against vzero through every clock edge of HOLD.
+No bank samples in LAST and HOLD, because a bank that starts to sample draws its charge through vzero and would move the held reading. Both banks stay dumped until the next RESET, and the integrator's output switch opens only for the integrator reset, so the integrator holds vout against vzero through every clock edge of HOLD. The blanks still open and close the dumped banks' zero switches at each edge, which moves ``vout - vzero`` by about 0.2 mV for a few nanoseconds.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ Start-up calibration
 
 A result of 0 or 63 gets a seventh M = 1 frame at that code. If the comparator is still on the wrong side (above vcal at code 0, below it at code 63) the trim has failed, the controller keeps converting on ``sense`` and ``ready`` stays low until ``en`` or ``bw`` starts a new calibration. An unknown comparator output at a strobe also fails the trim in simulation.
 
-After a good trim the normal frames on ``sense`` begin and ``ready`` rises at the second HOLD edge of the first of them. Counted from the rising edge of ``en``, that is rising clock edge number 2M + 57, 365 us at M = 8, and a rail check adds 7 cycles. In run A the system bench at tt, with ``en`` rising at 3 us, saw ``ready`` rise at 360.0 us and again 140 us later.
+After a good trim the normal frames on ``sense`` begin and ``ready`` rises at the second HOLD edge of the first of them. Counted from the rising edge of ``en``, that is rising clock edge number 2M + 57, 365 us at M = 8, and a rail check adds 7 cycles. In run A the system bench at tt, with ``en`` rising at 3 us, saw ``ready`` rise at 365.0 us and again 140 us later.
 
 Mode changes
 ~~~~~~~~~~~~
@@ -162,14 +162,12 @@ The view column says what was simulated. Extracted core means the drawn PGA and 
    * - Run
      - What was run
    * - A
-     - ``signoff run signoff/milcor.toml`` of ``.ci/run`` in a clean clone of commit bbdab97 with an empty HOME (build/signoff/milcor/spec/table.md and values.csv)
+     - ``signoff run signoff/milcor.toml`` of ``.ci/run`` in a clean clone of commit e48e244 with an empty HOME (build/signoff/milcor/spec/table.md and values.csv)
    * - B
      - ``signoff sim`` runs, named where they are quoted
    * - C
-     - ``signoff run signoff/pga.toml`` and ``signoff run signoff/integrator.toml`` in the same CI run of commit bbdab97, with zero DRC errors and an LVS match on both blocks
+     - ``signoff run signoff/pga.toml`` and ``signoff run signoff/integrator.toml`` in the same CI run of commit e48e244, with zero DRC errors and an LVS match on both blocks
    * - D
-     - ``signoff sim signoff/milcor.toml flow``, from the README's flow paragraph
-   * - E
      - ``make model-noise`` with tests/cases/model/tt.params, recorded in doc/model.rst, last run on the sources of commit 7f522bc with the 0.37 pF bandwidth load
 
 Rows of the specification:
@@ -186,58 +184,58 @@ Rows of the specification:
      - Run
    * - function_typical, 10 kOhm at M = 8 after trim
      - at most 2 % FS
-     - 0.091 % FS
+     - 0.089 % FS
      -
      -
      - extracted core
      - A
    * - function, the same at every corner
      - at most 2 % FS
-     - 0.091 % FS
-     - 0.112 % FS
-     - 0.700 % FS
+     - 0.089 % FS
+     - 0.125 % FS
+     - 0.279 % FS
      - extracted core
      - A
    * - gain_error, 20 kOhm after trim, M = 8
      - at most 2 %
-     - 0.022 %
-     - 0.418 %
-     - 1.009 %
+     - 0.129 %
+     - 0.013 %
+     - 0.833 %
      - extracted core
      - A
    * - gain_error_mismatch, 5 samples
      - at most 2 %
-     - 0.088 to 1.072 %
+     - 0.010 to 0.682 %
      -
      -
      - extracted core
      - A
    * - gain_error_stretch (stretch)
      - at most 1 %
-     - 0.022 %
-     - 0.418 %
-     - 1.009 %, missed
+     - 0.129 %
+     - 0.013 %
+     - 0.833 %
      - extracted core
      - A
    * - supply_current while converting, bench current excluded
      - at most 18 uA
-     - 15.27 uA
+     - 15.21 uA
      -
      -
      - extracted core
      - A
-   * - offset, sense shorted, worst of M = 1 and 16, 5 samples
+   * - offset, sense shorted, worst single instant while ``ready`` is high, worst of M = 1 and 16, 5 samples
      - at most 250 uV
-     - 74.7 to 123.9 uV
-     - 122.0 to 162.9 uV
-     - 62.0 to 116.9 uV
+     - 60.3 to 74.3 uV
+     - 71.3 to 109.1 uV
+     - 34.0 to 62.3 uV
      - extracted core
      - A
    * - linearity, 0 to 20 kOhm in 5 kOhm steps, M = 8
      - at most 0.5 % FS
-     - 0.109 % FS
-     - 0.163 % FS
-     - 0.261 % FS
+     - 0.111 % FS
+     - 0.169 % FS
+     - 0.266 % FS
      - extracted core
      - A
    * - noise, M = 8, high bandwidth, 20 kOhm
@@ -249,9 +247,9 @@ Rows of the specification:
      - A
    * - noise_best_m (stretch), best M and bandwidth, each corner's own fit
      - at most 30 uV
-     - 51.3 uV at M = 8, bw = 0
-     - 45.5 uV at M = 8, bw = 0
-     - 58.7 uV at M = 8, bw = 0
+     - 51.1 uV at M = 8, bw = 0
+     - 45.2 uV at M = 8, bw = 0
+     - 58.6 uV at M = 8, bw = 0
      - model
      - A
    * - noise_best_m (stretch), with tests/cases/model/tt.params
@@ -260,7 +258,7 @@ Rows of the specification:
      -
      -
      - model
-     - E
+     - D
    * - pga_phase_margin, bw = 0 / 1
      - at least 55 deg
      - 90.9 / 91.0 deg
@@ -291,9 +289,9 @@ Rows of the specification:
      - A
    * - model_agreement, calibrated mid-scale reading
      - at most 1 % FS
-     - 0.412 % FS
-     - 0.194 % FS
-     - 0.323 % FS
+     - 0.524 % FS
+     - 0.069 % FS
+     - 0.501 % FS
      - model against extracted core
      - A
    * - logic_bench, failures
@@ -312,7 +310,7 @@ Rows of the specification:
      - A
    * - flow_slack, slow and fast library corners
      - at least 0 ns
-     - 0.117 ns
+     - 0.0995 ns
      -
      -
      - routed controller
@@ -325,7 +323,7 @@ Rows of the specification:
      - routed controller
      - A
 
-Every figure of the whole circuit comes from the extracted core. The noise row is unmet and listed in signoff/pending, with its terms given under Noise below. The stretch rows noise_best_m and gain_error_stretch (at ff_hot) miss their limits, which gates nothing. The cell-only int_weights bench reads every M within 0.147 %, 0.114 % and 0.262 % of M = 1 at tt, ss_cold and ff_hot on the extracted integrator (run A), against the 0.25 % aimed at, and its row is listed at ff_hot.
+Every figure of the whole circuit comes from the extracted core. The noise row is unmet and listed in signoff/pending, with its terms given under Noise below. The stretch row noise_best_m misses its limit, which gates nothing, and gain_error_stretch is met at every corner. The cell-only int_weights bench reads every M within 0.137 %, 0.109 % and 0.191 % of M = 1 at tt, ss_cold and ff_hot on the extracted integrator (run A), against the 0.25 % aimed at.
 
 Rows of the project:
 
@@ -339,18 +337,39 @@ Rows of the project:
      - ff_hot
      - View
      - Run
+   * - held_function, 10 kOhm at M = 8, worst single instant while ``ready`` is high
+     - at most 2 % FS
+     - 0.139 % FS
+     - 0.168 % FS
+     - 0.343 % FS
+     - extracted core
+     - A
+   * - held_gain_error, 20 kOhm at M = 8, worst single instant while ``ready`` is high
+     - at most 2 %
+     - 0.137 %
+     - 0.020 %
+     - 0.898 %
+     - extracted core
+     - A
+   * - held_gain_error_mismatch, 5 samples
+     - at most 2 %
+     - 0.056 to 0.691 %
+     -
+     -
+     - extracted core
+     - A
    * - open_sense, reading with sense open
      - above 500 mV
-     - 907.2 mV
+     - 925.8 mV
      -
      -
      - extracted core
      - A
    * - model_midscale, the model's calibrated 10 kOhm reading
      - at most 2 % FS
-     - 0.320 % FS
-     - 0.083 % FS
-     - 0.375 % FS
+     - 0.435 % FS
+     - 0.194 % FS
+     - 0.222 % FS
      - model
      - A
    * - exc_span_low, code 0 against 3.125 uA
@@ -395,6 +414,13 @@ Rows of the project:
      - 6.55 / 7.33
      - extracted core
      - A
+   * - pga_hold_phase_margin, no bank and reset open as in LAST and HOLD, bw = 0 / 1
+     - at least 55 deg
+     - 89.9 / 89.8 deg
+     - 90.0 / 90.0 deg
+     - 90.1 / 90.4 deg
+     - extracted core
+     - A
    * - pga_reset_phase_margin, worst of no bank and a bank, worse bw
      - at least 55 deg
      - 59.4 deg
@@ -411,14 +437,14 @@ Rows of the project:
      - A
    * - weights_m, M = 2 to 16 against M = 1
      - at most 1 %
-     - 0.163 to 0.383 %
+     - 0.277 to 0.469 %
      -
      -
      - extracted core
      - A
    * - weights_bw, M = 8 at bw = 0 against M = 1
      - at most 1 %
-     - 0.168 %
+     - 0.275 %
      -
      -
      - extracted core
@@ -540,9 +566,9 @@ These figures were printed by the model bench in run A, on the extracted PGA wit
 Supply current
 --------------
 
-The supply current while converting at tt, with the 1 uA bench reference current subtracted, is 15.27 uA on the extracted core (run A, system bench, averaged over 140 us around the second reading), of which about 0.49 uA feeds the 4.8 um finger diode of the bias cell, against the specification's 18 uA. The whole trim array always flows, to the pin or to the dump.
+The supply current while converting at tt, with the 1 uA bench reference current subtracted, is 15.21 uA on the extracted core (run A, system bench, averaged over 140 us around the second reading), of which about 0.49 uA feeds the 4.8 um finger diode of the bias cell, against the specification's 18 uA. The whole trim array always flows, to the pin or to the dump.
 
-That figure leaves out the controller, which runs in d_cosim and draws no simulated current. The flow's power report for the routed controller, at the flow's default switching activity, gives 1.98 uW at the slow library corner (1.08 V, 125 C) and 2.61 uW at the fast corner (1.32 V, -40 C), which is 1.8 and 2.0 uA from the supply (run D). These are the power tool's estimates at an assumed activity and not a simulation of the controller's own switching. Added to the analog figure at tt, the larger of them gives 17.3 uA.
+That figure leaves out the controller, which runs in d_cosim and draws no simulated current. The flow's power report for the routed controller, at the flow's default switching activity, gives 2.11 uW at the slow library corner (1.08 V, 125 C) and 2.81 uW at the fast corner (1.32 V, -40 C), which is 2.0 and 2.1 uA from the supply (run A, flow bench). These are the power tool's estimates at an assumed activity and not a simulation of the controller's own switching. Added to the analog figure at tt, the larger of them gives 17.3 uA.
 
 Layout
 ------
@@ -577,7 +603,7 @@ Plots
 
 .. image:: transfer.png
 
-doc/transfer.png shows the reading against the sensor resistance at M = 8 and high bandwidth, with each curve's deviation from its own best-fit line. The model's 21 readings (``make model-transfer``, each after its own calibration to code 33) lie on a line of 24.988 mV/kOhm within 0.0001 % FS, because the model holds no nonlinearity within range. The five transistor points are the linearity bench at tt in the clean-clone CI run of commit 787fa99, at a fixed trim code on schematics, whose largest deviation is 0.118 % FS (0.109 % FS on the extracted core in run A) and whose line reaches 493.8 mV at 20 kOhm. ``make doc/transfer.png`` reads the linearity log of the last ``signoff run`` of signoff/milcor.toml, or the log given as ``LINEARITY_LOG`` with its name in ``LINEARITY_RUN``.
+doc/transfer.png shows the reading against the sensor resistance at M = 8 and high bandwidth, with each curve's deviation from its own best-fit line. The model's 21 readings (``make model-transfer``, each after its own calibration to code 33) lie on a line of 24.988 mV/kOhm within 0.0001 % FS, because the model holds no nonlinearity within range. The five transistor points are the linearity bench at tt in the clean-clone CI run of commit 787fa99, at a fixed trim code on schematics, whose largest deviation is 0.118 % FS (0.111 % FS on the extracted core in run A) and whose line reaches 493.8 mV at 20 kOhm. ``make doc/transfer.png`` reads the linearity log of the last ``signoff run`` of signoff/milcor.toml, or the log given as ``LINEARITY_LOG`` with its name in ``LINEARITY_RUN``.
 
 .. image:: noise.png
 

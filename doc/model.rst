@@ -326,7 +326,7 @@ Comparison
 
 The whole circuit (netlist/milcor.spice with the controller in d_cosim) is calibrated on
 the 20 kOhm reference and reads a 10 kOhm sensor at M = 8 and high bandwidth, with the
-bench of benches/system.sp and its .option line. The transient stops at 460 us, and the
+bench of benches/system.sp and its .option line. The transient stops at 396 us, and the
 reading is the mean of vout - vzero from 10 us to 30 us after ready rises. The model
 reads the same case without its noise, since the transistors are silent in a transient.
 agreement_pct_fs is \|model - transistors\| / 500 mV x 100.
