@@ -52,7 +52,7 @@ cready ready 0 10f
 
 * the second frame holds from 140 us + 10 us per m, also after a bw change, and is read for
 * 30 us from then
-.tran 200n {176u+pwr(2,mk)*10u} uic
+.tran 200n {181u+pwr(2,mk)*10u} uic
 
 .control
 * from zero volts, as at power-up
@@ -61,13 +61,23 @@ run
 let rd = v(vout)-v(vzero)
 meas tran t1 when v(ready)=0.6 rise=1
 meas tran t2 when v(ready)=0.6 rise=2
+meas tran t2_end when v(ready)=0.6 fall=2
 meas tran r1 avg rd from={t1+10u} to={t1+30u}
 meas tran rk avg rd from={t2+10u} to={t2+30u}
 let dev_pct = abs(rk/r1-1)*100
+
+* the second reading at its worst single instant while ready is high
+meas tran rk_min min rd from={t2} to={t2_end}
+meas tran rk_max max rd from={t2} to={t2_end}
+let worst = vector(2)
+let worst[0] = abs(rk_min/r1-1)
+let worst[1] = abs(rk_max/r1-1)
+let held_dev_pct = vecmax(worst)*100
 let r_m1_mv = r1*1000
 let r_mk_mv = rk*1000
 echo "r_m1_mv = $&r_m1_mv"
 echo "r_mk_mv = $&r_mk_mv"
 echo "dev_pct = $&dev_pct"
+echo "held_dev_pct = $&held_dev_pct"
 .endc
 .end
