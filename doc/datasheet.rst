@@ -449,6 +449,20 @@ Rows of the project:
      -
      - extracted core
      - A
+   * - held_weights_m, M = 2 to 16 at the worst single instant while ``ready`` is high, against M = 1
+     - at most 1 %
+     - 0.324 to 0.516 %
+     -
+     -
+     - extracted core
+     - B
+   * - held_weights_bw, the same at M = 8 and bw = 0
+     - at most 1 %
+     - 0.322 %
+     -
+     -
+     - extracted core
+     - B
    * - flow_electrical, slew, capacitance and fanout
      - at most 0
      - 0
@@ -457,7 +471,7 @@ Rows of the project:
      - routed controller
      - A
 
-The largest trim step over mismatch is unmet and listed in signoff/pending. Holding every step of a 6-bit binary trim under 0.5 % needs the 31 to 32 carry matched to about 0.1 %, and the gain error after trim, which the trim serves, stays within its limit in every run above. The vzero buffer holds vzero at 274, 301 and 247 mV at tt, ss_cold and ff_hot (vzero_loop, run A).
+The largest trim step over mismatch is unmet and listed in signoff/pending. Holding every step of a 6-bit binary trim under 0.5 % needs the 31 to 32 carry matched to about 0.1 %, and the gain error after trim, which the trim serves, stays within its limit in every run above. The held_weights rows come from ``signoff sim signoff/milcor.toml weights --corner tt`` on commit f4256a3 (run B), whose weights_m and weights_bw figures equal run A's. The vzero buffer holds vzero at 274, 301 and 247 mV at tt, ss_cold and ff_hot (vzero_loop, run A).
 
 Noise
 -----

@@ -44,6 +44,7 @@ The whole circuit in signoff/milcor.toml runs the PGA and the integrator from th
 | integrator_unit_weights: every M against M = 1 from the up weights, integrator cell alone (project row) | 0.25 % | 0.137 % | 0.109 % | 0.191 % | met |
 | weights_m: 20 kOhm at M = 2, 4, 8 and 16 against M = 1 (project row) | 1 % | 0.277 % to 0.469 % | | | met |
 | weights_bw: 20 kOhm at M = 8, bw = 0, against M = 1 (project row) | 1 % | 0.275 % | | | met |
+| held_weights_m / held_weights_bw: the same at the worst single instant while ready is high (project rows, see below) | 1 % | 0.324 % to 0.516 % / 0.322 % | | | met |
 | open_sense: sense pin open (project row) | above 500 mV | 925.8 mV | | | met |
 | comparator_offset: trip point above vcal on the integrator output in hold, mean of both approaches (project row) | within 1.225 mV | 1.261 mV | 0.997 mV | 1.256 mV | unmet, listed |
 | comparator_hysteresis: trip point after a low decision less that after a high one (project row) | within 0.61 mV | -0.03 mV | 0.03 mV | 0.03 mV | met |
@@ -56,7 +57,7 @@ The whole circuit in signoff/milcor.toml runs the PGA and the integrator from th
 | clkgen_control_margin: phase inputs inside the shortest blank (project row) | above 0 ns | 1.66 ns | 2.22 ns | 1.47 ns | met |
 | clkgen_delay: clk to the last switch closed (project row) | 50 ns | 10.44 ns | 13.74 ns | 9.75 ns | met |
 
-Every figure in this table comes from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit e48e244 with an empty HOME, which printed them into build/signoff/milcor/spec/table.md and values.csv. Every bench that instantiates the PGA or the integrator simulated its extraction. The ADC may sample the held reading at any instant while ready is high, so the system bench prints the worst single instant over that time (the held rows) beside its mean over 10 to 30 us after ready rises, and the offset bench takes its figure at the worst single instant. The offset row meets the 125 uV aim at every corner, and linearity holds 0.25 % FS at tt and ss_cold but reads 0.266 % FS at ff_hot. The crossings in doc/crossings.rst were run on the schematics before the core was drawn and have not been run again.
+Every figure in this table comes from the `signoff run signoff/milcor.toml` of `.ci/run` in a clean clone of commit e48e244 with an empty HOME, which printed them into build/signoff/milcor/spec/table.md and values.csv. Every bench that instantiates the PGA or the integrator simulated its extraction. The ADC may sample the held reading at any instant while ready is high, so the system bench prints the worst single instant over that time (the held rows) beside its mean over 10 to 30 us after ready rises, and the offset bench takes its figure at the worst single instant. The rows held_weights_m and held_weights_bw were added after that run, and their figures come from `signoff sim signoff/milcor.toml weights --corner tt` on commit f4256a3, whose weights_m and weights_bw figures equal the CI run's. The offset row meets the 125 uV aim at every corner, and linearity holds 0.25 % FS at tt and ss_cold but reads 0.266 % FS at ff_hot. The crossings in doc/crossings.rst were run on the schematics before the core was drawn and have not been run again.
 
 The noise row counts every source that the reading samples, each printed by the noise bench at the corner (uV at the input, .noise estimates, since ngspice has no periodic noise analysis):
 
@@ -148,7 +149,7 @@ The whole clean-clone `.ci/run` of commit e48e244 took 30 min 49 s of wall time 
 | system | 3 corners + 5 samples | 542 us | 5.2 to 5.4 | 42.6 |
 | linearity | 3 corners | 746 us | 8.8 to 9.5 | 27.6 |
 | model | 3 corners | block runs, 396 us whole circuit, model runs | 5.8 to 6.1 | 17.9 |
-| weights | tt, 5 runs | 196 to 336 us | 2.7 to 4.2 | 16.8 |
+| weights | tt, 5 runs | 196 to 336 us (201 to 341 us since commit f4256a3) | 2.7 to 4.2 | 16.8 |
 | model_reading | 3 corners | block runs, model runs | 1.9 to 2.0 | 5.7 |
 | open | tt | 186 us | 4.3 | 4.3 |
 | int_weights | 3 corners | integrator cell alone | 1.1 to 1.3 | 3.6 |
