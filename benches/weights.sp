@@ -50,8 +50,8 @@ radc2 vzero adc2 1k
 cadc2 adc2 0 2p
 cready ready 0 10f
 
-* the second frame holds from 140 us + 10 us per m, also after a bw change, and is read for
-* 30 us from then
+* the second frame holds from 140 us + 10 us per m, also after a bw change, and the run ends
+* just after ready falls 40 us later
 .tran 200n {181u+pwr(2,mk)*10u} uic
 
 .control

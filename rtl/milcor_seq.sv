@@ -133,11 +133,11 @@ module milcor_seq #(
   logic       refsel_next;
   logic       bw_next;
   logic       a_samples, a_samples_next;
-  logic       sampling;
   logic       new_frame;
   logic [3:0] last_sample;
   logic [3:0] last_hold;
   role_t      transfer;
+  role_t      fresh;
   logic [4:0] groups;
 
   // only calibration frames run on refr, so refsel also selects their
@@ -183,7 +183,12 @@ module milcor_seq #(
   // its charge through vzero and would move the held reading under the ADC.
   assign a_samples_next = state_next != IDLE && !a_samples;
   assign groups = transfer_groups(order_next);
-  assign sampling = state_next != IDLE && state_next != LAST && state_next != HOLD;
+
+  always_comb
+    if (state_next == LAST || state_next == HOLD)
+      fresh = DUMP;
+    else
+      fresh = SAMPLE;
 
   always_comb
     if (state_next == IDLE || state_next == RESET)
@@ -230,11 +235,11 @@ module milcor_seq #(
         {a_lp, a_lz, a_ls, a_rz, a_rs} <= DUMPED;
         {b_lp, b_lz, b_ls, b_rz, b_rs} <= DUMPED;
       end else if (a_samples_next) begin
-        {a_lp, a_lz, a_ls, a_rz, a_rs} <= sampling ? bank(SAMPLE, groups) : DUMPED;
+        {a_lp, a_lz, a_ls, a_rz, a_rs} <= bank(fresh, groups);
         {b_lp, b_lz, b_ls, b_rz, b_rs} <= bank(transfer, groups);
       end else begin
         {a_lp, a_lz, a_ls, a_rz, a_rs} <= bank(transfer, groups);
-        {b_lp, b_lz, b_ls, b_rz, b_rs} <= sampling ? bank(SAMPLE, groups) : DUMPED;
+        {b_lp, b_lz, b_ls, b_rz, b_rs} <= bank(fresh, groups);
       end
     end
 endmodule
