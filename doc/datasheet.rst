@@ -310,11 +310,11 @@ Rows of the specification:
      - A
    * - flow_slack, slow and fast library corners
      - at least 0 ns
-     - 0.0995 ns
+     - 0.0977 ns
      -
      -
      - routed controller
-     - A
+     - B
    * - flow_violations
      - at most 0
      - 0
@@ -323,7 +323,7 @@ Rows of the specification:
      - routed controller
      - A
 
-Every figure of the whole circuit comes from the extracted core. The noise row is unmet and listed in signoff/pending, with its terms given under Noise below. The stretch row noise_best_m misses its limit, which gates nothing, and gain_error_stretch is met at every corner. The cell-only int_weights bench reads every M within 0.137 %, 0.109 % and 0.191 % of M = 1 at tt, ss_cold and ff_hot on the extracted integrator (run A), against the 0.25 % aimed at.
+Every figure of the whole circuit comes from the extracted core. flow_slack comes from ``signoff sim signoff/milcor.toml flow`` on commit 2d95ad7 (run B), whose sequencer differs from run A's in form only. The noise row is unmet and listed in signoff/pending, with its terms given under Noise below. The stretch row noise_best_m misses its limit, which gates nothing, and gain_error_stretch is met at every corner. The cell-only int_weights bench reads every M within 0.137 %, 0.109 % and 0.191 % of M = 1 at tt, ss_cold and ff_hot on the extracted integrator (run A), against the 0.25 % aimed at.
 
 Rows of the project:
 
@@ -582,7 +582,7 @@ Supply current
 
 The supply current while converting at tt, with the 1 uA bench reference current subtracted, is 15.21 uA on the extracted core (run A, system bench, averaged over 140 us around the second reading), of which about 0.49 uA feeds the 4.8 um finger diode of the bias cell, against the specification's 18 uA. The whole trim array always flows, to the pin or to the dump.
 
-That figure leaves out the controller, which runs in d_cosim and draws no simulated current. The flow's power report for the routed controller, at the flow's default switching activity, gives 2.11 uW at the slow library corner (1.08 V, 125 C) and 2.81 uW at the fast corner (1.32 V, -40 C), which is 2.0 and 2.1 uA from the supply (run A, flow bench). These are the power tool's estimates at an assumed activity and not a simulation of the controller's own switching. Added to the analog figure at tt, the larger of them gives 17.3 uA.
+That figure leaves out the controller, which runs in d_cosim and draws no simulated current. The flow's power report for the routed controller, at the flow's default switching activity, gives 1.98 uW at the slow library corner (1.08 V, 125 C) and 2.60 uW at the fast corner (1.32 V, -40 C), which is 1.8 and 2.0 uA from the supply (run B, ``signoff sim signoff/milcor.toml flow`` on commit 2d95ad7). These are the power tool's estimates at an assumed activity and not a simulation of the controller's own switching. Added to the analog figure at tt, the larger of them gives 17.2 uA.
 
 Layout
 ------

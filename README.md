@@ -86,15 +86,15 @@ The flicker noise of the PGA's .noise spectrum, fitted from a few hundred hertz 
 
 The logic bench around the channel model (tests/logic/tb_logic.sv, run by the logic bench) gives logic.failures = 0 in 26 cases in the same CI run. signoff/pending lists every unmet row and every part that is not built.
 
-The controller is taken from its RTL through the stock OpenROAD flow (ORFS) on the PDK's standard cells by `make flow`, which runs flow/run.tcl with flow/config.mk and flow/constraint.sdc into build/flow. Yosys reads the SystemVerilog through slang, and the flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners together, with the 200 kHz clock and a 5 % derate, early and late. The routed block is a die of 190.3 um square with 490 cells besides fill. The figures below were printed by the flow bench in the clean-clone CI run of commit e48e244, which ran the whole flow in 180 s of wall time and 142 s of CPU time on two threads. The kit's minimal KLayout deck, run once on the routed GDS through the flow's `make drc`, flagged only its 15 density and coverage rules, which are judged on the whole chip with its metal fill.
+The controller is taken from its RTL through the stock OpenROAD flow (ORFS) on the PDK's standard cells by `make flow`, which runs flow/run.tcl with flow/config.mk and flow/constraint.sdc into build/flow. Yosys reads the SystemVerilog through slang, and the flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners together, with the 200 kHz clock and a 5 % derate, early and late. The routed block is a die of 188.2 um square with 484 cells besides fill. The figures below were printed by `signoff sim signoff/milcor.toml flow` on commit 2d95ad7, which ran the whole flow in 107 s of wall time and 151 s of CPU time on two threads. The kit's minimal KLayout deck, run once on the routed GDS through the flow's `make drc`, flagged only its 15 density and coverage rules, which are judged on the whole chip with its metal fill.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| flow_slack: worst setup and hold slack at the slow and fast corners | 0 ns | 0.0995 ns (hold at fast, with 2997.1 ns of setup slack at slow) | met |
+| flow_slack: worst setup and hold slack at the slow and fast corners | 0 ns | 0.0977 ns (hold at fast, with 2997.0 ns of setup slack at slow) | met |
 | flow_violations: routing DRC errors, antenna violations and unrouted nets | 0 | 0 | met |
 | flow_electrical: slew, capacitance and fanout violations (project row) | 0 | 0 | met |
 
-The flow's power report, at its default switching activity, gives the controller 2.11 uW at the slow corner and 2.81 uW at the fast corner (flow.power_uw is the larger), which is 2.0 uA and 2.1 uA from the supply. The supply_current figure above does not contain it, because the controller runs in d_cosim.
+The flow's power report, at its default switching activity, gives the controller 1.98 uW at the slow corner and 2.60 uW at the fast corner (flow.power_uw is the larger), which is 1.8 uA and 2.0 uA from the supply. The supply_current figure above does not contain it, because the controller runs in d_cosim.
 
 ## Drawn blocks
 
